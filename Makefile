@@ -83,3 +83,15 @@ channel-plot: sar
 
 test-plot:
 	python3 -m pytest -q tests/test_plot_channel.py
+
+# sweeps outside CI
+# Each writes its run folders under build/sweeps/; the results are recorded in doc/sweeps.md.
+CROSSINGS := ss_hot,ff_hot_lo,ff_cold_hi,sf_cold,fs_cold,ss_rcbcs,ff_rcwcs
+JOBS ?= 4
+
+.PHONY: sweep-crossings
+sweep-crossings: sar
+	signoff sim $(BLOCKS) bias core trimdac loop --corner $(CROSSINGS) -j $(JOBS) \
+	  --out build/sweeps/crossings
+	signoff sim $(BLOCKS) lsup lsdn --corner ls_sf,ls_fs,$(CROSSINGS) -j $(JOBS) \
+	  --out build/sweeps/crossings_ls
