@@ -1,8 +1,9 @@
-* drift: the trim held across temperature. The channel is trimmed cold (-20 C) by the search
-* algorithm run at DC (the same five decisions as the search logic: bit set, follower with
-* SRCH=1 so that the half-LSB element is in, keep the bit if OUT < VMID), then the code is held
-* and the offset at mid-supply is read again at 85 C, as in a panel that starts cold and warms
-* up (second review of the plan, case 1). One mismatch sample a run; the row names its corner.
+* drift: the trim held across temperature
+* The code is found at -20 C by the search run at DC (the search logic's five decisions: bit set,
+* follower with SRCH=1 so that the search element is in, keep the bit if OUT < VMID), then held,
+* and the offset at mid-supply is read again at 85 C, as in a panel that starts cold and warms up.
+* One mismatch sample a run. drift_per_code_mv is the drift over the code's distance from the
+* balance code 16 (printed when the code differs from 16).
 .include $ROOT/circuits/tislew.sp
 .include $ROOT/benches/fixture.inc
 VDD  vdd  0 {vdd}
@@ -54,5 +55,11 @@ echo "offset_cold_signed_mv = $&cold_mv"
 echo "offset_hot_signed_mv = $&hot_mv"
 echo "offset_cold_mv = $&offset_cold_mv"
 echo "offset_hot_mv = $&offset_hot_mv"
+let drift_mv = hot_mv - cold_mv
+echo "drift_mv = $&drift_mv"
+if code ne 16
+  let drift_per_code_mv = drift_mv/(code - 16)
+  echo "drift_per_code_mv = $&drift_per_code_mv"
+end
 .endc
 .end

@@ -1,8 +1,8 @@
-* trimdac: the follower's offset at mid-supply at codes 0, 15, 16 and 31 (four channels of the
-* same sample, no mismatch), normal mode. The DAC's balanced point is halfway between codes
-* 15 and 16; range_up is the shift from there to code 31, range_down from there to code 0.
-* lsb_mv is the step from 15 to 16. Read from a transient after a 20 us supply ramp (an operating
-* point of four channels failed to converge at ss_cold), averaged over 50-60 us.
+* trimdac: follower offset at mid-supply at codes 0, 15, 16 and 31
+* Four channels of one sample, no mismatch, normal mode. The DAC balances at code 16 (its fixed
+* unit on B); the ranges are measured from there, lsb_mv is the step from 15 to 16. Read from a
+* transient after a 20 us supply ramp (an operating point of four channels failed at ss_cold),
+* averaged over 50-60 us.
 .include $ROOT/circuits/tislew.sp
 .include $ROOT/benches/fixture.inc
 VDD  vdd  0 PWL(0 0 20u {vdd})
@@ -45,14 +45,13 @@ meas tran off0 avg e0 from=50u to=60u
 meas tran off15 avg e15 from=50u to=60u
 meas tran off16 avg e16 from=50u to=60u
 meas tran off31 avg e31 from=50u to=60u
-let mid = (off15+off16)/2
-let range_up_mv = (off31-mid)*1e3
-let range_down_mv = (mid-off0)*1e3
+let range_up_mv = (off31-off16)*1e3
+let range_down_mv = (off16-off0)*1e3
 let lsb_mv = (off16-off15)*1e3
-let off16_mv = off16*1e3
+let offset_balance_mv = off16*1e3
 echo "range_up_mv = $&range_up_mv"
 echo "range_down_mv = $&range_down_mv"
 echo "lsb_mv = $&lsb_mv"
-echo "offset16_mv = $&off16_mv"
+echo "offset_balance_mv = $&offset_balance_mv"
 .endc
 .end

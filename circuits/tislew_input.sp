@@ -94,52 +94,76 @@ XMNR  FBR YL  VSS VSS sg13_hv_nmos w=8u l=4u
 XMNLB FBL BN  VSS VSS sg13_hv_nmos w=12u l=1u
 XMNRB FBR BN  VSS VSS sg13_hv_nmos w=12u l=1u
 
-* ---- trim DAC: 31 steered units of I_u ~ 27 nA, plus the half-LSB element ----------------------
-* LSB = 2 I_u / Gm with Gm = (I_tn + I_tp) / (2 n UT): ~1.2 mV at tt (design review R3).
-* Master: 0.25 uA (half a unit, from VBN) into a PMOS diode of 14 unit widths (18 nA a unit:
-* the pairs' gm came out at ~30 uS, below the plan's 45 uS, and 27 nA gave an LSB of 1.9 mV);
-* each unit is a 0.5u/50u PMOS in strong inversion (low gm/Id, so little current mismatch), one instance
-* each, never m=. Units of a bit share one drain and one pair of NMOS steering switches
-* (NMOS: the fold nodes sit near 0.3 V, where a PMOS switch would not turn on).
-XDMS dref VBN VSS VSS sg13_hv_nmos w=1u l=4u
-XDMD dref dref VDD VDD sg13_hv_pmos w=7u l=50u
+* trim DAC
+* Code k steers k units to A (FBL, raises OUT) and 31-k to B (FBR), and one fixed unit always
+* feeds B, so the DAC balances at code 16 (design review P3): a channel without mismatch trims to
+* about zero, and the range is 15 LSB up and 16 LSB down. One step moves 2 I_u: LSB = 2 I_u / Gm.
+* Units, master and the search element are one size (0.3u/20u, strong inversion, one instance
+* each, never m=), drawn as one array.
+
+* unit current reference
+* The master carries a PTAT part (from VBN) and a part that falls with temperature (a long NMOS
+* on two stacked diodes: two Vgs on one Vth). Gm is PTAT-biased, so a PTAT unit alone gives a
+* PTAT step (1.41x from -20 to 85 C); the falling part makes the step track the offset's own
+* rise with temperature (design review R15, P4). Their mix is set by the drift bench.
+XDMS dref VBN VSS VSS sg13_hv_nmos w=0.52u l=4u       ; ptat part, small: it loads VBN
+XDS0 dst  VBP VDD VDD sg13_hv_pmos w=0.3u l=4u      ; ~25 nA into the stack
+XDS1 dst  dst ds1 VSS sg13_hv_nmos w=1u l=4u
+XDS2 ds1  ds1 VSS VSS sg13_hv_nmos w=1u l=4u
+XDC1 dref dst dc1  VSS sg13_hv_nmos w=0.3u l=20u      ; falling part, six in series
+XDC2 dc1  dst dc2  VSS sg13_hv_nmos w=0.3u l=20u
+XDC3 dc2  dst dc3  VSS sg13_hv_nmos w=0.3u l=20u
+XDC4 dc3  dst dc4  VSS sg13_hv_nmos w=0.3u l=20u
+XDC5 dc4  dst dc5  VSS sg13_hv_nmos w=0.3u l=20u
+XDC6 dc5  dst VSS  VSS sg13_hv_nmos w=0.3u l=20u
+* master diode: ten units
+XDMD0 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XDMD1 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XDMD2 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XDMD3 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XDMD4 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XDMD5 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XDMD6 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XDMD7 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XDMD8 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XDMD9 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 * bit 0: 1 unit
-XU0_0 d0 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
+XU0_0 d0 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 * bit 1: 2 units
-XU1_0 d1 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU1_1 d1 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
+XU1_0 d1 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU1_1 d1 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 * bit 2: 4 units
-XU2_0 d2 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU2_1 d2 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU2_2 d2 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU2_3 d2 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
+XU2_0 d2 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU2_1 d2 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU2_2 d2 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU2_3 d2 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 * bit 3: 8 units
-XU3_0 d3 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU3_1 d3 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU3_2 d3 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU3_3 d3 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU3_4 d3 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU3_5 d3 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU3_6 d3 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU3_7 d3 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
+XU3_0 d3 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU3_1 d3 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU3_2 d3 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU3_3 d3 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU3_4 d3 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU3_5 d3 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU3_6 d3 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU3_7 d3 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 * bit 4: 16 units
-XU4_0  d4 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU4_1  d4 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU4_2  d4 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU4_3  d4 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU4_4  d4 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU4_5  d4 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU4_6  d4 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU4_7  d4 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU4_8  d4 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU4_9  d4 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU4_10 d4 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU4_11 d4 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU4_12 d4 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU4_13 d4 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU4_14 d4 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-XU4_15 d4 dref VDD VDD sg13_hv_pmos w=0.5u l=50u
-* steering: bit = 1 sends its units to A (FBL), bit = 0 to B (FBR). 1u/0.45u: < 1 kOhm, 0.45 uA.
+XU4_0  d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU4_1  d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU4_2  d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU4_3  d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU4_4  d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU4_5  d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU4_6  d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU4_7  d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU4_8  d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU4_9  d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU4_10 d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU4_11 d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU4_12 d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU4_13 d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU4_14 d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU4_15 d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+* steering: bit = 1 sends its units to A, bit = 0 to B (NMOS: the fold nodes sit near 0.3 V)
 XSA0 FBL T0  d0 VSS sg13_hv_nmos w=1u l=0.45u
 XSB0 FBR T0B d0 VSS sg13_hv_nmos w=1u l=0.45u
 XSA1 FBL T1  d1 VSS sg13_hv_nmos w=1u l=0.45u
@@ -150,11 +174,12 @@ XSA3 FBL T3  d3 VSS sg13_hv_nmos w=1u l=0.45u
 XSB3 FBR T3B d3 VSS sg13_hv_nmos w=1u l=0.45u
 XSA4 FBL T4  d4 VSS sg13_hv_nmos w=1u l=0.45u
 XSB4 FBR T4B d4 VSS sg13_hv_nmos w=1u l=0.45u
-* half-LSB element: one more unit, added to B only while SRCH=1; in normal mode it is dumped
-* to VSS so that it changes nothing. Steering a unit from B to A moves the difference by 2 I_u
-* (one LSB), so a unit added to one side alone is the half LSB (a half-current element gave a
-* quarter: the search truncated on a mismatch sample).
-XUH  dh dref VDD VDD sg13_hv_pmos w=0.5u l=50u
+* fixed unit on B, through an always-on switch like the others'
+XUF  df dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XSF  FBR VDD df VSS sg13_hv_nmos w=1u l=0.45u
+* search element: one more unit on B only while SRCH=1 (half an LSB, so the search rounds
+* instead of truncating, design review R2); dumped to VSS in normal mode
+XUH  dh dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 XSHB FBR SRCH  dh VSS sg13_hv_nmos w=1u l=0.45u
 XSHD VSS SRCHB dh VSS sg13_hv_nmos w=1u l=0.45u
 
