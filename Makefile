@@ -11,6 +11,7 @@ help:
 	@echo "make block BENCH=x CORNER=y  one design-time block bench (benches/blocks.toml)"
 	@echo "make channel-plot            the channel at typical, with docs/channel_tt.png"
 	@echo "make sar | sar-lint | sar-block   the search logic: build for d_cosim, lint, block bench"
+	@echo "make sweep-drift | sweep-trim   trim DAC sweeps outside CI, recorded in doc/sweeps.md"
 	@echo "make test                    what CI runs: unit tests, then signoff run, then the pending list"
 
 # CI's entry: build what the benches load, the project's own tests, then the sign-off run
@@ -83,3 +84,27 @@ channel-plot: sar
 
 test-plot:
 	python3 -m pytest -q tests/test_plot_channel.py
+
+# ---- trim DAC sweeps, outside CI ----------------------------------------------------------
+# (section owned by the trim DAC work; targets: sweep-drift, sweep-trim; results in doc/sweeps.md)
+# sweep-drift: the drift bench on 100 mismatch samples at tt; drift_fit.txt holds each sample's
+# code and signed drift, and the drift per code of distance from the balance code 16 fitted over
+# all samples. sweep-trim: the trim bench on 30 samples drawn with another seed than CI's, at tt
+# and ss_cold (about 2 minutes a sample, two at a time).
+SWEEP_DRIFT := build/sweep-drift
+SWEEP_TRIM  := build/sweep-trim
+
+.PHONY: sweep-drift sweep-trim
+sweep-drift:
+	signoff sim $(CONFIG) drift --corner tt --samples 100 -j 2 --out $(SWEEP_DRIFT) \
+	  | tee $(SWEEP_DRIFT).log
+	@for f in $(SWEEP_DRIFT)/spec/drift/*/run.log; do \
+	  echo "$$(basename $$(dirname $$f)) $$(awk '/^code =/{c=$$3} /^drift_mv =/{d=$$3} /^offset_hot_mv =/{h=$$3} END{print c, d, h}' $$f)"; \
+	done > $(SWEEP_DRIFT)/drift_fit.txt
+	@awk '{x=$$2-16; n++; sx+=x; sy+=$$3; sxx+=x*x; sxy+=x*$$3} \
+	  END{b=(n*sxy-sx*sy)/(n*sxx-sx*sx); printf "samples %d, drift per code %.4f mV, at the balance code %.4f mV\n", n, b, (sy-b*sx)/n}' \
+	  $(SWEEP_DRIFT)/drift_fit.txt | tee -a $(SWEEP_DRIFT)/drift_fit.txt
+
+sweep-trim: sar-step
+	signoff sim $(CONFIG) trim --corner tt,ss_cold --samples 30 --seed 2 -j 2 --out $(SWEEP_TRIM) \
+	  | tee $(SWEEP_TRIM).log

@@ -3,7 +3,8 @@
 // The search logic (tislew_sar, unchanged, default parameters) runs as in the product; once it
 // has finished, this wrapper steps the trim code it found, so that one transient (an Icarus
 // d_cosim instance runs once per ngspice process) can read the follower's offset at the chosen
-// code k and at both neighbours (design review R2: k must give the smallest magnitude).
+// code k and at both neighbours (design review R2: k must give the smallest magnitude), and
+// then at the DAC's balance code 16, the channel as it would run untrimmed (design review R18).
 //
 // Ports: those of tislew_sar, in the same order, so the harness tislew_sar_io takes this
 // compiled file in its place (instance parameter vvp).
@@ -12,7 +13,7 @@
 //   edges D          .. D +   HOLD   code k       (the search's result)
 //   edges D +   HOLD .. D + 2 HOLD   code k - 1   (0 stays 0)
 //   edges D + 2 HOLD .. D + 3 HOLD   code k + 1   (31 stays 31)
-//   from  D + 3 HOLD                 code k, held until reset
+//   from  D + 3 HOLD                 code 16 (the balance code), held until reset
 // srch, open and done are the search logic's own outputs. During the search trim is the
 // search logic's own output, so the search itself is exactly the product's.
 // HOLD must be at least 2.
@@ -46,7 +47,7 @@ module tislew_sar_step #(
   localparam int unsigned CW = $clog2(HOLD);
 
   logic          stepping;   // the step code has taken over from the search's code
-  logic [   1:0] phase;      // 0: k, 1: k-1, 2: k+1, 3: k held
+  logic [   1:0] phase;      // 0: k, 1: k-1, 2: k+1, 3: 16 held
   logic [CW-1:0] cnt;        // cycles left in the phase, minus one
   logic [   4:0] k_q;        // the search's result
   logic [   4:0] step_code;
@@ -72,7 +73,7 @@ module tislew_sar_step #(
         case (phase)
           2'd0:    step_code <= (k_q == 5'd0) ? 5'd0 : k_q - 5'd1;
           2'd1:    step_code <= (k_q == 5'd31) ? 5'd31 : k_q + 5'd1;
-          default: step_code <= k_q;
+          default: step_code <= 5'd16;
         endcase
       end else begin
         cnt <= cnt - 1'b1;

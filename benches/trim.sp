@@ -1,22 +1,12 @@
-* trim: the follower's offset at mid-supply after the start-up search, with the search logic
-* acting on the transistors (one channel, one mismatch sample a run, one transient).
-*
-* VDD and VDDL ramp from 0 in 100 us, together unless dl shifts VDDL (the supply-order rows);
-* IN and VMID follow at VDD/2, each through the DAC source model from one source (IN = VMID).
-* CLK (1 MHz, from the end of the later supply ramp) and RSTN come from sources at VDDL levels
-* through 1 kOhm with 5 ns edges. RSTN stays low until both supplies are in range (the
-* channel's interface rule: the search must not start before the bias is valid) and is
-* released 3.3 us after the later ramp ends (103.3 us with the supplies together), 0.7 us
-* before a clock edge. The search logic (unchanged) runs in
-* d_cosim behind the harness tislew_sar_io, compiled with the bench fixture tislew_sar_step
-* (make sar-step): once DONE rises (about 126.7 us after RSTN), it holds the code found, k,
-* for 8 us, then k-1 for 8 us, then k+1 for 8 us (clamped to 0..31), in normal mode.
-*
-* Figures: code = k; offset_mv = |OUT - IN| at code k, averaged over the last 2 us of its
-* window; offset_signed_mv, offset_km1_mv, offset_kp1_mv: signed OUT - IN at k, k-1, k+1;
-* rounds = 1 when |offset(k)| is the smallest of the three (design review R2), else 0.
-* Every figure comes from a measure that voids the run when it fails: DONE must rise, each
-* window must lie inside the run, and the codes read back must be k, k-1, k+1.
+* trim: follower offset at mid-supply after the start-up search
+* The search logic runs in d_cosim (harness tislew_sar_io) with the bench's code stepper
+* (tislew_sar_step, make sar-step): after DONE it holds the code found k, then k-1, k+1 and the
+* balance code 16, 8 us each, in normal mode. Each figure is OUT - IN averaged over the last 2 us
+* of its window; offset_untrimmed_mv is the window at code 16, the channel as it would run
+* untrimmed (design review R18); rounds = 1 when k gives the smallest magnitude of k-1, k, k+1.
+* RSTN is released 3.3 us after the later supply ramp ends (the interface's reset rule), and the
+* clock starts at the end of that ramp. A failed measure voids the run: DONE must rise, and the
+* codes read back must be as planned.
 .include $ROOT/circuits/tislew.sp
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/sar_io.inc
@@ -25,7 +15,7 @@
 * before VDD; 50u: VDDL 50 us after). RSTN is released 3.3 us after the later ramp ends.
 .param dl=0
 .param tramp=100u tv={max(0,-dl)} tl={max(0,dl)} trel={max(tv,tl)+tramp+3.3u} te=5n rsrc=1k
-+ hold=8u tstop={trel+152.7u}
++ hold=8u tstop={trel+160.7u}
 
 * supplies and mid-supply, ramping from 0
 VDD  vdd  0 PWL(0 0 {max(tv,1p)} 0 {tv+tramp} {vdd})
@@ -71,13 +61,17 @@ let w1a = t_done + 2*hold - 2.1u
 let w1b = t_done + 2*hold - 0.1u
 let w2a = t_done + 3*hold - 2.1u
 let w2b = t_done + 3*hold - 0.1u
+let w3a = t_done + 4*hold - 2.1u
+let w3b = t_done + 4*hold - 0.1u
 let vo = v(out)-v(in)
 meas tran o0 avg vo from=$&w0a to=$&w0b
 meas tran o1 avg vo from=$&w1a to=$&w1b
 meas tran o2 avg vo from=$&w2a to=$&w2b
+meas tran o3 avg vo from=$&w3a to=$&w3b
 let c0t = w0b - 1u
 let c1t = w1b - 1u
 let c2t = w2b - 1u
+let c3t = w3b - 1u
 meas tran a4 find v(t4) at=$&c0t
 meas tran a3 find v(t3) at=$&c0t
 meas tran a2 find v(t2) at=$&c0t
@@ -93,11 +87,18 @@ meas tran d3 find v(t3) at=$&c2t
 meas tran d2 find v(t2) at=$&c2t
 meas tran d1 find v(t1) at=$&c2t
 meas tran d0 find v(t0) at=$&c2t
+meas tran g4 find v(t4) at=$&c3t
+meas tran g3 find v(t3) at=$&c3t
+meas tran g2 find v(t2) at=$&c3t
+meas tran g1 find v(t1) at=$&c3t
+meas tran g0 find v(t0) at=$&c3t
 meas tran s0 find v(srch) at=$&c0t
+meas tran s3 find v(srch) at=$&c3t
 * (control vectors get names of no node)
 let c_k   = 16*(a4 gt hl) + 8*(a3 gt hl) + 4*(a2 gt hl) + 2*(a1 gt hl) + (a0 gt hl)
 let c_km1 = 16*(b4 gt hl) + 8*(b3 gt hl) + 4*(b2 gt hl) + 2*(b1 gt hl) + (b0 gt hl)
 let c_kp1 = 16*(d4 gt hl) + 8*(d3 gt hl) + 4*(d2 gt hl) + 2*(d1 gt hl) + (d0 gt hl)
+let c_bal = 16*(g4 gt hl) + 8*(g3 gt hl) + 4*(g2 gt hl) + 2*(g1 gt hl) + (g0 gt hl)
 let e_km1 = c_k - 1
 if c_k eq 0
   let e_km1 = 0
@@ -110,12 +111,14 @@ let offset_signed_mv = o0*1e3
 let offset_km1_mv = o1*1e3
 let offset_kp1_mv = o2*1e3
 let offset_mv = abs(offset_signed_mv)
+let offset_untrimmed_signed_mv = o3*1e3
+let offset_untrimmed_mv = abs(offset_untrimmed_signed_mv)
 let rounds = (offset_mv le abs(offset_km1_mv)) and (offset_mv le abs(offset_kp1_mv))
 * the fixture must have stepped as planned and the channel must be in normal mode; if not,
 * no figure is printed and a measure outside the run fails, which voids the run
-let c_ok = (c_km1 eq e_km1) and (c_kp1 eq e_kp1) and (s0 lt hl)
+let c_ok = (c_km1 eq e_km1) and (c_kp1 eq e_kp1) and (c_bal eq 16) and (s0 lt hl) and (s3 lt hl)
 if c_ok eq 0
-  echo "trim: codes read back $&c_k $&c_km1 $&c_kp1 (SRCH $&s0 V): not as planned"
+  echo "trim: codes read back $&c_k $&c_km1 $&c_kp1 $&c_bal (SRCH $&s0 $&s3 V): not as planned"
   meas tran void_codes find v(out) at=-1u
   let c_ok = void_codes
 else
@@ -128,6 +131,8 @@ else
   echo "offset_km1_mv = $&offset_km1_mv"
   echo "offset_kp1_mv = $&offset_kp1_mv"
   echo "rounds = $&rounds"
+  echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
+  echo "offset_untrimmed_signed_mv = $&offset_untrimmed_signed_mv"
 end
 .endc
 .end

@@ -95,28 +95,25 @@ XMNLB FBL BN  VSS VSS sg13_hv_nmos w=12u l=1u
 XMNRB FBR BN  VSS VSS sg13_hv_nmos w=12u l=1u
 
 * trim DAC
-* Code k steers k units to A (FBL, raises OUT) and 31-k to B (FBR), and one fixed unit always
-* feeds B, so the DAC balances at code 16 (design review P3): a channel without mismatch trims to
-* about zero, and the range is 15 LSB up and 16 LSB down. One step moves 2 I_u: LSB = 2 I_u / Gm.
-* Units, master and the search element are one size (0.3u/20u, strong inversion, one instance
-* each, never m=), drawn as one array.
+* Code k steers k units to A (FBL) and 31-k to B (FBR); one fixed unit on B balances the DAC at
+* code 16, so an ideal channel trims to zero (design review P3): 15 LSB up, 16 LSB down.
+* Units, master and search element are one size, one instance each, drawn as one array.
 
-* unit current reference
-* The master carries a PTAT part (from VBN) and a part that falls with temperature (a long NMOS
-* on two stacked diodes: two Vgs on one Vth). Gm is PTAT-biased, so a PTAT unit alone gives a
-* PTAT step (1.41x from -20 to 85 C); the falling part makes the step track the offset's own
-* rise with temperature (design review R15, P4). Their mix is set by the drift bench.
-XDMS dref VBN VSS VSS sg13_hv_nmos w=0.52u l=4u       ; ptat part, small: it loads VBN
+* unit reference
+* Gm is biased PTAT, so a PTAT unit gives a PTAT step; the master mixes a PTAT part with one that
+* falls with temperature (a long NMOS on two stacked diodes), so that the step tracks the
+* offset's own temperature drift (R15, P4). The mix is set on the drift bench.
+XDMS dref VBN VSS VSS sg13_hv_nmos w=0.43u l=4u      ; ptat part, small: it loads VBN
 XDS0 dst  VBP VDD VDD sg13_hv_pmos w=0.3u l=4u      ; ~25 nA into the stack
-XDS1 dst  dst ds1 VSS sg13_hv_nmos w=1u l=4u
+XDS1 dst  dst ds1 VSS sg13_hv_nmos w=1u l=4u        ; stacked diodes
 XDS2 ds1  ds1 VSS VSS sg13_hv_nmos w=1u l=4u
-XDC1 dref dst dc1  VSS sg13_hv_nmos w=0.3u l=20u      ; falling part, six in series
+XDC1 dref dst dc1  VSS sg13_hv_nmos w=0.3u l=20u   ; falling part, six in series
 XDC2 dc1  dst dc2  VSS sg13_hv_nmos w=0.3u l=20u
 XDC3 dc2  dst dc3  VSS sg13_hv_nmos w=0.3u l=20u
 XDC4 dc3  dst dc4  VSS sg13_hv_nmos w=0.3u l=20u
 XDC5 dc4  dst dc5  VSS sg13_hv_nmos w=0.3u l=20u
 XDC6 dc5  dst VSS  VSS sg13_hv_nmos w=0.3u l=20u
-* master diode: ten units
+* master diode: nine units
 XDMD0 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 XDMD1 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 XDMD2 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
@@ -126,9 +123,8 @@ XDMD5 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 XDMD6 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 XDMD7 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 XDMD8 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
-XDMD9 dref dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 * bit 0: 1 unit
-XU0_0 d0 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
+XU0_0 d0 dref VDD VDD sg13_hv_pmos w=0.3u l=20u  ; Vsg ~0.9 V at 17 nA, low gm/Id: little current mismatch
 * bit 1: 2 units
 XU1_0 d1 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 XU1_1 d1 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
@@ -163,7 +159,7 @@ XU4_12 d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 XU4_13 d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 XU4_14 d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 XU4_15 d4 dref VDD VDD sg13_hv_pmos w=0.3u l=20u
-* steering: bit = 1 sends its units to A, bit = 0 to B (NMOS: the fold nodes sit near 0.3 V)
+* steering, bit 1 to A and bit 0 to B (NMOS: the fold nodes sit near 0.3 V)
 XSA0 FBL T0  d0 VSS sg13_hv_nmos w=1u l=0.45u
 XSB0 FBR T0B d0 VSS sg13_hv_nmos w=1u l=0.45u
 XSA1 FBL T1  d1 VSS sg13_hv_nmos w=1u l=0.45u
@@ -174,11 +170,11 @@ XSA3 FBL T3  d3 VSS sg13_hv_nmos w=1u l=0.45u
 XSB3 FBR T3B d3 VSS sg13_hv_nmos w=1u l=0.45u
 XSA4 FBL T4  d4 VSS sg13_hv_nmos w=1u l=0.45u
 XSB4 FBR T4B d4 VSS sg13_hv_nmos w=1u l=0.45u
-* fixed unit on B, through an always-on switch like the others'
+* fixed unit on B, behind an always-on switch
 XUF  df dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 XSF  FBR VDD df VSS sg13_hv_nmos w=1u l=0.45u
-* search element: one more unit on B only while SRCH=1 (half an LSB, so the search rounds
-* instead of truncating, design review R2); dumped to VSS in normal mode
+* search element: one more unit on B only while SRCH=1, half an LSB, so that the search
+* rounds (design review R2); dumped to VSS in normal mode
 XUH  dh dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 XSHB FBR SRCH  dh VSS sg13_hv_nmos w=1u l=0.45u
 XSHD VSS SRCHB dh VSS sg13_hv_nmos w=1u l=0.45u
