@@ -100,6 +100,30 @@ marked otherwise, from `signoff sim` runs of the named bench and corner.
   established. Suspected: the fold copies' surplus, which grows with hot channel-length
   modulation at 3.6 V, flowing into GP against the tails' pull.
 
+## Trim DAC (second stage: design review R15, R16, P3, P4)
+
+Detail and per-corner tables: notes-dac.md.
+
+- **trimdac stopped at -20 C with the first reference.** trimdac, tt at -20 C: 'timestep too
+  small' at 22.3 us, node IN of the code-0 channel, while the bias was still starting (VBN
+  0.55 V against 0.74 V settled) and the fold nodes fell. Cause: the new reference loaded the
+  bias lines (a 1.8u/10u PTAT device on VBN, a 0.6u/8u stack source on VBP) and slowed the
+  bias's start at cold; the 12 nA stack also started late. Fix: 0.43u/4u on VBN, 0.3u/4u on
+  VBP, 25 nA into the stack: the bench runs at -20, 27 and 85 C. The channel's fragility while
+  the bias rises (R17) is still there; the reference only stopped adding to it.
+- **The first mix over-corrected: 0.08 mV per code.** drift bench, tt, 10 samples: with a step
+  1.13 times larger at 85 C than at -20 C the drift grew 0.08 mV per code of distance from the
+  balance, and 0.045 mV per code at a ratio of 1.08 (30 samples). Cause: the offset of this
+  design's mismatch grows only about 4% from -20 C to 85 C, not the 17% that R15's 0.25 mV per
+  code suggested. Fix: a larger falling part (PTAT device 0.43u/4u, master of 9 units), ratio
+  1.04: 0.006 mV per code on the 30 samples.
+- **signoff took the trimmed offset for volts.** trim bench, tt, no mismatch: 0.017 mV at code 16
+  (the DAC now balances on a code), and signoff declined the supply_order figure as probably
+  not in mV. Fix: `as_printed = ["offset_mv"]` on the trim bench.
+- **trimdac stops at fs_cold (open, R17).** 'timestep too small' at 12 us on the supply ramp;
+  the nodes moving fastest are the boost detector's (er, x, n1). The same bench stopped there
+  before this DAC. The LSB at fs_cold comes from the dc bench (1.161 mV).
+
 ## Benches
 
 - **`>` in ngspice control blocks redirects output.** `if a > b` wrote a file named `b`; the

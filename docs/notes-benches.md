@@ -23,11 +23,12 @@ five-section line.
 The harness takes a compiled file through its instance parameter `vvp`; the trim bench names
 `build/sar/tislew_sar_step.vvp` (`make sar-step`): the search logic plus the bench fixture
 `benches/tislew_sar_step.sv`, which after DONE holds k for 8 us, then k-1, then k+1 (clamped to
-0..31), in normal mode. Offsets are OUT - IN averaged over the last 2 us of each window. The
+0..31), then the balance code 16, in normal mode. Offsets are OUT - IN averaged over the last
+2 us of each window; the window at code 16 gives offset_untrimmed_mv (design review R18). The
 deck reads the codes back in each window and voids the run, printing nothing, if they are not
-k, k-1, k+1 or SRCH is still high. Simulated time 256 us (the 100 us ramp, 3.3 us, the 126.7 us
-search, 3 x 8 us): longer than the ~150 us first planned, because the search now starts only
-after the supply ramp.
+k, k-1, k+1, 16 or SRCH is still high. Simulated time 264 us (the 100 us ramp, 3.3 us, the
+126.7 us search, 4 x 8 us): longer than the ~150 us first planned, because the search now
+starts only after the supply ramp.
 
 ## channel
 
