@@ -1,9 +1,11 @@
 * trim: follower offset at mid-supply after the start-up search
 * The search logic runs in d_cosim (harness tislew_sar_io) with the bench's code stepper
 * (tislew_sar_step, make sar-step): after DONE it holds the code found k, then k-1, k+1 and the
-* balance code 16, 8 us each, in normal mode. Each figure is OUT - IN averaged over the last 2 us
-* of its window; offset_untrimmed_mv is the window at code 16, the channel as it would run
-* untrimmed (design review R18); rounds = 1 when k gives the smallest magnitude of k-1, k, k+1.
+* balance code 16, 8 us each, in normal mode; at code 16 IN then moves to 0.3 V and to VDD - 0.3 V
+* for 8 us each, where one input pair works alone. Each figure is OUT - IN averaged over the last
+* 2 us of its window; offset_untrimmed_mv is the window at code 16 and mid-supply, the channel as
+* it would run untrimmed, and offset_lo_mv, offset_hi_mv the single-pair offsets (design review
+* R18); rounds = 1 when k gives the smallest magnitude of k-1, k, k+1.
 * RSTN is released 3.3 us after the later supply ramp ends (the interface's reset rule), and the
 * clock starts at the end of that ramp. A failed measure voids the run: DONE must rise, and the
 * codes read back must be as planned.
@@ -15,14 +17,16 @@
 * before VDD; 50u: VDDL 50 us after). RSTN is released 3.3 us after the later ramp ends.
 .param dl=0
 .param tramp=100u tv={max(0,-dl)} tl={max(0,dl)} trel={max(tv,tl)+tramp+3.3u} te=5n rsrc=1k
-+ hold=8u tstop={trel+160.7u}
++ hold=8u tdone=126.7u trail={trel+tdone+4*hold} tstop={trel+tdone+6*hold+0.3u}
 
 * supplies and mid-supply, ramping from 0
 VDD  vdd  0 PWL(0 0 {max(tv,1p)} 0 {tv+tramp} {vdd})
 VDDL vddl 0 PWL(0 0 {max(tl,1p)} 0 {tl+tramp} {vddl})
 VM   vm0  0 PWL(0 0 {max(tv,1p)} 0 {tv+tramp} {vdd/2})
+VIN  vi0  0 PWL(0 0 {max(tv,1p)} 0 {tv+tramp} {vdd/2} {trail} {vdd/2} {trail+10n} 0.3
++ {trail+hold} 0.3 {trail+hold+10n} {vdd-0.3})
 * IN and VMID come from a resistor-string DAC's tap (tislew_src: 10 kOhm, ~1 pF)
-XIN  vm0  in   tislew_src
+XIN  vi0  in   tislew_src
 XM   vm0  vmid tislew_src
 
 * clock and reset at VDDL levels through a real source impedance
@@ -43,6 +47,7 @@ XLN out far tislew_line
 .csparam trel = {trel}
 .csparam hold = {hold}
 .csparam tstop = {tstop}
+.csparam tdone = {tdone}
 
 .save v(in) v(out) v(done) v(srch) v(t4) v(t3) v(t2) v(t1) v(t0)
 
@@ -63,7 +68,13 @@ let w2a = t_done + 3*hold - 2.1u
 let w2b = t_done + 3*hold - 0.1u
 let w3a = t_done + 4*hold - 2.1u
 let w3b = t_done + 4*hold - 0.1u
+let w4a = t_done + 5*hold - 2.1u
+let w4b = t_done + 5*hold - 0.1u
+let w5a = t_done + 6*hold - 2.1u
+let w5b = t_done + 6*hold - 0.1u
 let vo = v(out)-v(in)
+meas tran o4 avg vo from=$&w4a to=$&w4b
+meas tran o5 avg vo from=$&w5a to=$&w5b
 meas tran o0 avg vo from=$&w0a to=$&w0b
 meas tran o1 avg vo from=$&w1a to=$&w1b
 meas tran o2 avg vo from=$&w2a to=$&w2b
@@ -113,10 +124,15 @@ let offset_kp1_mv = o2*1e3
 let offset_mv = abs(offset_signed_mv)
 let offset_untrimmed_signed_mv = o3*1e3
 let offset_untrimmed_mv = abs(offset_untrimmed_signed_mv)
+let offset_lo_signed_mv = o4*1e3
+let offset_hi_signed_mv = o5*1e3
+let offset_lo_mv = abs(offset_lo_signed_mv)
+let offset_hi_mv = abs(offset_hi_signed_mv)
 let rounds = (offset_mv le abs(offset_km1_mv)) and (offset_mv le abs(offset_kp1_mv))
-* the fixture must have stepped as planned and the channel must be in normal mode; if not,
-* no figure is printed and a measure outside the run fails, which voids the run
+* the fixture must have stepped as planned, in normal mode, and DONE must have risen when IN's
+* steps assume; if not, no figure is printed and a measure outside the run fails, which voids it
 let c_ok = (c_km1 eq e_km1) and (c_kp1 eq e_kp1) and (c_bal eq 16) and (s0 lt hl) and (s3 lt hl)
+let c_ok = c_ok and (abs(t_done - trel - tdone) lt 0.2u)
 if c_ok eq 0
   echo "trim: codes read back $&c_k $&c_km1 $&c_kp1 $&c_bal (SRCH $&s0 $&s3 V): not as planned"
   meas tran void_codes find v(out) at=-1u
@@ -133,6 +149,10 @@ else
   echo "rounds = $&rounds"
   echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
   echo "offset_untrimmed_signed_mv = $&offset_untrimmed_signed_mv"
+  echo "offset_lo_mv = $&offset_lo_mv"
+  echo "offset_hi_mv = $&offset_hi_mv"
+  echo "offset_lo_signed_mv = $&offset_lo_signed_mv"
+  echo "offset_hi_signed_mv = $&offset_hi_signed_mv"
 end
 .endc
 .end
