@@ -3,7 +3,7 @@
 Circuit: the trim DAC section of `circuits/tislew_input.sp`. Benches: `benches/trimdac.sp`
 (LSB and range), `benches/drift.sp` (the trim held from -20 C to 85 C), `benches/trim.sp` (the
 search on the transistors). Sweeps outside CI: `make sweep-drift`, `make sweep-trim`, recorded in
-`doc/sweeps.md`. Figures are on the schematic.
+`doc/sweeps.md`. Figures are on the schematic, from `signoff sim` runs of commit cebac7a, 2026-12-24.
 
 ## Circuit
 
