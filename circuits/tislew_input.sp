@@ -47,7 +47,7 @@ XM1 FTL INN SN VSS sg13_hv_nmos w=20u l=2u ng=2
 XM2 FTR INP SN VSS sg13_hv_nmos w=20u l=2u ng=2
 XMTN SN VBN VSS VSS sg13_hv_nmos w=6u l=4u
 * boost into the NMOS tail: 1:1 with the boost line's diode in tislew_boost
-XMTNB SN BN VSS VSS sg13_hv_nmos w=10u l=1u
+XMTNB SN BN VSS VSS sg13_hv_nmos w=5u l=1u
 
 * ---- PMOS input pair, tail 1.5 uA (3 units) ---------------------------------------------------
 * 80u/2u each: four times the NMOS width, so that with both tails (3 uA) at low input the
@@ -56,7 +56,7 @@ XMTNB SN BN VSS VSS sg13_hv_nmos w=10u l=1u
 XM3 FBL INN SP SP sg13_hv_pmos w=80u l=2u ng=8
 XM4 FBR INP SP SP sg13_hv_pmos w=80u l=2u ng=8
 XMTP SP VBP VDD VDD sg13_hv_pmos w=18u l=4u
-XMTPB SP BP VDD VDD sg13_hv_pmos w=20u l=1u
+XMTPB SP BP VDD VDD sg13_hv_pmos w=10u l=1u
 
 * ---- current switch: the pair that runs out of headroom hands its tail to the other (R4) ----
 * Low input: SN falls below VCN - VGS, XSWN conducts and its current, mirrored 1:1 by XSWPD/XSWPM,
@@ -78,6 +78,8 @@ XSWNM SN   swu  VSS VSS sg13_hv_nmos w=10u l=1u
 * than 1.2 costs slew: the surplus flows into GP against the tails' pull (1.5:1 lost 35%).
 XMPL  FTL VBP VDD VDD sg13_hv_pmos w=24u l=4u
 XMPR  FTR VBP VDD VDD sg13_hv_pmos w=24u l=4u
+* boost copies 2.4:1 (first cut, 2026-12-24; see design notes): a falling edge needs
+* the top sources to carry both tails' boost
 XMPLB FTL BP  VDD VDD sg13_hv_pmos w=24u l=1u ng=2
 XMPRB FTR BP  VDD VDD sg13_hv_pmos w=24u l=1u ng=2
 * PMOS cascodes: wide so that a boosted ~40 uA still leaves the top sources saturated.
@@ -88,11 +90,11 @@ XMCPR GP  VCP FTR VDD sg13_hv_pmos w=40u l=1u ng=4
 XMCNL YL  VCN FBL VSS sg13_hv_nmos w=20u l=1u ng=2
 XMCNR GN  VCN FBR VSS sg13_hv_nmos w=20u l=1u ng=2
 * bottom mirror, gate at YL through the cascode: carries ~2 uA; 8u/4u keeps the contract's
-* density. Boost sinks 1.2:1 at both fold nodes, as at the top.
+* density. Boost sinks 0.5:1: near VDD a larger copy pulled GN down while GP rose (R11).
 XMNL  FBL YL  VSS VSS sg13_hv_nmos w=8u l=4u
 XMNR  FBR YL  VSS VSS sg13_hv_nmos w=8u l=4u
-XMNLB FBL BN  VSS VSS sg13_hv_nmos w=12u l=1u
-XMNRB FBR BN  VSS VSS sg13_hv_nmos w=12u l=1u
+XMNLB FBL BN  VSS VSS sg13_hv_nmos w=2.5u l=1u
+XMNRB FBR BN  VSS VSS sg13_hv_nmos w=2.5u l=1u
 
 * ---- trim DAC: 31 steered units of I_u ~ 27 nA, plus the half-LSB element ----------------------
 * LSB = 2 I_u / Gm with Gm = (I_tn + I_tp) / (2 n UT): ~1.2 mV at tt (design review R3).

@@ -1,38 +1,37 @@
-* boost block bench (design review R6): tislew_boost alone, bias from the bench stub, IN held
-* at a level, OUT swept as a slow triangle from IN - 0.6 V to IN + 0.6 V and back (1.2 V in
-* 20 us each way, slow against the detectors). Reads the IN-OUT gap at which the rising
-* detector releases as OUT climbs towards IN, and the boost current in the BN line's diode
-* while each detector is on.
-* Loads: BN and BP carry the input block's mirror gates (as wire and gate capacitance here).
-.include $ROOT/benches/blocks/core_stub.inc
+* boost detector against the gap
+* tislew_boost on the channel's own bias, three copies with IN at 0.3 V, mid-supply and
+* VDD - 0.3 V; OUT = IN - gap, the gap swept slowly from -1.2 V to 1.2 V (DC). The line current
+* is read in the BP diode (the current that each tail receives); g_b is the total into both
+* tails (twice its slope), the figure that sets the boost loop's crossover.
 .include $ROOT/circuits/tislew_boost.sp
-.param vin={vdd/2}
 VDD vdd 0 {vdd}
-XB vdd 0 vbp vcp vcn vbn core_stub
+XB vdd 0 vbp vcp vcn vbn tislew_bias
+.nodeset v(vbn)=0.7 v(vbp)={vdd-0.8} v(vcn)=1.0 v(vcp)={vdd-1.15}
 VS  srch 0 0
 VSB srchb 0 {vdd}
-VIN in 0 {vin}
-VOUT out 0 PWL(0 {vin-0.6} 20u {vin+0.6} 40u {vin-0.6})
-XBO vdd 0 in out bn bp vbp vbn srch srchb tislew_boost
-CBN bn 0 0.3p
-CBP bp 0 0.5p
+VG g 0 0
+VI1 in1 0 0.3
+VI2 in2 0 {vdd/2}
+VI3 in3 0 {vdd-0.3}
+* bench stimulus: OUT = IN - gap
+EO1 out1 0 in1 g 1
+EO2 out2 0 in2 g 1
+EO3 out3 0 in3 g 1
+XBO1 vdd 0 in1 out1 bn1 bp1 vbp vbn srch srchb tislew_boost
+XBO2 vdd 0 in2 out2 bn2 bp2 vbp vbn srch srchb tislew_boost
+XBO3 vdd 0 in3 out3 bn3 bp3 vbp vbn srch srchb tislew_boost
 .control
 set num_threads=1
-save v(vdd) v(xbo.en) v(in) v(out) @n.xbo.xbnd.nsg13_hv_nmos[ids]
-tran 10n 40u
-let gap = v(in)-v(out)
-let hl = v(vdd)[0]/2
-* rising detector's release: the first fall of EN as OUT climbs towards IN
-meas tran t_r_off when v(xbo.en)=$&hl fall=1
-meas tran g_r_off find gap at=$&t_r_off
-let ib = abs(@n.xbo.xbnd.nsg13_hv_nmos[ids])
-meas tran ib_rise avg ib from=0.2u to=0.6u
-meas tran ib_fall avg ib from=19u to=21u
-let rise_off_mv = g_r_off*1e3
-let iboost_rise_ua = ib_rise*1e6
-let iboost_fall_ua = ib_fall*1e6
-echo "rise_off_mv = $&rise_off_mv"
-echo "iboost_rise_ua = $&iboost_rise_ua"
-echo "iboost_fall_ua = $&iboost_fall_ua"
+op
+print v(vbn) v(vbp)
+save v(g) @n.xbo1.xbpd.nsg13_hv_pmos[ids] @n.xbo2.xbpd.nsg13_hv_pmos[ids] @n.xbo3.xbpd.nsg13_hv_pmos[ids]
+save @n.xbo2.xbnd.nsg13_hv_nmos[ids] @n.xbo2.xbsd.nsg13_hv_nmos[ids]
+dc VG -1.2 1.2 5m
+let i1 = abs(@n.xbo1.xbpd.nsg13_hv_pmos[ids])
+let i2 = abs(@n.xbo2.xbpd.nsg13_hv_pmos[ids])
+let i3 = abs(@n.xbo3.xbpd.nsg13_hv_pmos[ids])
+let in2 = abs(@n.xbo2.xbnd.nsg13_hv_nmos[ids])
+let is2 = abs(@n.xbo2.xbsd.nsg13_hv_nmos[ids])
+wrdata boost_dc.txt i1 i2 i3 in2 is2
 .endc
 .end

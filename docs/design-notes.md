@@ -128,3 +128,30 @@ marked otherwise, from `signoff sim` runs of the named bench and corner.
   the preamp. Fix: 1u/2u, 1.5-2.0 mV.
 - Search logic: an Icarus d_cosim instance runs once per ngspice process, so a search cannot be
   repeated with alterparam and reset. The benches run everything in one transient.
+
+## Boost, second stage (branch wt-boost, first cut, schematic, tt only)
+
+- **The switched boost replaced by a continuous one.** circuits/tislew_boost.sp now has two
+  tail-less detectors (rising: NMOS; falling: PMOS), each a folded flipped follower copying OUT
+  into a node Y and a device A on IN whose source meets Y through 45 kOhm, summed into BS with a
+  0.75 uA dead zone and capped at 24 units (12 uA at tt) into BP and BN. No enable logic.
+  Boost block bench (benches/blocks/boost.sp, DC, tt): no current below a 0.3 V gap, then
+  up to 7.4 uA a tail at 1.2 V; largest slope 34 uS summed over both tails against the pairs'
+  ~35 uS (loop bench UGB 1.86 MHz into 10 pF x 2 pi x 3 pF).
+- **Operating point unsolvable with a detector of each type for each direction.** loop, tt:
+  "DC solution failed" (NaN everywhere, trouble with node in1) with four detectors; with OUT
+  forced, with either detector type alone, or with A's drains on the rails it converged; no
+  option (itl1, gmin, srcsteps, rshunt, reltol, noopiter) or nodeset helped. A ramped transient
+  of the same channel settled cleanly (OUT 0.6 mV from IN, no boost), so the DC state exists.
+  Cause not found. Kept: one detector a direction (the ones with A on IN); loop at tt then
+  converged (PM 67.6 deg line, 64.6 deg 10 pF). The steps bench starts from a 20 us supply ramp
+  because its operating point at IN = VDD - 0.3 V still failed.
+- **R11 latch gone at tt; the rising step now waits (open).** steps bench, tt, code 15: 3.0 ->
+  2.5 V ends at 2.4994 V (no latch), 10% of the step after 154 ns; but 0.3 -> 3.0 V waits
+  741 ns: GN falls to 0.08 V while GP stays at 2.7 V, both output devices off. Cause: the
+  folded cascode with its mirror on the bottom; in a rising step the right top cascode feeds
+  S_t - I_n (0.5 + 1.4 I_b with 2.4:1 copies, ~19 uA) into GP, more than the floating class-AB
+  control can pass to GN, so GP cannot fall. A falling step needs S_t >= I_n + I_p, a rising
+  one S_t ~ I_n: the top sources must follow the NMOS pair's actual current (its tail, its
+  boost and what the current switch hands over), not a fixed multiple of the line. 1.2:1 with
+  no bottom copies stopped on "timestep too small" at 50.5 us (the 3.0 -> 0.3 V step).
