@@ -3,7 +3,7 @@ tislew ramps of the input, into the line or into 10 pF
 .include $ROOT/benches/fixture.inc
 
 * tr: ramp time; line = 1 for the five-section line, 0 for 10 pF
-.param tr=1u line=1
+.param tr=1u line=1 online={line}
 .param ta=40u tb={ta+tr+10u} tstop={tb+tr+10u}
 .param vlo=0.3 vhi=2.7
 
@@ -18,7 +18,7 @@ XL vddl 0 t4 t3 t2 t1 t0 srch open tislew_logic_fixed srch=0 open=0
 
 X1 vdd 0 vddl in out out vmid t4 t3 t2 t1 t0 srch open cmp tislew
 XCB cmpb cmp vddl 0 sg13g2_buf_1
-.if (line == 1)
+.if (online == 1)
 XLN out far tislew_line
 .else
 C10 out 0 10p

@@ -1,5 +1,5 @@
 * tislew_boost: B3, the input-output time-difference boost
-.subckt tislew_boost VDD VSS IN OUT BN BP VBP VBN SRCH SRCHB
+.subckt tislew_boost VDD VSS IN OUT BN BPR BPF VBP VBN SRCH SRCHB
 
 * Two detectors, one for each direction, none with a tail. Each copies OUT into a
 * low-impedance node Y with a folded flipped follower (F, with 0.2 uA from I; C folds F's surplus
@@ -25,22 +25,29 @@ XFPI PFP VBN VSS VSS sg13_hv_nmos w=0.8u l=4u
 XFPC DFP VBN PFP VSS sg13_hv_nmos w=10u l=1u
 XFPK DFP VBP VDD VDD sg13_hv_pmos w=1.2u l=4u
 XFPS YFP DFP VDD VDD sg13_hv_pmos w=8u l=0.5u
-XFPA BS IN XFP VDD sg13_hv_pmos w=4u l=2u
+XFPA BSF IN XFP VDD sg13_hv_pmos w=4u l=2u
 XFPR XFP YFP VSS rppd w=0.5u l=86u
 
-* both into BS
+* rising line: the rising detector's current mirrored into BSR
 XDSD DS  DS  VDD VDD sg13_hv_pmos w=4u l=0.5u
-XDSM BS  DS  VDD VDD sg13_hv_pmos w=4u l=0.5u
-XBSD BS  BS  VSS VSS sg13_hv_nmos w=2u l=0.5u
-* dead zone: the first 0.75 uA of the sum (1.5 units) goes to VSS, not into the lines
-XBST BS  VBN VSS VSS sg13_hv_nmos w=3u l=4u
-* search holds the sum at zero
-XBSO BS  SRCH VSS VSS sg13_hv_nmos w=1u l=0.45u
+XDSM BSR DS  VDD VDD sg13_hv_pmos w=4u l=0.5u
+XBRD BSR BSR VSS VSS sg13_hv_nmos w=2u l=0.5u
+XBRT BSR VBN VSS VSS sg13_hv_nmos w=3u l=4u          ; dead zone, the first 0.75 uA
+XBRO BSR SRCH VSS VSS sg13_hv_nmos w=1u l=0.45u      ; held off in search
+XBPRD BPR BPR VDD VDD sg13_hv_pmos w=10u l=1u
+XBRM BPR BSR brl VSS sg13_hv_nmos w=2u l=0.5u
+XBRL brl VBN VSS VSS sg13_hv_nmos w=96u l=4u ng=8   ; cap 48 units, 24 uA at tt
 
-* into the lines 1:1, capped at 24 units (12 uA at tt)
-XBPD BP  BP  VDD VDD sg13_hv_pmos w=10u l=1u
-XBSM BP  BS  bl  VSS sg13_hv_nmos w=2u l=0.5u
-XBLM bl  VBN VSS VSS sg13_hv_nmos w=48u l=4u ng=4
-XBPM BN  BP  VDD VDD sg13_hv_pmos w=10u l=1u
+* falling line: the falling detector pushes into BSF
+XBFD BSF BSF VSS VSS sg13_hv_nmos w=2u l=0.5u
+XBFT BSF VBN VSS VSS sg13_hv_nmos w=3u l=4u
+XBFO BSF SRCH VSS VSS sg13_hv_nmos w=1u l=0.45u
+XBPFD BPF BPF VDD VDD sg13_hv_pmos w=10u l=1u
+XBFM BPF BSF bfl VSS sg13_hv_nmos w=4u l=0.5u
+XBFL bfl VBN VSS VSS sg13_hv_nmos w=96u l=4u ng=8
+
+* both lines into the NMOS line BN
+XBNR BN  BPR VDD VDD sg13_hv_pmos w=10u l=1u
+XBNF BN  BPF VDD VDD sg13_hv_pmos w=10u l=1u
 XBND BN  BN  VSS VSS sg13_hv_nmos w=5u l=1u
 .ends tislew_boost

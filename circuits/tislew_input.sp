@@ -14,7 +14,7 @@
 * truncating (design review R2).
 *
 * Ports: VDD VSS IN FB VMID BN BP GP GN VBP VCP VCN VBN SRCH SRCHB OPEN OPENB T4..T0 T4B..T0B
-.subckt tislew_input VDD VSS IN FB VMID BN BP GP GN VBP VCP VCN VBN SRCH SRCHB OPEN OPENB
+.subckt tislew_input VDD VSS IN FB VMID BN BPR BPF GP GN VBP VCP VCN VBN SRCH SRCHB OPEN OPENB
 + T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B
 
 * ---- OPEN acts only with SRCH, decoded here on the 3.3 V side (design review R8) ------------
@@ -56,7 +56,8 @@ XMTNB SN BN VSS VSS sg13_hv_nmos w=5u l=1u
 XM3 FBL INN SP SP sg13_hv_pmos w=80u l=2u ng=8
 XM4 FBR INP SP SP sg13_hv_pmos w=80u l=2u ng=8
 XMTP SP VBP VDD VDD sg13_hv_pmos w=18u l=4u
-XMTPB SP BP VDD VDD sg13_hv_pmos w=10u l=1u
+XMTPR SP BPR VDD VDD sg13_hv_pmos w=10u l=1u
+XMTPF SP BPF VDD VDD sg13_hv_pmos w=10u l=1u
 
 * ---- current switch: the pair that runs out of headroom hands its tail to the other (R4) ----
 * Low input: SN falls below VCN - VGS, XSWN conducts and its current, mirrored 1:1 by XSWPD/XSWPM,
@@ -68,6 +69,17 @@ XSWPM SP   swd  VDD VDD sg13_hv_pmos w=20u l=1u
 XSWP  swu  VCP  SP  VDD sg13_hv_pmos w=20u l=1u
 XSWND swu  swu  VSS VSS sg13_hv_nmos w=10u l=1u
 XSWNM SN   swu  VSS VSS sg13_hv_nmos w=10u l=1u
+* the handed-over tail also reaches the fold sources of the pair that takes it, 1.2:1 like the
+* boost copies: near VDD the NMOS pair carries both tails and both boosts, and top sources
+* sized for one tail's boost let its fold node collapse and the output latch at VDD (R11)
+XSWNF sfp  swu  VSS VSS sg13_hv_nmos w=10u l=1u
+XSFPD sfp  sfp  VDD VDD sg13_hv_pmos w=20u l=1u
+XSFPL FTL  sfp  VDD VDD sg13_hv_pmos w=24u l=1u
+XSFPR FTR  sfp  VDD VDD sg13_hv_pmos w=24u l=1u
+XSWPF sfn  swd  VDD VDD sg13_hv_pmos w=20u l=1u
+XSFND sfn  sfn  VSS VSS sg13_hv_nmos w=10u l=1u
+XSFNL FBL  sfn  VSS VSS sg13_hv_nmos w=12u l=1u
+XSFNR FBR  sfn  VSS VSS sg13_hv_nmos w=12u l=1u
 
 * ---- folded-cascode summing stage --------------------------------------------------------------
 * Top sources 2.0 uA each (4 units): at least the whole NMOS tail (1.5 uA) plus 0.5 uA left for
@@ -78,10 +90,10 @@ XSWNM SN   swu  VSS VSS sg13_hv_nmos w=10u l=1u
 * than 1.2 costs slew: the surplus flows into GP against the tails' pull (1.5:1 lost 35%).
 XMPL  FTL VBP VDD VDD sg13_hv_pmos w=24u l=4u
 XMPR  FTR VBP VDD VDD sg13_hv_pmos w=24u l=4u
-* boost copies 2.4:1 (first cut, 2026-12-24; see design notes): a falling edge needs
-* the top sources to carry both tails' boost
-XMPLB FTL BP  VDD VDD sg13_hv_pmos w=24u l=1u ng=2
-XMPRB FTR BP  VDD VDD sg13_hv_pmos w=24u l=1u ng=2
+XMPLR FTL BPR VDD VDD sg13_hv_pmos w=12u l=1u  ; 1.2:1 with the rising line's diode
+XMPRR FTR BPR VDD VDD sg13_hv_pmos w=12u l=1u
+XMPLF FTL BPF VDD VDD sg13_hv_pmos w=24u l=1u ng=2  ; 2.4:1 with the falling line's
+XMPRF FTR BPF VDD VDD sg13_hv_pmos w=24u l=1u ng=2
 * PMOS cascodes: wide so that a boosted ~40 uA still leaves the top sources saturated.
 XMCPL YL  VCP FTL VDD sg13_hv_pmos w=40u l=1u ng=4
 XMCPR GP  VCP FTR VDD sg13_hv_pmos w=40u l=1u ng=4
@@ -90,11 +102,11 @@ XMCPR GP  VCP FTR VDD sg13_hv_pmos w=40u l=1u ng=4
 XMCNL YL  VCN FBL VSS sg13_hv_nmos w=20u l=1u ng=2
 XMCNR GN  VCN FBR VSS sg13_hv_nmos w=20u l=1u ng=2
 * bottom mirror, gate at YL through the cascode: carries ~2 uA; 8u/4u keeps the contract's
-* density. Boost sinks 0.5:1: near VDD a larger copy pulled GN down while GP rose (R11).
+* density. Boost sinks 1.2:1, as at the top.
 XMNL  FBL YL  VSS VSS sg13_hv_nmos w=8u l=4u
 XMNR  FBR YL  VSS VSS sg13_hv_nmos w=8u l=4u
-XMNLB FBL BN  VSS VSS sg13_hv_nmos w=2.5u l=1u
-XMNRB FBR BN  VSS VSS sg13_hv_nmos w=2.5u l=1u
+XMNLB FBL BN  VSS VSS sg13_hv_nmos w=6u l=1u  ; 1.2:1 with BN's diode
+XMNRB FBR BN  VSS VSS sg13_hv_nmos w=6u l=1u
 
 * trim DAC
 * Code k steers k units to A (FBL) and 31-k to B (FBR); one fixed unit on B balances the DAC at

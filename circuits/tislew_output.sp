@@ -20,20 +20,22 @@ XMON OUT GN VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
 * ---- floating class-AB control between GP and GN ----------------------------------------------
 * Each carries about half of the right fold branch (~0.6 uA); the same density as its replica
 * in the stacks below.
-XABP GP VABP GN VDD sg13_hv_pmos w=3u l=2u
-XABN GN VABN GP VSS sg13_hv_nmos w=1u l=2u
+* Wide, at low density, because in a boosted step one of them carries the fold's surplus from
+* GP to GN (tens of uA); at 1u the NMOS held GP up and the rising step stalled.
+XABP GP VABP GN VDD sg13_hv_pmos w=9u l=2u
+XABN GN VABN GP VSS sg13_hv_nmos w=3u l=2u
 
 * ---- class-AB bias stacks, 0.4 uA each ---------------------------------------------------------
 * NMOS stack: replica of the output NMOS at 1/25 (0.96u/0.45u) under a replica of XABN;
 * VABN = VGS(MON replica) + VGS(XABN replica), so GN sits at the replica's VGS and MON carries
 * 25 x 0.4 uA. 0.4 uA comes from VBP (0.8 unit).
 XQN1 VABN VBP VDD  VDD sg13_hv_pmos w=4.8u  l=4u
-XQN2 VABN VABN qn  VSS sg13_hv_nmos w=0.67u l=2u
+XQN2 VABN VABN qn  VSS sg13_hv_nmos w=2u l=2u
 XQN3 qn   qn   VSS VSS sg13_hv_nmos w=0.96u l=0.45u
 * PMOS stack: replica of the output PMOS at 1/25 (3.2u/0.45u) over a replica of XABP;
 * 0.4 uA from VBN (0.8 unit).
 XQP1 VABP VBN VSS  VSS sg13_hv_nmos w=1.6u  l=4u
-XQP2 VABP VABP qp  VDD sg13_hv_pmos w=2u    l=2u
+XQP2 VABP VABP qp  VDD sg13_hv_pmos w=6u    l=2u
 XQP3 qp   qp   VDD VDD sg13_hv_pmos w=3.2u  l=0.45u
 
 * ---- Miller compensation with nulling resistors -------------------------------------------------
