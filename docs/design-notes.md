@@ -153,7 +153,7 @@ Detail and per-corner tables: notes-dac.md.
 - Search logic: an Icarus d_cosim instance runs once per ngspice process, so a search cannot be
   repeated with alterparam and reset. The benches run everything in one transient.
 
-## Boost, second stage (branch wt-boost, first cut, schematic, tt only)
+## Boost, second stage (schematic)
 
 - **The switched boost replaced by a continuous one.** circuits/tislew_boost.sp now has two
   tail-less detectors (rising: NMOS; falling: PMOS), each a folded flipped follower copying OUT
@@ -179,3 +179,31 @@ Detail and per-corner tables: notes-dac.md.
   one S_t ~ I_n: the top sources must follow the NMOS pair's actual current (its tail, its
   boost and what the current switch hands over), not a fixed multiple of the line. 1.2:1 with
   no bottom copies stopped on "timestep too small" at 50.5 us (the 3.0 -> 0.3 V step).
+- **The falling step slewed at 2.7 V/us (binding row 4 V/us).** Channel bench, commit with the
+  first cut's detectors, fold copies back at 1.2:1 top and bottom and the current switch's
+  hand-over copied into the fold sources: R11 gone at tt, ss_cold and ff_hot (function rows
+  0.08 / 0.24 / 0.28 mV), rising slew 6.3 / 5.6 / 5.3 V/us, falling 2.7 / 3.3 / 3.3 V/us.
+  Cause: in a falling step the NMOS pair steers to the left fold node, so the bottom mirror,
+  fed from the left branch, collapses and the right bottom cascode cuts off; the Miller current
+  is then only the top source (static plus 1.2 times the boost), about one boost's worth where
+  a rising step gets both. A falling step needs the top sources to carry both pairs' tails, a
+  rising one only the NMOS pair's. Fix: the boost in two lines, rising (BPR) and falling (BPF),
+  each with its own dead zone and cap; the top fold copies are 1.2:1 on the rising line and
+  2.4:1 on the falling one, the bottom copies 1.2:1 on BN (both). A single line at 2.4:1
+  (tried first) gave 3.9 V/us falling at tt but 2.4 V/us rising at ff_hot.
+- **The rising step stalled with the surplus of the top sources.** Same attempt: at 2.4:1 on
+  one line the right top cascode pushes the fold's surplus into GP, and the floating class-AB
+  NMOS (1u/2u) could not pass it to GN. Fix: the floating pair and its replicas three times
+  wider at the same density (quiescent unchanged); with it the rising slew at tt went from 6.3
+  to 7.6 V/us on one line.
+- **Large-signal overshoot into 10 pF of about 0.1 V (own rows, open).** step10p, 0.3 V to
+  VDD - 0.3 V and back into 10 pF and 1 MOhm, three attempts, each at tt, ss_cold, ff_hot:
+  (1) the detectors' follower bias at 0.2 / 0.1 uA: 74-92 mV rising, 94-121 mV falling, three
+  swings, slew into the line 7.6-9.7 rising and 5.4-7.1 V/us falling; (2) that bias four times
+  larger with the sensing devices a quarter as wide (same threshold): 5-17 mV, but the boost
+  weakened and the rising slew fell to 2.6-3.5 V/us; (3) the bias doubled with the sensing
+  devices as in (1): 15-102 mV rising, 77-116 mV falling, slew as in (1). Without any boost
+  the base amplifier overshoots 18 mV rising and 1.6 mV falling, so the overshoot is the boost
+  loop's (design review P1): the boost fades only as the gap falls through its 0.3 V
+  threshold, behind the detectors' slow followers. Kept: (1), for the binding slew rows.
+
