@@ -116,5 +116,5 @@ sweep-drift:
 	  $(SWEEP_DRIFT)/drift_fit.txt | tee -a $(SWEEP_DRIFT)/drift_fit.txt
 
 sweep-trim: sar-step
-	signoff sim $(CONFIG) trim --corner tt,ss_cold --samples 30 --seed 2 -j 2 --out $(SWEEP_TRIM) \
+	signoff sim $(CONFIG) trim --corner tt,ss_cold --samples 30 --seed 2 -j $(JOBS) --out $(SWEEP_TRIM) \
 	  | tee $(SWEEP_TRIM).log

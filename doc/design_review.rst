@@ -1,43 +1,173 @@
-Second review of the plan: cases
-================================
+Design review
+=============
 
-Cases from a second reading of the plan and the specification (the project's issue "Cases from
-a second review of the plan"). Each case that held for the plan is entered here in brief, with
-what the project did about it. The first review's findings R1-R10 are in the review table,
-docs/review.md.
+The plan was reviewed before design work by readers who had no part in it, then read a second
+time, and the first landing was simulated and reviewed again, with a last reading of the plan's
+second stage. Each fault is a row below: the failing case, its severity, the fix (or the reason
+for none) and the test or run that covers it. R1-R10 come from the review of the plan, S1 and
+S2 from its second reading, R11-R18 from the first landing's simulations, P1-P5 from the review
+of the second stage.
 
-1. The trim is held while the DAC's step grows with temperature
-----------------------------------------------------------------
+Runs named in the table:
 
-The search runs once at start-up and the code is then held. The DAC's step (LSB = 2 I_u / gm,
-with the unit current and the tails from the same self-biased reference and the pairs in weak
-inversion) is proportional to absolute temperature, while a threshold mismatch of the input
-pairs is nearly constant in millivolts. A channel trimmed cold therefore over-corrects when hot
-by the code's correction times the step's growth (about 1.4 from -20 C to 85 C).
+- run A: sign-off run of commit 8b05a6b in ``.ci/run`` on a clean clone (schematic, first landing).
+- run B: ``signoff sim signoff/tislew.toml channel loop quiescent dc startup trimdac step10p ramp
+  --corner tt,ss_cold,ff_hot`` on commit 2724037 (schematic, the second-stage circuit).
+- run C: the sign-off run of the README's results table (extracted core).
+- block sims: ``make block BENCH=x CORNER=y`` or ``signoff sim`` of one bench at one corner,
+  commit named in the row. Sweeps outside CI are recorded in ``doc/sweeps.md``.
 
-The case held: the step is PTAT in this design too (LSB 1.00 mV at ss_cold, 1.24 mV at tt,
-1.38 mV at ff_hot, dc bench). The project's configuration has a row for it, ``trim_drift``
-(bench ``benches/drift.sp``): the five search decisions are made at DC at -20 C on a mismatch
-sample, the code is held, and the offset is read at 85 C; limit 1.0 mV, ten fixed-seed samples
-at typical process and supply. With the first, wrong half-LSB element (a quarter LSB, see the
-design notes) one of three samples gave 1.55 mV at 85 C; with the element corrected, the ten
-samples of the sign-off run of commit 8b05a6b stay within the limit (worst 0.90 mV, sample 5;
-README's results table), so the drift of these samples fits inside the rounding margin, with
-little to spare. The structural fix named by the
-case, a unit current that tracks gm (a temperature-flat step), is not built: larger offsets
-than these samples' would still drift past the limit.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
 
-2. Nothing ties rst_n to the amplifier supply
----------------------------------------------
-
-The search logic waits a fixed number of cycles after its reset is released. If the reset is
-released when the logic supply is good but the amplifier supply is still ramping, the first
-decisions can be taken before the bias has settled, and a wrong bit is then held.
-
-The case held for the plan as written. The channel's interface now states the rule: rst_n stays
-low until both VDD and VDDL are within their ranges (README, "Interface"). The trim and channel
-benches release rst_n only after the later of the two supply ramps. The project's row
-``supply_order`` runs the trim bench with VDDL ramped 50 us before VDD and 50 us after it, rst_n
-released 3.3 us after the later ramp: in both orders the search finds the same code as with
-the supplies together (code 15, 0.61 mV in both orders at tt, schematic, sign-off run of commit
-8b05a6b).
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - 0.3 to 2.7 V step: the boosted tail collapses its fold node and the cascode cuts off;
+       1-2 V/us.
+     - major
+     - Boost mirrored into the tails and into the fold sources of both sides. Second stage:
+       the fold sources follow what their pair carries (R11, P2).
+     - Channel slew rows at every corner (run B: 7.6-9.7 V/us rising, 5.3-7.1 V/us falling);
+       core block bench prints the cascode currents and the Miller current (``doc/sweeps.md``).
+   * - R2
+     - A constant half-step leaves the search truncating; residual up to 1 LSB.
+     - major
+     - One unit added to node B only while SRCH = 1.
+     - Trim bench prints the offset at k, k-1, k+1 and ``rounds`` (offset row, 30 samples).
+   * - R3
+     - A PTAT LSB cannot hold the window over temperature.
+     - major
+     - Range measured from the balance code; LSB 1.0-1.45 mV; the step's temperature law
+       set by the drift bench (R15, P4).
+     - trimdac at the corners (run B: 1.21 / 1.30 / 1.21 mV) and at the crossings
+       (``doc/sweeps.md``).
+   * - R4
+     - Near the rails one input pair carries gm alone.
+     - minor
+     - Current switch hands the idle tail over. gm at 0.3 V is still 1.16-1.18 times lower than
+       at mid-supply (plan: within 15%); the rows it feeds are met.
+     - dc bench ``gm_ratio_lo`` (run B: 1.171 / 1.158 / 1.185); listed in ``signoff/pending``
+       (gm-flat).
+   * - R5
+     - Phase margin with 10 pF near 50 degrees.
+     - major
+     - rppd nulling resistors, Cc 2 x 1.5 pF, output quiescent 10-12 uA.
+     - loop bench (run B: 66.1 / 67.7 / 63.3 deg with 10 pF); extracted core: core_pm_10p.
+   * - R6
+     - Detectors on IN load the 10 kOhm source; threshold unbounded.
+     - major
+     - Detectors sense IN and OUT on gates only; threshold against a bias current (0.3 V at
+       tt). IN draws 4.2-4.6 nA at DC in the dc bench, above the plan's 1 nA (46 uV on
+       10 kOhm), cause not established.
+     - dc bench ``in_na`` (run B); boost block bench (``doc/sweeps.md``); listed (in-current).
+   * - R7
+     - A latching down-shifter freezes CMP across the search.
+     - major
+     - Non-latching preamp, tail on only in search.
+     - lsdn block bench at 12 corners (``docs/notes-ls.md``); crossings (``doc/sweeps.md``).
+   * - R8
+     - Up-shifter fails at slow NMOS, fast PMOS, cold; random power-up state.
+     - major
+     - Pull-ups limited from B1; OPEN decoded with SRCH; Y = 0 at power-up.
+     - lsup block bench at ls_sf and ls_fs; supply_order row.
+   * - R9
+     - The search could start before the bias settles.
+     - major
+     - 40-cycle wait; rst_n released after both supplies (interface rule).
+     - trim and channel benches release rst_n after the later ramp; supply_order row. The logic
+       bench that checks the wait is not built (listed).
+   * - R10
+     - CI time grows past its budget.
+     - minor
+     - Per-bench budgets; the trim bench stops once its windows are read.
+     - CI's per-bench times in the README.
+   * - S1
+     - The trim is held while a PTAT step grows with temperature: a channel trimmed cold
+       over-corrects when hot.
+     - major
+     - The unit current mixes a PTAT part with one falling with temperature (R15).
+     - trim_drift row on 30 samples; ``make sweep-drift`` on 100 (``doc/sweeps.md``).
+   * - S2
+     - Nothing ties rst_n to the amplifier supply.
+     - major
+     - Interface rule: rst_n low until VDD and VDDL are in range.
+     - supply_order row (VDDL 50 us before and after VDD).
+   * - R11
+     - tt, code 15, line: IN 3.0 to 2.5 V latches OUT at VDD (also ss_cold, ff_hot). Near the
+       top rail the NMOS pair carries both tails and both boosts, more than the fold sources.
+     - critical
+     - The current switch's hand-over is copied into the fold sources of the pair that takes
+       it, 1.2:1; falling boost line into the top sources at 2.4:1.
+     - Channel bench, longer pattern with 0.5 V steps from both rails, every corner (run B:
+       function 0.02 / 0.02 / 0.21 mV).
+   * - R12
+     - The switched boost makes a sawtooth of 1-2 us ramps (0.45-0.65 V peak to peak).
+     - major
+     - Continuous detectors, no enable logic: the boost turns on once a ramp.
+     - ramp bench, own rows: ``ramp_boost_count`` met (at most one turn-on a ramp at every
+       corner); ``ramp_ripple`` missed (run B: up to 0.35 V about the fitted line on 1-2 us
+       ramps), listed.
+   * - R13
+     - The falling edge waits 0.22 us before the boost acts.
+     - major
+     - Continuous detectors. The 50 ns budget is not met: 120-209 ns to 10% of the step, worst
+       on 0.5 V steps leaving a rail, where the detector's follower is clipped.
+     - Channel bench prints each step's delay (own row ``boost_delay``, run B), listed.
+   * - R14
+     - The boost rings 10 pF: 86 mV undershoot, three swings.
+     - major
+     - Three attempts recorded in the design notes; the kept design overshoots 74-121 mV with
+       three swings, against 18 mV and 1.6 mV with the boost held off.
+     - step10p bench, own rows ``overshoot_*`` (run B), listed.
+   * - R15
+     - The PTAT step fails the drift limit on 4 of 100 samples.
+     - major
+     - Step temperature ratio 1.04 from -20 C to 85 C at tt.
+     - drift bench: 0.006 mV per code on CI's 30 samples; 100 samples all met, worst 0.635 mV.
+   * - R16
+     - Without mismatch the search leaves half an LSB.
+     - minor
+     - One fixed unit on B: the DAC balances on code 16.
+     - trimdac ``offset_balance_mv`` (run B: 0.008 / 0.005 / 0.061 mV); supply_order row
+       (no mismatch, 0.017 mV).
+   * - R17
+     - Benches stop on 'timestep too small' where the boost snaps.
+     - major
+     - Continuous boost.
+     - Every bench of run B ran through; crossings in ``doc/sweeps.md`` (fs_cold recorded there).
+   * - R18
+     - Offset before trim and the single-pair offsets are printed by no bench.
+     - minor
+     - The trim bench prints them (balance code, mid-supply, 0.3 V and VDD - 0.3 V).
+     - Recorded as goals of the sign-off run (run C).
+   * - P1
+     - The boost's own loop is not bounded; ramps and light loads ring.
+     - major
+     - g_b at most the pairs' gm (34 uS at tt against about 35 uS). Ringing remains (R14).
+     - boost block bench (g_b); ramp and step10p rows, listed.
+   * - P2
+     - dV(GP)/dt measures the wrong node.
+     - minor
+     - Compare the Miller current Cc d(OUT - GP)/dt + Cc d(OUT - GN)/dt with
+       I_tail + 2 I_boost.
+     - core block bench at three corners (``doc/sweeps.md``).
+   * - P3
+     - A half-unit does not balance the DAC on a code.
+     - minor
+     - One full unit; range from the balance code.
+     - trimdac rows at every corner.
+   * - P4
+     - A step flat within 10% still allows R15's drift.
+     - major
+     - The step tracks the offset's own temperature ratio.
+     - drift bench slope (0.006 mV per code, limit of the plan 0.04).
+   * - P5
+     - The CI budget was not recomputed.
+     - minor
+     - Drift keeps its DC search; CI prints each bench's time.
+     - CI time in the README (run C).
