@@ -4,8 +4,8 @@ tislew channel, start-up search then the gray-level pattern on the line
 .include $ROOT/benches/sar_io.inc
 
 * rst_n is released 3.3 us after both supplies are in range, 0.7 us before a clock edge
-.param tramp=100u trel=103.3u te=5n rsrc=1k
-.param tp0=235u tl=10u tei=10n
+.param tramp=20u trel=23.3u te=5n rsrc=1k
+.param tp0=155u tl=10u tei=10n
 .param vm={vdd/2}
 .param vl0={vm}  vl1=0.3  vl2=2.7  vl3=0.3  vl4=1.50  vl5=1.51  vl6=0.2  vl7={vdd-0.2}
 .param vl8={vdd-0.3}  vl9={vdd-0.8}  vl10={vdd-0.3}  vl11={vdd-0.4}  vl12={vdd-0.3}

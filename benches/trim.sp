@@ -16,7 +16,7 @@
 * dl: start of the VDDL ramp less the start of the VDD ramp (0: together; -50u: VDDL 50 us
 * before VDD; 50u: VDDL 50 us after). RSTN is released 3.3 us after the later ramp ends.
 .param dl=0
-.param tramp=100u tv={max(0,-dl)} tl={max(0,dl)} trel={max(tv,tl)+tramp+3.3u} te=5n rsrc=1k
+.param tramp=20u tv={max(0,-dl)} tl={max(0,dl)} trel={max(tv,tl)+tramp+3.3u} te=5n rsrc=1k
 + hold=8u tdone=126.7u trail={trel+tdone+4*hold} tstop={trel+tdone+6*hold+0.3u}
 
 * supplies and mid-supply, ramping from 0
