@@ -12,9 +12,4 @@ XIN VDD VSS IN FB VMID BN BP GP GN VBP VCP VCN VBN SRCH SRCHB OPEN OPENB
 + T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B tislew_input
 XBO VDD VSS IN OUT BN BP VBP VBN SRCH SRCHB tislew_boost
 XOU VDD VSS GP GN OUT VBP VBN tislew_output
-* estimated wire loads of the long lines between the three blocks (schematic only)
-XCW1 BN VSS cparasitic c=10f
-XCW2 BP VSS cparasitic c=10f
-XCW3 GP VSS cparasitic c=10f
-XCW4 GN VSS cparasitic c=10f
 .ends tislew_core

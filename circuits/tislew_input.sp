@@ -157,12 +157,4 @@ XSB4 FBR T4B d4 VSS sg13_hv_nmos w=1u l=0.45u
 XUH  dh dref VDD VDD sg13_hv_pmos w=0.5u l=50u
 XSHB FBR SRCH  dh VSS sg13_hv_nmos w=1u l=0.45u
 XSHD VSS SRCHB dh VSS sg13_hv_nmos w=1u l=0.45u
-
-* ---- estimated wire loads (schematic only; the drawn core replaces them) ----------------------
-XCW1 FTL VSS cparasitic c=5f
-XCW2 FTR VSS cparasitic c=5f
-XCW3 FBL VSS cparasitic c=8f
-XCW4 FBR VSS cparasitic c=8f
-XCW5 SN  VSS cparasitic c=5f
-XCW6 SP  VSS cparasitic c=5f
 .ends tislew_input

@@ -42,9 +42,4 @@ XCCP ccp GP  cap_cmim w=31.6u l=31.6u
 XRZP OUT ccp VSS rppd w=1u l=8u
 XCCN ccn GN  cap_cmim w=31.6u l=31.6u
 XRZN OUT ccn VSS rppd w=1u l=8u
-
-* ---- estimated wire loads (schematic only) -----------------------------------------------------
-XCW1 GP  VSS cparasitic c=10f
-XCW2 GN  VSS cparasitic c=10f
-XCW3 OUT VSS cparasitic c=20f
 .ends tislew_output
