@@ -83,3 +83,14 @@ channel-plot: sar
 
 test-plot:
 	python3 -m pytest -q tests/test_plot_channel.py
+
+# ---- drawn core ---------------------------------------------------------------------------
+# (section owned by the layout work; targets: layout, layout-rules, layout-png)
+# layout/tislew_core.py places the kit's PCells (library SG13_dev) for tislew_core and writes
+# build/gds/tislew_core.gds; signoff/tislew_core.toml judges it (DRC, LVS, core_pm_10p).
+PYTHON_EXE ?= python3
+CORE_GDS := build/gds/tislew_core.gds
+
+.PHONY: layout layout-rules layout-png
+layout:
+	$(PYTHON_EXE) layout/tislew_core.py $(CORE_GDS)
