@@ -23,31 +23,33 @@ TOP = "tislew_core"
 # and type that no other entry names.
 ROWS = [
     [["XBO.XRA", "XBO.XRB", "XBO.XRT", "XBO.XRTB", "XBO.XRS", "XBO.XFMD", "XBO.XFMO", "XBO.XFN",
-      "XBO.XBSW", "XBO.XBLM", "XBO.XBND", "*XBO.nmos"],
+      "*XBO.nmos"],
      [("cc", "dABBAd", "XIN.XM1", "XIN.XM2", "guard"), "XIN.XMTN", "XIN.XMTNB"],
-     [("cc", "ABBA", "XIN.XSWND", "XIN.XSWNM"), "XIN.XSWN"],
+     ["XIN.XSWN", ("cc", "ABBA", "XIN.XSWND", "XIN.XSWNM")],
      ["XOU.XQN2", "XOU.XQN3", "XOU.XQP1", "XOU.XABN", "*XOU.nmos", "XOU.XMON"]],
-    [["XIN.XDN1", "XIN.XDN2", "XIN.XDN3", "XIN.XTA1", "XIN.XTB1", "XIN.XTC1", "XIN.XTD1",
-      "XBO.XI1N", "XBO.XN1A", "XBO.XN1B", "XBO.XN2A", "XBO.XN2B"],
+    [["XBO.XBSW", "XBO.XBLM", "XBO.XBND", "XIN.XDN1", "XIN.XDN2", "XIN.XDN3", "XIN.XTA1",
+      "XIN.XTB1", "XIN.XTC1", "XIN.XTD1", "XBO.XI1N", "XBO.XN1A", "XBO.XN1B", "XBO.XN2A",
+      "XBO.XN2B"],
      ["XIN.XDMS", "XIN.XSA0", "XIN.XSB0", "XIN.XSA1", "XIN.XSB1", "XIN.XSA2", "XIN.XSB2",
       "XIN.XSA3", "XIN.XSB3", "XIN.XSA4", "XIN.XSB4", "XIN.XSHB", "XIN.XSHD", "*XIN.nmos"],
      [("cc", "ABCDDCBA", "XIN.XMNL", "XIN.XMNR", "XIN.XMNLB", "XIN.XMNRB"),
       ("cc", "ABBA", "XIN.XMCNL", "XIN.XMCNR")],
      ["XOU.XRZP", "XOU.XRZN", "*XOU.rppd"]],
-    [["XIN.XDP1", "XIN.XDP2", "XIN.XDP3", "XIN.XTA2", "XIN.XTB2", "XIN.XTC2", "XIN.XTD2",
-      "XBO.XI1P", "XBO.XN1P", "XBO.XN1Q", "XBO.XN2P", "XBO.XN2Q"],
-     [("dac", r"XIN\.XU", "XIN.XDMD")],
+    [[("dac", r"XIN\.XU", "XIN.XDMD")],
      [("caps", "XOU.XCCP", "XOU.XCCN")]],
-    [["XBO.XRMD", "XBO.XRMO", "XBO.XRP", "XBO.XFA", "XBO.XFB", "XBO.XFT", "XBO.XFTB", "XBO.XFS",
-      ("cc", "ABBA", "XBO.XBPD", "XBO.XBPM"), "*XBO.pmos"],
-     [("cc", "dABBAABBAABBAABBAd", "XIN.XM3", "XIN.XM4", "guard"), "XIN.XMTP", "XIN.XMTPB",
-      ("cc", "ABBA", "XIN.XSWPD", "XIN.XSWPM"), "XIN.XSWP"],
+    [[("cc", "dABBAd", "XIN.XM3", "XIN.XM4", "guard"), "XIN.XMTP", "XIN.XMTPB"],
      [("cc", "ABCDDCBA", "XIN.XMPL", "XIN.XMPR", "XIN.XMPLB", "XIN.XMPRB"),
       ("cc", "ABBAABBA", "XIN.XMCPL", "XIN.XMCPR"), "*XIN.pmos"],
      ["XOU.XABP", "XOU.XQN1", "XOU.XQP2", "XOU.XQP3", "*XOU.pmos", "XOU.XMOP"]],
+    [["XBO.XRMD", "XBO.XRMO", "XBO.XRP", "XBO.XFA", "XBO.XFB", "XBO.XFT", "XBO.XFTB", "XBO.XFS",
+      ("cc", "ABBA", "XBO.XBPD", "XBO.XBPM"), "*XBO.pmos"],
+     ["XIN.XDP1", "XIN.XDP2", "XIN.XDP3", "XIN.XTA2", "XIN.XTB2", "XIN.XTC2", "XIN.XTD2",
+      "XBO.XI1P", "XBO.XN1P", "XBO.XN1Q", "XBO.XN2P", "XBO.XN2Q"],
+     [("cc", "ABBA", "XIN.XSWPD", "XIN.XSWPM"), "XIN.XSWP"]],
 ]
 SEGMENT_GAP = 4.0
 WIDE = {"VDD": 2.0, "VSS": 2.0, "OUT": 2.0}   # output pair: 1.5 mA peak
+POWER = {"XOU.XMOP", "XOU.XMON"}            # devices whose tracks on WIDE nets are wide
 RAIL = 3.0
 
 # layers
@@ -162,6 +164,7 @@ class Mos:
     def __init__(self, drawing, device, nets=None, w=None, ng=None):
         self.d = drawing
         self.kind = kind(device)
+        self.power = device["name"] in POWER
         p = device["params"]
         self.nets = nets or device["nets"]
         ng = ng or int(p.get("ng", 1))
@@ -402,10 +405,14 @@ class Group:
         self.items = []
         for ch in pattern:
             v = first if ch == "d" else devices[ord(ch) - 65]
-            n = counts.get(ch, 1) if ch != "d" else counts["A"]
-            w = "%gu" % (um(v["params"]["w"]) / (n if ch != "d" else counts["A"]))
+            ng = int(v["params"].get("ng", 1))
+            if ch == "d":
+                w, fingers = um(v["params"]["w"]) / max(ng, counts["A"]), 1
+            else:
+                fingers = max(1, ng // counts[ch])
+                w = um(v["params"]["w"]) / counts[ch]
             nets = [dummy_net] * 4 if ch == "d" else v["nets"]
-            self.items.append(Mos(drawing, v, nets=nets, w=w, ng=1))
+            self.items.append(Mos(drawing, v, nets=nets, w="%gu" % w, ng=fingers))
         self.guard = guard
         self.gap = 0.8
         pad = 2.2 if guard else 0.0
@@ -520,6 +527,8 @@ def build(out_path):
                         x += 3.0
                 placed.append([it, x])
                 x += it.width
+            if os.environ.get("LAYOUT_DEBUG"):
+                print("segment", len(rows), seg[0] if isinstance(seg[0], str) else seg[0][:2], "ends at %.1f" % x)
             x += SEGMENT_GAP
         rows.append(placed)
     width = max(p[-1][1] + p[-1][0].width for p in rows if p) + 2 * RAIL + 3.0
@@ -529,21 +538,36 @@ def build(out_path):
 
     # terminals into channels: channel k lies below row k
     n = len(rows)
-    channels = [{"low": {}, "high": {}} for _ in range(n + 1)]
-    stubs = []
+    channels = [{"low": {}, "mid": {}, "high": {}} for _ in range(n + 1)]
+    stubs, wide = [], set()
     for r, placed in enumerate(rows):
         for it, x in placed:
             for net, tx, ty, side in it.terminals:
                 ch, grp = (r + 1, "low") if side == "up" else (r, "high")
                 channels[ch][grp].setdefault(net, []).append(x + tx)
                 stubs.append((r, net, x + tx, ty, ch, grp))
+                if net in WIDE and getattr(it, "power", False):
+                    wide.add((ch, net))
     channels[0]["high"].setdefault("VSS", [])
     channels[n]["low"].setdefault("VDD", [])
+
+    # one track for a net reached from both sides of a channel, where no stubs cross
+    for ch in channels:
+        both = sorted(set(ch["low"]) & set(ch["high"]),
+                      key=lambda s: (s not in ("VSS", "VDD"), -len(ch["low"][s]) - len(ch["high"][s]), s))
+        for net in both:
+            if all(abs(xu - xd) >= 0.6 for other in ch["mid"] for xd in ch["high"].get(other, [])
+                   for xu in ch["low"][net]):
+                ch["mid"][net] = None
+        for net in ch["mid"]:
+            ch["mid"][net] = ch["low"][net] + ch["high"][net]
+        for net in ch["mid"]:
+            del ch["low"][net], ch["high"][net]
 
     # spines: one vertical Metal3 line for a net on more than one track, or a port
     tracks = {p: [] for p in ports}
     for k, ch in enumerate(channels):
-        for grp in ("low", "high"):
+        for grp in ("low", "mid", "high"):
             for net in ch[grp]:
                 tracks.setdefault(net, []).append((k, grp))
     spines = {}
@@ -583,7 +607,7 @@ def build(out_path):
     lines_of = []
     for k, ch in enumerate(channels):
         lines = []
-        for grp in ("low", "high"):
+        for grp in ("low", "mid", "high"):
             segs = []
             for net, xs in ch[grp].items():
                 if net in ("VDD", "VSS"):
@@ -591,9 +615,13 @@ def build(out_path):
                 else:
                     segs.append((min(xs) - 0.3, max(xs) + 0.3, net))
             group_lines = []
-            for s in sorted(segs, key=lambda s: (s[2] not in ("VDD", "VSS"), s[0])):
+            if grp == "mid":
+                segs.sort(key=lambda s: list(ch["mid"]).index(s[2]))
+            else:
+                segs.sort(key=lambda s: (s[2] not in ("VDD", "VSS"), s[0]))
+            for s in segs:
                 for line in group_lines:
-                    if line[-1][1] + 0.8 < s[0] and s[2] not in ("VDD", "VSS") \
+                    if grp != "mid" and line[-1][1] + 0.8 < s[0] and s[2] not in ("VDD", "VSS") \
                             and line[-1][2] not in ("VDD", "VSS"):
                         line.append(s)
                         break
@@ -607,7 +635,8 @@ def build(out_path):
         lines_of.append(lines)
 
     def line_width(ln, k):
-        w = max(WIDE.get(s[2], 0.3) for s in ln)
+        w = max(WIDE[s[2]] if (k, s[2]) in wide else 0.6 if s[2] in ("VDD", "VSS") else 0.3
+                for s in ln)
         if (k == 0 and ln[0][2] == "VSS") or (k == n and ln[0][2] == "VDD"):
             w = RAIL
         return w
@@ -628,6 +657,8 @@ def build(out_path):
                 track_y[(k, grp, s[2])] = (y + w / 2, s[0], s[1], w)
             y += w
             prev_w = w
+        if os.environ.get("LAYOUT_DEBUG"):
+            print("channel", k, "top at %.1f, %d lines" % (y, len(lines)))
         if k < n:
             y += 0.6 + max(it.below for it, _ in rows[k])
             baselines.append(y)
@@ -666,6 +697,7 @@ def build(out_path):
     # stubs, tracks, spines
     for r, net, x, ty, k, grp in stubs:
         ty += baselines[r]
+        grp = "mid" if net in channels[k]["mid"] else grp
         yt, _, _, w = track_y[(k, grp, net)]
         ext = 0.65 if w >= 1.5 else 0.15
         d.box("M1", x - 0.15, min(ty, yt - ext), x + 0.15, max(ty, yt + ext))
