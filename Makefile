@@ -94,3 +94,10 @@ CORE_GDS := build/gds/tislew_core.gds
 .PHONY: layout layout-rules layout-png
 layout:
 	$(PYTHON_EXE) layout/tislew_core.py $(CORE_GDS)
+
+# LU.b and the space beside wide lines, which the kit's deck does not check (exit 1 on a miss)
+layout-rules: layout
+	python3 scripts/layout_rules.py $(CORE_GDS)
+
+layout-png: layout
+	python3 scripts/layout_png.py $(CORE_GDS) docs/layout_core.png 1200 1100

@@ -490,13 +490,13 @@ def build(out_path):
             block, k = entry[1:].split(".")
             rest = [v for v in devices if v["block"] == block and kind(v) == k
                     and v["name"] not in named]
-            return [make_one(v) for v in rest]
+            return [it for v in rest for it in make_one(v)]
         if isinstance(entry, str):
-            return [make_one(by_name[entry])] if entry in by_name else []
+            return make_one(by_name[entry]) if entry in by_name else []
         if entry[0] == "cc":
             members = [by_name[e] for e in entry[2:] if e != "guard" and e in by_name]
             if len(members) != len([e for e in entry[2:] if e != "guard"]):
-                return [make_one(v) for v in members]
+                return [it for v in members for it in make_one(v)]
             return [Group(d, entry[1], members, "guard" in entry)]
         if entry[0] == "dac":
             units = [v for v in devices if re.match(entry[1], v["name"])] + \
@@ -508,8 +508,15 @@ def build(out_path):
             return [Caps(d, caps)]
 
     def make_one(v):
-        return {"nmos": Mos, "pmos": Mos}.get(kind(v), None)(d, v) if kind(v) in ("nmos", "pmos") \
-            else Resistor(d, v) if kind(v) == "rppd" else Caps(d, [v])
+        if kind(v) in ("nmos", "pmos"):
+            whole = Mos(d, v)
+            ng = int(v["params"].get("ng", 1))
+            if whole.width > 24.0 and ng % 2 == 0:
+                # two halves, so that a substrate or well tie fits between (LU.b, LU.a)
+                w = "%gu" % (um(v["params"]["w"]) / 2)
+                return [Mos(d, v, w=w, ng=ng // 2), Mos(d, v, w=w, ng=ng // 2)]
+            return [whole]
+        return [Resistor(d, v) if kind(v) == "rppd" else Caps(d, [v])]
 
     # x placement
     x_start = 2 * RAIL + 3.0
