@@ -26,7 +26,7 @@ ROWS = [
       "*XBO.nmos"],
      [("cc", "dABBAd", "XIN.XM1", "XIN.XM2", "guard"), "XIN.XMTN", "XIN.XMTNB"],
      ["XIN.XSWN", ("cc", "ABBA", "XIN.XSWND", "XIN.XSWNM")],
-     ["XOU.XQN2", "XOU.XQN3", "XOU.XQP1", "XOU.XABN", "*XOU.nmos", "XOU.XMON"]],
+     [">", "XOU.XQN2", "XOU.XQN3", "XOU.XQP1", "XOU.XABN", "*XOU.nmos", "XOU.XMON"]],
     [["XBO.XBSW", "XBO.XBLM", "XBO.XBND", "XIN.XDN1", "XIN.XDN2", "XIN.XDN3", "XIN.XTA1",
       "XIN.XTB1", "XIN.XTC1", "XIN.XTD1", "XBO.XI1N", "XBO.XN1A", "XBO.XN1B", "XBO.XN2A",
       "XBO.XN2B"],
@@ -34,20 +34,21 @@ ROWS = [
       "XIN.XSA3", "XIN.XSB3", "XIN.XSA4", "XIN.XSB4", "XIN.XSHB", "XIN.XSHD", "*XIN.nmos"],
      [("cc", "ABCDDCBA", "XIN.XMNL", "XIN.XMNR", "XIN.XMNLB", "XIN.XMNRB"),
       ("cc", "ABBA", "XIN.XMCNL", "XIN.XMCNR")],
-     ["XOU.XRZP", "XOU.XRZN", "*XOU.rppd"]],
+     [">", "XOU.XRZP", "XOU.XRZN", "*XOU.rppd"]],
     [[("dac", r"XIN\.XU", "XIN.XDMD")],
-     [("caps", "XOU.XCCP", "XOU.XCCN")]],
-    [[("cc", "dABBAd", "XIN.XM3", "XIN.XM4", "guard"), "XIN.XMTP", "XIN.XMTPB"],
+     [">", ("caps", "XOU.XCCP", "XOU.XCCN")]],
+    [[("cc", "dABBAd", "XIN.XM3", "XIN.XM4", "guard")],
      [("cc", "ABCDDCBA", "XIN.XMPL", "XIN.XMPR", "XIN.XMPLB", "XIN.XMPRB"),
       ("cc", "ABBAABBA", "XIN.XMCPL", "XIN.XMCPR"), "*XIN.pmos"],
-     ["XOU.XABP", "XOU.XQN1", "XOU.XQP2", "XOU.XQP3", "*XOU.pmos", "XOU.XMOP"]],
+     [">", "XOU.XABP", "XOU.XQN1", "XOU.XQP2", "XOU.XQP3", "*XOU.pmos", "XOU.XMOP"]],
     [["XBO.XRMD", "XBO.XRMO", "XBO.XRP", "XBO.XFA", "XBO.XFB", "XBO.XFT", "XBO.XFTB", "XBO.XFS",
       ("cc", "ABBA", "XBO.XBPD", "XBO.XBPM"), "*XBO.pmos"],
      ["XIN.XDP1", "XIN.XDP2", "XIN.XDP3", "XIN.XTA2", "XIN.XTB2", "XIN.XTC2", "XIN.XTD2",
       "XBO.XI1P", "XBO.XN1P", "XBO.XN1Q", "XBO.XN2P", "XBO.XN2Q"],
-     [("cc", "ABBA", "XIN.XSWPD", "XIN.XSWPM"), "XIN.XSWP"]],
+     ["XIN.XMTP", "XIN.XMTPB", ("cc", "ABBA", "XIN.XSWPD", "XIN.XSWPM"), "XIN.XSWP"]],
 ]
 SEGMENT_GAP = 4.0
+MAX_FINGER = 10.0                           # taller devices are folded into more fingers
 WIDE = {"VDD": 2.0, "VSS": 2.0, "OUT": 2.0}   # output pair: 1.5 mA peak
 POWER = {"XOU.XMOP", "XOU.XMON"}            # devices whose tracks on WIDE nets are wide
 RAIL = 3.0
@@ -168,6 +169,9 @@ class Mos:
         p = device["params"]
         self.nets = nets or device["nets"]
         ng = ng or int(p.get("ng", 1))
+        total = round(um(w or p["w"]) * 100)
+        while total / ng > MAX_FINGER * 100 or total % ng:
+            ng += 1
         self.cell = drawing.pcell("nmosHV" if self.kind == "nmos" else "pmosHV",
                                   {"w": w or p["w"], "l": p["l"], "ng": ng})
         self.activ = drawing.shapes(self.cell, "Activ")[-1]
@@ -413,6 +417,10 @@ class Group:
                 w = um(v["params"]["w"]) / counts[ch]
             nets = [dummy_net] * 4 if ch == "d" else v["nets"]
             self.items.append(Mos(drawing, v, nets=nets, w="%gu" % w, ng=fingers))
+        if not guard and sum(i.width + 0.8 for i in self.items) > 20.0:
+            # a tie at the centre, which keeps the centroid (LU.a, LU.b)
+            self.items.insert(len(self.items) // 2, Tap(drawing, self.well or "VSS", self.kind == "nmos",
+                                                        tap_height(self.items[0])))
         self.guard = guard
         self.gap = 0.8
         pad = 2.2 if guard else 0.0
@@ -520,10 +528,13 @@ def build(out_path):
 
     # x placement
     x_start = 2 * RAIL + 3.0
-    rows = []
+    rows, right = [], []
     for row in ROWS:
         placed, x = [], x_start
         for seg in row:
+            if seg[0] == ">":
+                right.append((len(rows), len(placed)))
+                seg = seg[1:]
             items = with_taps([it for entry in seg for it in make(entry)], d)
             for k, it in enumerate(items):
                 if k:
@@ -539,6 +550,10 @@ def build(out_path):
             x += SEGMENT_GAP
         rows.append(placed)
     width = max(p[-1][1] + p[-1][0].width for p in rows if p) + 2 * RAIL + 3.0
+    for r, first in right:
+        shift = width - 2 * RAIL - 3.0 - (rows[r][-1][1] + rows[r][-1][0].width)
+        for item in rows[r][first:]:
+            item[1] += shift
     for placed in rows:
         for it, x in placed:
             d.m3_blocks += [(x + a, x + b) for a, b in getattr(it, "m3", [])]
