@@ -128,3 +128,50 @@ marked otherwise, from `signoff sim` runs of the named bench and corner.
   the preamp. Fix: 1u/2u, 1.5-2.0 mV.
 - Search logic: an Icarus d_cosim instance runs once per ngspice process, so a search cannot be
   repeated with alterparam and reset. The benches run everything in one transient.
+
+## Drawn core (layout/tislew_core.py)
+
+The core is drawn by `make layout`. The script reads circuits/tislew_core.sp and its three
+block files, places the kit's PCells in five rows and routes them on straight tracks: each
+device terminal leaves by a vertical Metal1 stub (drains and sources up, gates down) to a
+Metal2 track in the channel beside its row, and a net that lies in more than one channel, or is
+a port, gets one vertical Metal3 line that joins its tracks. A net reached from both sides of a
+channel shares one track where no stubs cross. Signal ports end on Metal3 at the top edge; VDD
+(top) and VSS (bottom) are 3 um Metal2 rails, joined by Metal3 rails at both sides.
+
+| row (bottom to top) | left | middle | right (OUT edge) |
+|---|---|---|---|
+| 0, NMOS | boost detectors | NMOS pair (ABBA, dummies, ptap ring), tails, current switch | output NMOS, class-AB stacks |
+| 1, NMOS | boost limiter, loop-opening gates, decode | DAC steering switches, fold sinks and cascodes (interdigitated) | nulling resistors |
+| 2 | DAC array | | Miller capacitors |
+| 3, PMOS | PMOS pair (4-finger ABBA blocks, dummies, ntap ring in its SP well) | fold sources and boost copies, cascodes | output PMOS, class-AB stacks |
+| 4, PMOS | boost detectors, boost mirror | loop-opening gates, decode | tails, current switch |
+
+The DAC's 32 units and the 14 units of its master diode sit in two columns of 23 rows, point
+symmetric, with a dummy row at each end, a well tie across the middle and an ntap ring. Bit
+groups are spread over the pairs of mirrored positions, the odd ones (bit 0 and the half-LSB
+element) at the centre. A device that the floorplan does not name is placed at the end of its
+block's segment by its subcircuit and type, so the layout stays LVS-clean when a block gains or
+loses devices. Devices taller than 10 um are folded, and a device wider than 24 um is drawn in
+two halves with a tie between them.
+
+Failures met while drawing:
+
+- **The DAC's two columns shorted on one bus.** Both columns ran their Metal1 drain and gate
+  stubs across a shared set of Metal2 lines from opposite sides, so stubs of different nets
+  overlapped. Fix: each column has its own bus lines, joined in the channel below.
+- **A Metal3 line ran through a capacitor's via stack.** Blockages were recorded while drawing,
+  after the Metal3 lines had been placed (LVS short between GP and a diode net). Fix: the
+  stacks' columns are blocked before routing.
+- **Wells floated.** A tie's stub started at the top edge of the tie's metal, 30 nm above it.
+  Fix: every terminal point lies inside its metal.
+- **LU.a in the DAC.** Units 50 um long with a ring around them left the array's centre more than
+  20 um from a well tie. Fix: a tie row across the middle of the array. Tall single-finger
+  PMOS needed ties as tall as the device.
+- **LU.b on the boost limiter.** The 80u/4u device (37 um wide) had its middle 20.5 um from the
+  ties on its sides (scripts/layout_rules.py). Fix: two halves with a tie between.
+- **Phase margin lost to wiring.** The first floorplan (282 um wide) took core_pm_10p from
+  65.1 deg (schematic) to 60.3 deg at tt. Shorter rows, folded tall devices and shared tracks
+  gave 61.7 deg. With the extracted wiring capacitors removed from that netlist the margin is
+  65.6 deg, and no single net costs more than 0.9 deg (FBR, YL), so the loss is spread over the
+  routing; a reordering that put the PMOS rows next to the NMOS rows gained nothing.
