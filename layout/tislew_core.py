@@ -35,7 +35,7 @@ ROWS = [
      [("cc", "ABCDDCBA", "XIN.XMNL", "XIN.XMNR", "XIN.XMNLB", "XIN.XMNRB"),
       ("cc", "ABBA", "XIN.XMCNL", "XIN.XMCNR")],
      [">", "XOU.XRZP", "XOU.XRZN", "*XOU.rppd"]],
-    [[("dac", r"XIN\.XU", "XIN.XDMD")],
+    [[("dac", r"XIN\.X(U|DMD)"), ("stack", r"XIN\.XDC\d")],
      [">", ("caps", "XOU.XCCP", "XOU.XCCN")]],
     [[("cc", "dABBAd", "XIN.XM3", "XIN.XM4", "guard")],
      [("cc", "ABCDDCBA", "XIN.XMPL", "XIN.XMPR", "XIN.XMPLB", "XIN.XMPRB"),
@@ -72,7 +72,7 @@ def um(value):
 def read_subckts(path, subckts):
     lines = []
     for raw in open(path):
-        raw = raw.split("$")[0].rstrip()
+        raw = re.split(r"[$;]", raw)[0].rstrip()
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         elif raw and not raw.startswith("*"):
@@ -283,18 +283,23 @@ class Dac:
         groups = {}
         for nets in units:
             groups.setdefault((nets[0], nets[1]), []).append(nets)
-        rows = (len(units) + 1) // 2
-        slots = [None] * (2 * rows)
-        pairs = [(r * 2 + c, (rows - 1 - r) * 2 + 1 - c) for r in range(rows // 2) for c in range(2)]
-        odd = [key for key, g in groups.items() if len(g) % 2]
-        center = [(rows // 2) * 2, (rows // 2) * 2 + 1] if rows % 2 else []
+        # odd groups share the central pairs, the rest spread over the others
+        odd = sorted(key for key, g in groups.items() if len(g) % 2)
+        rows = sum(len(g) // 2 for g in groups.values()) + (len(odd) + 1) // 2
+        pairs = [(r * 2 + c, (rows - 1 - r) * 2 + 1 - c) for r in range(rows) for c in range(2)]
+        pairs = [p for p in pairs if p[0] < p[1]]
+        slots = [(well, well)] * (2 * rows)
+        central = sorted(range(len(pairs)), key=lambda k: abs(pairs[k][0] // 2 - (rows - 1) / 2))
+        used = central[:(len(odd) + 1) // 2]
+        for k, two in zip(used, [odd[i:i + 2] + [(well, well)] for i in range(0, len(odd), 2)]):
+            slots[pairs[k][0]], slots[pairs[k][1]] = two[0], two[1]
         for key in odd:
-            slots[center.pop(0) if center else pairs.pop()[0]] = key
             groups[key] = groups[key][1:]
-        wanted = sorted(((k + 0.5) * len(pairs) / (len(g) // 2), key)
-                        for key, g in groups.items() for k in range(len(g) // 2))
-        for (_, key), pair in zip(wanted, pairs):
-            slots[pair[0]] = slots[pair[1]] = key
+        free = [k for k in range(len(pairs)) if k not in used]
+        wanted = sorted(((j + 0.5) * len(free) / (len(g) // 2), key)
+                        for key, g in groups.items() for j in range(len(g) // 2))
+        for (_, key), k in zip(wanted, free):
+            slots[pairs[k][0]] = slots[pairs[k][1]] = key
         self.slots = [(well, well)] * 2 + slots + [(well, well)] * 2
         self.tap_row = (rows + 2) // 2
         self.slots[2 * self.tap_row:2 * self.tap_row] = [None, None]
@@ -342,9 +347,10 @@ class Dac:
                 d.box("Cont", gx - 0.08, yr - 0.6, gx + 0.08, yr - 0.44)
                 side = 1 if c == 0 else -1
                 d.box("M1", gx - 0.15 * side, yr - 0.67, bus[gate] + 0.15 * side, yr - 0.37)
-                d.box("M1", inner - 0.08 * side, yr + 0.1, bus[drain] + 0.15 * side, yr + 0.4)
+                mid = yr + self.activ[3] / 2
+                d.box("M1", inner - 0.08 * side, mid - 0.15, bus[drain] + 0.15 * side, mid + 0.15)
                 d.via1(bus[gate], yr - 0.52)
-                d.via1(bus[drain], yr + 0.25)
+                d.via1(bus[drain], mid)
         top = y + (self.rows - 1) * self.PITCH + self.activ[3]
         for c, sx in ((0, x0 + self.strip_l), (1, x0 + self.col_b + self.strip_r)):
             d.box("M1", sx - 0.15, y - 1.0, sx + 0.15, top + 1.0)
@@ -362,6 +368,67 @@ class Dac:
             d.box("M1", sx - 0.15, top, sx + 0.15, ry1 - 0.3)
         d.box("NWell", rx0 - 0.6, ry0 - 0.6, rx1 + 0.6, ry1 + 0.6)
         d.box("TGO", x0 - 0.8, y - 1.0, x0 + self.col_b + self.unit_len + 0.8, top + 1.0)
+
+
+class Stack:
+    """Long single-finger devices of one type stacked in a column: sources leave to Metal2 lines
+    on the left, drains and gates to lines on the right, all lines down; a tap ring around."""
+
+    PITCH = 1.8
+
+    def __init__(self, drawing, devices):
+        self.d, self.devices = drawing, devices
+        self.type = kind(devices[0])
+        self.kind = "stack"
+        self.well = devices[0]["nets"][3] if self.type == "pmos" else None
+        self.tie = devices[0]["nets"][3]
+        self.cells = [drawing.pcell("nmosHV" if self.type == "nmos" else "pmosHV",
+                                    {"w": v["params"]["w"], "l": v["params"]["l"], "ng": 1}) for v in devices]
+        self.activ = [drawing.shapes(c, "Activ")[-1] for c in self.cells]
+        self.length = max(a[2] for a in self.activ)
+        self.left = sorted({v["nets"][2] for v in devices})
+        self.right = sorted({n for v in devices for n in v["nets"][:2]})
+        self.ring = 1.6
+        self.x_dev = self.ring + 0.6 * len(self.left) + 1.2
+        self.x_right = self.x_dev + self.length + 1.5
+        self.width = self.x_right + 0.6 * len(self.right) + 0.6 + self.ring
+        self.below = self.ring + 2.6
+        self.above = len(devices) * self.PITCH + self.ring
+        self.terminals = [(n, self.ring + 0.6 + 0.6 * k, -self.below + 0.4, "down") for k, n in enumerate(self.left)]
+        self.terminals += [(n, self.x_right + 0.6 * k, -self.below + 0.4, "down") for k, n in enumerate(self.right)]
+        self.terminals.append((self.tie, self.width - 0.5, -self.below + 1.6, "down"))
+
+    def draw(self, x, y):
+        d = self.d
+        left = {n: x + self.ring + 0.6 + 0.6 * k for k, n in enumerate(self.left)}
+        right = {n: x + self.x_right + 0.6 * k for k, n in enumerate(self.right)}
+        top = y + (len(self.devices) - 1) * self.PITCH + max(a[3] for a in self.activ)
+        for v, cell, activ, k in zip(self.devices, self.cells, self.activ, range(len(self.devices))):
+            drain, gate, source, _ = v["nets"]
+            ux, yr = x + self.x_dev, y + k * self.PITCH
+            d.place(cell, ux, yr)
+            mid = yr + activ[3] / 2
+            strips = d.shapes(cell, "M1")
+            sl, sr = ux + (strips[0][0] + strips[0][2]) / 2, ux + (strips[-1][0] + strips[-1][2]) / 2
+            d.box("M1", left[source] - 0.15, mid - 0.15, sl + 0.08, mid + 0.15)
+            d.box("M1", sr - 0.08, mid - 0.15, right[drain] + 0.15, mid + 0.15)
+            gx = ux + activ[2] - 1.2
+            d.box("GatPoly", gx - 0.15, yr - 0.72, gx + 0.15, yr - 0.17)
+            d.box("Cont", gx - 0.08, yr - 0.6, gx + 0.08, yr - 0.44)
+            d.box("M1", gx - 0.15, yr - 0.67, right[gate] + 0.15, yr - 0.37)
+            d.via1(left[source], mid)
+            d.via1(right[drain], mid)
+            d.via1(right[gate], yr - 0.52)
+        for bx in list(left.values()) + list(right.values()):
+            d.box("M2", bx - 0.15, y - self.below + 0.25, bx + 0.15, top)
+            d.via1(bx, y - self.below + 0.4)
+        rx0, ry0 = x + 0.3, y - self.below + 1.3
+        rx1, ry1 = x + self.width - 0.3, y + self.above - 0.3
+        ring(d, rx0, ry0, rx1, ry1, ptype=self.type == "nmos")
+        d.box("M1", x + self.width - 0.65, y - self.below + 0.25, x + self.width - 0.35, ry0 + 0.6)
+        if self.well:
+            d.box("NWell", rx0 - 0.6, ry0 - 0.6, rx1 + 0.6, ry1 + 0.6)
+        d.box("TGO", x + self.x_dev - 0.8, y - 1.0, x + self.x_dev + self.length + 0.8, top + 1.0)
 
 
 def ring(d, x0, y0, x1, y1, ptype, cuts_low=(), cuts_high=()):
@@ -487,7 +554,7 @@ def build(out_path):
                     named.add(entry)
                 elif entry[0] == "cc":
                     named.update(e for e in entry[2:] if e != "guard")
-                elif entry[0] == "dac":
+                elif entry[0] in ("dac", "stack"):
                     named.update(v["name"] for v in devices if re.match(entry[1], v["name"]))
                     named.update(entry[2:])
                 elif entry[0] == "caps":
@@ -510,6 +577,9 @@ def build(out_path):
             units = [v for v in devices if re.match(entry[1], v["name"])] + \
                 [by_name[e] for e in entry[2:] if e in by_name]
             return [Dac(d, units, units[0]["nets"][3])]
+        if entry[0] == "stack":
+            members = [v for v in devices if re.match(entry[1], v["name"])]
+            return [Stack(d, members)] if members else []
         if entry[0] == "caps":
             caps = [by_name[e] for e in entry[1:] if e in by_name]
             caps += [v for v in devices if kind(v) == "cmim" and v["name"] not in named]
@@ -706,7 +776,7 @@ def build(out_path):
             d.box("TGO", x0 - 0.8, lo - 0.3, x1 + 0.8, hi + 0.6)
         wells = []
         for it, x in placed:
-            if it.well and it.kind != "dac":
+            if it.well and it.kind not in ("dac", "stack"):
                 if wells and wells[-1][0] == it.well and wells[-1][2] + 6.0 > x:
                     wells[-1][2] = x + it.width
                     wells[-1][3] = max(wells[-1][3], it.below)
