@@ -35,7 +35,8 @@ ROWS = [
      [("cc", "ABCDDCBA", "XIN.XMNL", "XIN.XMNR", "XIN.XMNLB", "XIN.XMNRB"),
       ("cc", "ABBA", "XIN.XMCNL", "XIN.XMCNR")],
      [">", "XOU.XRZP", "XOU.XRZN", "*XOU.rppd"]],
-    [[("dac", r"XIN\.X(U|DMD)"), ("stack", r"XIN\.XDC\d")],
+    [["*XBO.rppd"],
+     [("dac", r"XIN\.X(U|DMD)"), ("stack", r"XIN\.XDC\d")],
      [">", ("caps", "XOU.XCCP", "XOU.XCCN")]],
     [[("cc", "dABBAd", "XIN.XM3", "XIN.XM4", "guard")],
      [("cc", "ABCDDCBA", "XIN.XMPL", "XIN.XMPR", "XIN.XMPLB", "XIN.XMPRB"),
@@ -49,6 +50,7 @@ ROWS = [
 ]
 SEGMENT_GAP = 4.0
 MAX_FINGER = 10.0                           # taller devices are folded into more fingers
+RES_STRIPE = 45.0                           # longer resistors are folded
 WIDE = {"VDD": 2.0, "VSS": 2.0, "OUT": 2.0}   # output pair: 1.5 mA peak
 POWER = {"XOU.XMOP", "XOU.XMON"}            # devices whose tracks on WIDE nets are wide
 RAIL = 3.0
@@ -215,18 +217,30 @@ class Tap:
 
 
 class Resistor:
+    """An rppd; one longer than RES_STRIPE is folded (the PCell's l is one stripe's)."""
+
     def __init__(self, drawing, device):
         self.d = drawing
         p = device["params"]
-        self.cell = drawing.pcell("rppd", {"w": p["w"], "l": p["l"], "b": "0"})
-        self.width, self.height = um(p["w"]), um(p["l"])
-        self.below, self.above = 0.8, self.height + 0.8
-        a, b, _ = device["nets"]
-        self.terminals = [(a, self.width / 2, self.height + 0.43, "up"), (b, self.width / 2, -0.43, "down")]
+        length, width = um(p["l"]), um(p["w"])
+        bends = max(0, int(-(-length // RES_STRIPE)) - 1)
+        # the kit's model adds 2 weff / 1.85 + ps of length a bend: the stripes give that back
+        stripe = (length - bends * (2 * (width + 0.006) / 1.85 + 0.18)) / (bends + 1)
+        self.cell = drawing.pcell("rppd", {"w": p["w"], "l": "%gu" % round(stripe, 2), "b": str(bends)})
+        box = self.cell.dbbox()
+        pads = drawing.shapes(self.cell, "M1")
+        self.x0, self.width = box.left, box.width()
+        self.below, self.above = -box.bottom + 0.2, box.top + 0.2
+        self.height = box.top
+        self.terminals = []
+        for net, pad in zip(device["nets"][:2], pads):
+            up = pad[1] > 0
+            self.terminals.append((net, (pad[0] + pad[2]) / 2 - self.x0, (pad[1] + pad[3]) / 2,
+                                   "up" if up else "down"))
         self.kind, self.well = "rppd", None
 
     def draw(self, x, y):
-        self.d.place(self.cell, x, y)
+        self.d.place(self.cell, x - self.x0, y)
 
 
 class Caps:
@@ -596,16 +610,29 @@ def build(out_path):
             return [whole]
         return [Resistor(d, v) if kind(v) == "rppd" else Caps(d, [v])]
 
+    # a type of device that no entry of its block takes joins the block's first "*" segment
+    floorplan = [[list(seg) for seg in row] for row in ROWS]
+    tokens = {e for row in floorplan for seg in row for e in seg if isinstance(e, str) and e[:1] == "*"}
+    for v in devices:
+        token = "*%s.%s" % (v["block"], kind(v))
+        if v["name"] not in named and token not in tokens:
+            seg = next(seg for row in floorplan for seg in row
+                       if any(isinstance(e, str) and e.startswith("*%s." % v["block"]) for e in seg))
+            seg.append(token)
+            tokens.add(token)
+
     # x placement
     x_start = 2 * RAIL + 3.0
     rows, right = [], []
-    for row in ROWS:
+    for row in floorplan:
         placed, x = [], x_start
         for seg in row:
             if seg[0] == ">":
                 right.append((len(rows), len(placed)))
                 seg = seg[1:]
             items = with_taps([it for entry in seg for it in make(entry)], d)
+            if not items:
+                continue
             for k, it in enumerate(items):
                 if k:
                     prev = items[k - 1]
@@ -787,13 +814,20 @@ def build(out_path):
             d.box("NWell", x0 - 1.0, yb - below - 1.0, x1 + 1.0, yb + above + 1.0)
 
     # stubs, tracks, spines
+    landed = {}
     for r, net, x, ty, k, grp in stubs:
         ty += baselines[r]
         grp = "mid" if net in channels[k]["mid"] else grp
         yt, _, _, w = track_y[(k, grp, net)]
         ext = 0.65 if w >= 1.5 else 0.15
         d.box("M1", x - 0.15, min(ty, yt - ext), x + 0.15, max(ty, yt + ext))
-        d.via1(x, yt, 3 if w >= 1.5 else 1)
+        near = [o for o in landed.setdefault((k, grp, net), []) if abs(o - x) < 0.6]
+        if near:
+            # a stub from the other side landed here: join the two, one via stack
+            d.box("M1", min(x, near[0]) - 0.15, yt - ext, max(x, near[0]) + 0.15, yt + ext)
+        else:
+            d.via1(x, yt, 3 if w >= 1.5 else 1)
+            landed[(k, grp, net)].append(x)
     for (k, grp, net), (yt, x0, x1, w) in track_y.items():
         d.box("M2", x0, yt - w / 2, x1, yt + w / 2)
     for net, (sx, w, lo, hi) in spines.items():
