@@ -664,8 +664,9 @@ def build(out_path):
             for net, tx, ty, side in it.terminals:
                 ch, grp = (r + 1, "low") if side == "up" else (r, "high")
                 channels[ch][grp].setdefault(net, []).append(x + tx)
-                stubs.append((r, net, x + tx, ty, ch, grp))
-                if net in WIDE and getattr(it, "power", False):
+                power = net in WIDE and getattr(it, "power", False)
+                stubs.append((r, net, x + tx, ty, ch, grp, 0.5 if power else 0.3))
+                if power:
                     wide.add((ch, net))
     channels[0]["high"].setdefault("VSS", [])
     channels[n]["low"].setdefault("VDD", [])
@@ -815,12 +816,12 @@ def build(out_path):
 
     # stubs, tracks, spines
     landed = {}
-    for r, net, x, ty, k, grp in stubs:
+    for r, net, x, ty, k, grp, sw in stubs:
         ty += baselines[r]
         grp = "mid" if net in channels[k]["mid"] else grp
         yt, _, _, w = track_y[(k, grp, net)]
         ext = 0.65 if w >= 1.5 else 0.15
-        d.box("M1", x - 0.15, min(ty, yt - ext), x + 0.15, max(ty, yt + ext))
+        d.box("M1", x - sw / 2, min(ty, yt - ext), x + sw / 2, max(ty, yt + ext))
         near = [o for o in landed.setdefault((k, grp, net), []) if abs(o - x) < 0.6]
         if near:
             # a stub from the other side landed here: join the two, one via stack
