@@ -20,7 +20,7 @@ test: sar sar-step pytest pending signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: sar sar-step
+signoff: sar sar-step layout
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "==== signoff run $$c"; signoff run $$c; done

@@ -496,6 +496,8 @@ class Group:
             else:
                 fingers = max(1, ng // counts[ch])
                 w = um(v["params"]["w"]) / counts[ch]
+                if abs(w * 100 - round(w * 100)) > 1e-6:
+                    raise ValueError("%s does not split into %d fingers" % (v["name"], counts[ch]))
             nets = [dummy_net] * 4 if ch == "d" else v["nets"]
             self.items.append(Mos(drawing, v, nets=nets, w="%gu" % w, ng=fingers))
         if not guard and sum(i.width + 0.8 for i in self.items) > 20.0:
@@ -586,7 +588,11 @@ def build(out_path):
             members = [by_name[e] for e in entry[2:] if e != "guard" and e in by_name]
             if len(members) != len([e for e in entry[2:] if e != "guard"]):
                 return [it for v in members for it in make_one(v)]
-            return [Group(d, entry[1], members, "guard" in entry)]
+            try:
+                return [Group(d, entry[1], members, "guard" in entry)]
+            except ValueError as error:
+                print("warning: %s; placed without its pattern" % error, file=sys.stderr)
+                return [it for v in members for it in make_one(v)]
         if entry[0] == "dac":
             units = [v for v in devices if re.match(entry[1], v["name"])] + \
                 [by_name[e] for e in entry[2:] if e in by_name]
