@@ -284,8 +284,6 @@ class Dac:
     """Units of one size in two columns facing a bus of vertical Metal2 lines, bits spread
     point-symmetric, dummy rows at both ends, an ntap guard ring around."""
 
-    PITCH = 1.8
-
     def __init__(self, drawing, devices, well):
         self.d, self.well = drawing, well
         unit_w = min(um(v["params"]["w"]) / int(v["params"].get("ng", 1)) for v in devices)
@@ -320,6 +318,7 @@ class Dac:
         self.rows = rows + 3
         strips = drawing.shapes(self.cell, "M1")
         self.activ = drawing.shapes(self.cell, "Activ")[-1]
+        self.pitch = self.activ[3] + 1.2
         self.unit_len = self.activ[2]
         self.strip_l = (strips[0][0] + strips[0][2]) / 2
         self.strip_r = (strips[-1][0] + strips[-1][2]) / 2
@@ -330,7 +329,7 @@ class Dac:
         self.ring = 1.6
         self.width = self.col_b + self.unit_len + 2 * self.ring + 0.6
         self.below = self.ring + 2.6
-        self.above = self.rows * self.PITCH + self.ring
+        self.above = self.rows * self.pitch + self.ring
         self.terminals = [(n, self.ring + self.bus_x0 + 0.6 * k + (0.4 if c else 0), -self.below + 0.4, "down")
                           for k, (c, n) in enumerate(self.bus)]
         self.kind = "dac"
@@ -340,7 +339,7 @@ class Dac:
         x0 = x + self.ring
         lines = {cn: x0 + self.bus_x0 + 0.6 * k + (0.4 if cn[0] else 0) for k, cn in enumerate(self.bus)}
         for r in range(self.rows):
-            yr = y + r * self.PITCH
+            yr = y + r * self.pitch
             for c in range(2):
                 if r == self.tap_row:
                     ux = x0 if c == 0 else x0 + self.col_b
@@ -365,7 +364,7 @@ class Dac:
                 d.box("M1", inner - 0.08 * side, mid - 0.15, bus[drain] + 0.15 * side, mid + 0.15)
                 d.via1(bus[gate], yr - 0.52)
                 d.via1(bus[drain], mid)
-        top = y + (self.rows - 1) * self.PITCH + self.activ[3]
+        top = y + (self.rows - 1) * self.pitch + self.activ[3]
         for c, sx in ((0, x0 + self.strip_l), (1, x0 + self.col_b + self.strip_r)):
             d.box("M1", sx - 0.15, y - 1.0, sx + 0.15, top + 1.0)
         for (c, n), bx in lines.items():
@@ -388,8 +387,6 @@ class Stack:
     """Long single-finger devices of one type stacked in a column: sources leave to Metal2 lines
     on the left, drains and gates to lines on the right, all lines down; a tap ring around."""
 
-    PITCH = 1.8
-
     def __init__(self, drawing, devices):
         self.d, self.devices = drawing, devices
         self.type = kind(devices[0])
@@ -399,6 +396,7 @@ class Stack:
         self.cells = [drawing.pcell("nmosHV" if self.type == "nmos" else "pmosHV",
                                     {"w": v["params"]["w"], "l": v["params"]["l"], "ng": 1}) for v in devices]
         self.activ = [drawing.shapes(c, "Activ")[-1] for c in self.cells]
+        self.pitch = max(a[3] for a in self.activ) + 1.2
         self.length = max(a[2] for a in self.activ)
         self.left = sorted({v["nets"][2] for v in devices})
         self.right = sorted({n for v in devices for n in v["nets"][:2]})
@@ -407,7 +405,7 @@ class Stack:
         self.x_right = self.x_dev + self.length + 1.5
         self.width = self.x_right + 0.6 * len(self.right) + 0.6 + self.ring
         self.below = self.ring + 2.6
-        self.above = len(devices) * self.PITCH + self.ring
+        self.above = len(devices) * self.pitch + self.ring
         self.terminals = [(n, self.ring + 0.6 + 0.6 * k, -self.below + 0.4, "down") for k, n in enumerate(self.left)]
         self.terminals += [(n, self.x_right + 0.6 * k, -self.below + 0.4, "down") for k, n in enumerate(self.right)]
         self.terminals.append((self.tie, self.width - 0.5, -self.below + 1.6, "down"))
@@ -416,10 +414,10 @@ class Stack:
         d = self.d
         left = {n: x + self.ring + 0.6 + 0.6 * k for k, n in enumerate(self.left)}
         right = {n: x + self.x_right + 0.6 * k for k, n in enumerate(self.right)}
-        top = y + (len(self.devices) - 1) * self.PITCH + max(a[3] for a in self.activ)
+        top = y + (len(self.devices) - 1) * self.pitch + max(a[3] for a in self.activ)
         for v, cell, activ, k in zip(self.devices, self.cells, self.activ, range(len(self.devices))):
             drain, gate, source, _ = v["nets"]
-            ux, yr = x + self.x_dev, y + k * self.PITCH
+            ux, yr = x + self.x_dev, y + k * self.pitch
             d.place(cell, ux, yr)
             mid = yr + activ[3] / 2
             strips = d.shapes(cell, "M1")
