@@ -17,10 +17,11 @@ SCHEMATIC = os.path.join(ROOT, "circuits/tislew_core.sp")
 TOP = "tislew_core"
 
 # floorplan
-# Rows from bottom (VSS rail) to top (VDD rail); each row is a list of segments, left to right.
-# A segment is a list of instance names, common-centroid groups ("cc", pattern, devices...,
-# guard) and macros ("dac", ...), ("caps", ...); "*XIN.nmos" places the devices of that block
-# and type that no other entry names.
+# Rows from bottom (VSS rail) to top (VDD rail); each row is a list of segments, left to right,
+# and a segment that starts with ">" lies against the right (OUT) edge. A segment holds instance
+# names, common-centroid groups ("cc", pattern, devices..., "guard"), the DAC array and a column
+# of long devices (by name pattern) and the Miller capacitors; "*XIN.nmos" places the devices of
+# that block and type that no other entry names.
 ROWS = [
     [["XBO.XRA", "XBO.XRB", "XBO.XRT", "XBO.XRTB", "XBO.XRS", "XBO.XFMD", "XBO.XFMO", "XBO.XFN",
       "*XBO.nmos"],
