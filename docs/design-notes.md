@@ -175,3 +175,11 @@ Failures met while drawing:
   gave 61.7 deg. With the extracted wiring capacitors removed from that netlist the margin is
   65.6 deg, and no single net costs more than 0.9 deg (FBR, YL), so the loss is spread over the
   routing; a reordering that put the PMOS rows next to the NMOS rows gained nothing.
+- **Channel benches run two to three times longer on the extracted core.** At tt the loop
+  bench took 12.5 s against 6.8 s on the schematic, quiescent 22 s against 9.9 s, and channel
+  595 s against the 184-197 s of the schematic runs in review.md. The extraction holds 233 MOS
+  (split fingers, dummies, the DAC master as units) against 131, and about 1,000 capacitors.
+  On the quiescent deck, taking couplings under 0.5 fF to VSS saved about 30% and merging
+  parallel fingers into multi-finger devices saved as much again, but the merge moved the
+  quiescent current by 1.3% (the kit's multi-finger model is not the sum of its fingers), so
+  neither is applied: every row simulates Magic's netlist as it is.
