@@ -179,7 +179,8 @@ Failures met while drawing:
   bench took 12.5 s against 6.8 s on the schematic, quiescent 22 s against 9.9 s, and channel
   595 s against the 184-197 s of the schematic runs in review.md. The extraction holds 233 MOS
   (split fingers, dummies, the DAC master as units) against 131, and about 1,000 capacitors.
-  On the quiescent deck, taking couplings under 0.5 fF to VSS saved about 30% and merging
-  parallel fingers into multi-finger devices saved as much again, but the merge moved the
-  quiescent current by 1.3% (the kit's multi-finger model is not the sum of its fingers), so
-  neither is applied: every row simulates Magic's netlist as it is.
+  On the quiescent deck, taking couplings under 0.5 fF to VSS saved 15-30% (on a machine
+  shared with other runs) and merging parallel fingers into multi-finger devices saved about as
+  much again, but the merge moved the quiescent current by 1.3% (the kit's multi-finger model
+  is not the sum of its fingers), so neither is applied: every row simulates Magic's netlist
+  as it is.
