@@ -540,7 +540,7 @@ def with_taps(items, drawing):
             ptype = it.kind == "nmos"
             well_changed = previous is None or getattr(previous, "well", None) != it.well \
                 or getattr(previous, "kind", None) not in ("nmos", "pmos", "tap")
-            if well_changed or run > 12.0:
+            if well_changed or run > 9.0:
                 out.append(Tap(drawing, "VSS" if ptype else it.well, ptype, tap_height(it)))
                 run = 0.0
             run += it.width
@@ -608,7 +608,7 @@ def build(out_path):
         if kind(v) in ("nmos", "pmos"):
             whole = Mos(d, v)
             ng = int(v["params"].get("ng", 1))
-            if whole.width > 24.0 and ng % 2 == 0:
+            if whole.width > 16.0 and ng % 2 == 0:
                 # two halves, so that a substrate or well tie fits between (LU.b, LU.a)
                 w = "%gu" % (um(v["params"]["w"]) / 2)
                 return [Mos(d, v, w=w, ng=ng // 2), Mos(d, v, w=w, ng=ng // 2)]
