@@ -24,13 +24,12 @@ TOP = "tislew_core"
 # that block and type that no other entry names.
 ROWS = [
     [["XBO.XRA", "XBO.XRB", "XBO.XRT", "XBO.XRTB", "XBO.XRS", "XBO.XFMD", "XBO.XFMO", "XBO.XFN",
-      "*XBO.nmos"],
+      "XBO.XBSW", "XBO.XBLM", "XBO.XBND", "*XBO.nmos"],
      [("cc", "dABBAd", "XIN.XM1", "XIN.XM2", "guard"), "XIN.XMTN", "XIN.XMTNB"],
      ["XIN.XSWN", ("cc", "ABBA", "XIN.XSWND", "XIN.XSWNM")],
      [">", "XOU.XQN2", "XOU.XQN3", "XOU.XQP1", "XOU.XABN", "*XOU.nmos", "XOU.XMON"]],
-    [["XBO.XBSW", "XBO.XBLM", "XBO.XBND", "XIN.XDN1", "XIN.XDN2", "XIN.XDN3", "XIN.XTA1",
-      "XIN.XTB1", "XIN.XTC1", "XIN.XTD1", "XBO.XI1N", "XBO.XN1A", "XBO.XN1B", "XBO.XN2A",
-      "XBO.XN2B"],
+    [["XIN.XDN1", "XIN.XDN2", "XIN.XDN3", "XIN.XTA1", "XIN.XTB1", "XIN.XTC1", "XIN.XTD1",
+      "XBO.XI1N", "XBO.XN1A", "XBO.XN1B", "XBO.XN2A", "XBO.XN2B"],
      ["XIN.XDMS", "XIN.XSA0", "XIN.XSB0", "XIN.XSA1", "XIN.XSB1", "XIN.XSA2", "XIN.XSB2",
       "XIN.XSA3", "XIN.XSB3", "XIN.XSA4", "XIN.XSB4", "XIN.XSHB", "XIN.XSHD", "*XIN.nmos"],
      [("cc", "ABCDDCBA", "XIN.XMNL", "XIN.XMNR", "XIN.XMNLB", "XIN.XMNRB"),
