@@ -192,19 +192,21 @@ channel shares one track where no stubs cross. Signal ports end on Metal3 at the
 
 | row (bottom to top) | left | middle | right (OUT edge) |
 |---|---|---|---|
-| 0, NMOS | boost detectors | NMOS pair (ABBA, dummies, ptap ring), tails, current switch | output NMOS, class-AB stacks |
-| 1, NMOS | boost limiter, loop-opening gates, decode | DAC steering switches, fold sinks and cascodes (interdigitated) | nulling resistors |
-| 2 | DAC array | | Miller capacitors |
-| 3, PMOS | PMOS pair (4-finger ABBA blocks, dummies, ntap ring in its SP well) | fold sources and boost copies, cascodes | output PMOS, class-AB stacks |
-| 4, PMOS | boost detectors, boost mirror | loop-opening gates, decode | tails, current switch |
+| 0, NMOS | boost detector, summing node, bias cap | NMOS pair (ABBA, dummies, ptap ring), tails, current switch | output NMOS, class-AB stacks |
+| 1, NMOS | loop-opening gates, decode | DAC reference and steering switches, fold sinks and cascodes (interdigitated) | nulling resistors |
+| 2 | boost resistors (folded) | DAC array, the reference's long NMOS in a ptap ring | Miller capacitors |
+| 3, PMOS | fold sources and boost copies, cascodes (interdigitated) | PMOS pair (4-finger ABBA blocks, dummies, ntap ring in its SP well) | output PMOS, class-AB stacks |
+| 4, PMOS | boost detector, summing mirrors | loop-opening gates, decode | tails, current switch |
 
-The DAC's 32 units and the 14 units of its master diode sit in two columns of 23 rows, point
+The DAC's units (one size, 0.3u/20u after the merge of the trim DAC work: 31 steered, the fixed
+unit, the search element and the ten units of the master diode) sit in two columns, point
 symmetric, with a dummy row at each end, a well tie across the middle and an ntap ring. Bit
-groups are spread over the pairs of mirrored positions, the odd ones (bit 0 and the half-LSB
-element) at the centre. A device that the floorplan does not name is placed at the end of its
-block's segment by its subcircuit and type, so the layout stays LVS-clean when a block gains or
-loses devices. Devices taller than 10 um are folded, and a device wider than 24 um is drawn in
-two halves with a tie between them.
+groups are spread over the pairs of mirrored positions, and the groups of one unit (bit 0, the
+fixed unit, the search element) share the central pairs. A device that the floorplan does not
+name is placed at the end of its block's segment by its subcircuit and type, so the layout stays
+LVS-clean when a block gains or loses devices. Devices taller than 10 um are folded, a device
+wider than 16 um is drawn in two halves with a tie between them, and an rppd longer than 45 um
+is folded once, its stripes shortened by the length the kit's model adds for the bend.
 
 Failures met while drawing:
 
@@ -221,12 +223,13 @@ Failures met while drawing:
   PMOS needed ties as tall as the device.
 - **LU.b on the boost limiter.** The 80u/4u device (37 um wide) had its middle 20.5 um from the
   ties on its sides (scripts/layout_rules.py). Fix: two halves with a tie between.
-- **Phase margin lost to wiring.** The first floorplan (282 um wide) took core_pm_10p from
-  65.1 deg (schematic) to 60.3 deg at tt. Shorter rows, folded tall devices and shared tracks
+- **Phase margin lost to wiring.** The first floorplan (282 um wide, commit c60e688, core
+  bench, tt) took core_pm_10p from 65.1 deg (schematic) to 60.3 deg (extracted). Shorter rows, folded tall devices and shared tracks
   gave 61.7 deg. With the extracted wiring capacitors removed from that netlist the margin is
   65.6 deg, and no single net costs more than 0.9 deg (FBR, YL), so the loss is spread over the
   routing; a reordering that put the PMOS rows next to the NMOS rows gained nothing.
-- **Channel benches run two to three times longer on the extracted core.** At tt the loop
+- **Channel benches run two to three times longer on the extracted core.** Before the merges
+  (commit 4a6167d), at tt, the loop
   bench took 12.5 s against 6.8 s on the schematic, quiescent 22 s against 9.9 s, and channel
   595 s against the 184-197 s of the schematic runs in review.md. The extraction holds 233 MOS
   (split fingers, dummies, the DAC master as units) against 131, and about 1,000 capacitors.
@@ -235,3 +238,10 @@ Failures met while drawing:
   much again, but the merge moved the quiescent current by 1.3% (the kit's multi-finger model
   is not the sum of its fingers), so neither is applied: every row simulates Magic's netlist
   as it is.
+- **One floorplan made the quiescent bench three times slower again.** On the merged trim DAC,
+  moving the boost limiter into row 0 took the extracted quiescent run at tt from 24 s to 70 s
+  with the same 7,200 time points and the same current (21.33 uA): Newton needed more
+  iterations a step, and the nodes that still moved 30-40 mV at 55-60 us were the floating
+  nodes inside the boost's stacked logic gates (n2) and the decode's NAND (dn1). Removing the
+  wiring capacitors of the DAC's nets changed nothing; removing all of them gave 13 s. The merged
+  boost has no such gates and the run took 24 s again (commit 6bd0018).
