@@ -85,8 +85,18 @@ channel-plot: sar
 test-plot:
 	python3 -m pytest -q tests/test_plot_channel.py
 
-# ---- trim DAC sweeps, outside CI ----------------------------------------------------------
-# (section owned by the trim DAC work; targets: sweep-drift, sweep-trim; results in doc/sweeps.md)
+# sweeps outside CI
+# Each writes its run folders under build/sweeps/; the results are recorded in doc/sweeps.md.
+CROSSINGS := ss_hot,ff_hot_lo,ff_cold_hi,sf_cold,fs_cold,ss_rcbcs,ff_rcwcs
+JOBS ?= 4
+
+.PHONY: sweep-crossings
+sweep-crossings: sar
+	signoff sim $(BLOCKS) bias core trimdac loop --corner $(CROSSINGS) -j $(JOBS) \
+	  --out build/sweeps/crossings
+	signoff sim $(BLOCKS) lsup lsdn --corner ls_sf,ls_fs,$(CROSSINGS) -j $(JOBS) \
+	  --out build/sweeps/crossings_ls
+
 # sweep-drift: the drift bench on 100 mismatch samples at tt; drift_fit.txt holds each sample's
 # code and signed drift, and the drift per code of distance from the balance code 16 fitted over
 # all samples. sweep-trim: the trim bench on 30 samples drawn with another seed than CI's, at tt
