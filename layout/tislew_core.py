@@ -23,31 +23,39 @@ TOP = "tislew_core"
 # of long devices (by name pattern) and the Miller capacitors; "*XIN.nmos" places the devices of
 # that block and type that no other entry names.
 ROWS = [
-    [["XBO.XRNF", "XBO.XRNA", "XBO.XRNS", "XBO.XRNK", "XBO.XFPI", "XBO.XFPC", "XBO.XBSD",
-      "XBO.XBST", "XBO.XBSO", "XBO.XBSM", "XBO.XBLM", "XBO.XBND", "*XBO.nmos"],
+    [["XBO.XRNF", "XBO.XRNA", "XBO.XRNS", "XBO.XRNK", "XBO.XFPI", "XBO.XFPC", "XBO.XBRD",
+      "XBO.XBRT", "XBO.XBRO", "XBO.XBRM", "XBO.XBFD", "XBO.XBFT", "XBO.XBFO", "XBO.XBFM",
+      "XBO.XBND", "*XBO.nmos"],
      [("cc", "dABBAd", "XIN.XM1", "XIN.XM2", "guard"), "XIN.XMTN", "XIN.XMTNB"],
-     ["XIN.XSWN", ("cc", "ABBA", "XIN.XSWND", "XIN.XSWNM")],
+     ["XIN.XSWN", "XIN.XSWNF", ("cc", "ABBA", "XIN.XSWND", "XIN.XSWNM"), "XIN.XSFND",
+      ("cc", "ABBA", "XIN.XSFNL", "XIN.XSFNR")],
      [">", "XOU.XQN2", "XOU.XQN3", "XOU.XQP1", "XOU.XABN", "*XOU.nmos", "XOU.XMON"]],
     [["XIN.XDN1", "XIN.XDN2", "XIN.XDN3", "XIN.XTA1", "XIN.XTB1", "XIN.XTC1", "XIN.XTD1"],
      ["XIN.XDMS", "XIN.XSA0", "XIN.XSB0", "XIN.XSA1", "XIN.XSB1", "XIN.XSA2", "XIN.XSB2",
       "XIN.XSA3", "XIN.XSB3", "XIN.XSA4", "XIN.XSB4", "XIN.XSHB", "XIN.XSHD", "*XIN.nmos"],
      [("cc", "ABCDDCBA", "XIN.XMNL", "XIN.XMNR", "XIN.XMNLB", "XIN.XMNRB"),
       ("cc", "ABBA", "XIN.XMCNL", "XIN.XMCNR")],
+     [("stack", r"XIN\.XDC\d")],
      [">", "XOU.XRZP", "XOU.XRZN", "*XOU.rppd"]],
     [["XBO.XRNR", "XBO.XFPR", "*XBO.rppd"],
-     [("dac", r"XIN\.X(U|DMD)"), ("stack", r"XIN\.XDC\d")],
+     [("dac", r"XIN\.X(U|DMD)")],
+     ["XBO.XBRL", "XBO.XBFL"],
      [">", ("caps", "XOU.XCCP", "XOU.XCCN")]],
-    [[("cc", "ABCDDCBA", "XIN.XMPL", "XIN.XMPR", "XIN.XMPLB", "XIN.XMPRB"),
+    [[("cc", "ABCDDCBA", "XIN.XMPL", "XIN.XMPR", "XIN.XMPLF", "XIN.XMPRF"),
       ("cc", "ABBAABBA", "XIN.XMCPL", "XIN.XMCPR"), "*XIN.pmos"],
      [("cc", "dABBAd", "XIN.XM3", "XIN.XM4", "guard")],
      [">", "XOU.XABP", "XOU.XQN1", "XOU.XQP2", "XOU.XQP3", "*XOU.pmos", "XOU.XMOP"]],
     [["XBO.XFPF", "XBO.XFPA", "XBO.XFPS", "XBO.XFPK", "XBO.XRNI", "XBO.XRNC",
-      ("cc", "ABBA", "XBO.XDSD", "XBO.XDSM"), ("cc", "ABBA", "XBO.XBPD", "XBO.XBPM"), "*XBO.pmos"],
+      ("cc", "ABBA", "XBO.XDSD", "XBO.XDSM"), ("cc", "ABBA", "XBO.XBPRD", "XBO.XBNR"),
+      ("cc", "ABBA", "XBO.XBPFD", "XBO.XBNF"), "*XBO.pmos"],
      ["XIN.XDP1", "XIN.XDP2", "XIN.XDP3", "XIN.XTA2", "XIN.XTB2", "XIN.XTC2", "XIN.XTD2"],
-     ["XIN.XMTP", "XIN.XMTPB", ("cc", "ABBA", "XIN.XSWPD", "XIN.XSWPM"), "XIN.XSWP"]],
+     ["XIN.XMTP", "XIN.XMTPR", "XIN.XMTPF", ("cc", "ABBA", "XIN.XSWPD", "XIN.XSWPM"), "XIN.XSWP",
+      "XIN.XSWPF", "XIN.XSFPD", ("cc", "ABBA", "XIN.XSFPL", "XIN.XSFPR"),
+      ("cc", "ABBA", "XIN.XMPLR", "XIN.XMPRR")]],
 ]
 SEGMENT_GAP = 4.0
 MAX_FINGER = 10.0                           # taller devices are folded into more fingers
+TALL = {"XBO.XBRL": 32.0, "XBO.XBFL": 32.0}  # fingers as tall as the DAC row
 RES_STRIPE = 45.0                           # longer resistors are folded
 WIDE = {"VDD": 2.0, "VSS": 2.0, "OUT": 2.0}   # output pair: 1.5 mA peak
 POWER = {"XOU.XMOP", "XOU.XMON"}            # devices whose tracks on WIDE nets are wide
@@ -170,7 +178,9 @@ class Mos:
         self.nets = nets or device["nets"]
         ng = ng or int(p.get("ng", 1))
         total = round(um(w or p["w"]) * 100)
-        while total / ng > MAX_FINGER * 100 or total % ng:
+        if device["name"] in TALL:
+            ng = 1
+        while total / ng > TALL.get(device["name"], MAX_FINGER) * 100 or total % ng:
             ng += 1
         self.cell = drawing.pcell("nmosHV" if self.kind == "nmos" else "pmosHV",
                                   {"w": w or p["w"], "l": p["l"], "ng": ng})
@@ -549,7 +559,7 @@ def with_taps(items, drawing):
 
 
 def tap_height(item):
-    return max(1.0, round(min(item.height, 12.0), 1))
+    return max(1.0, round(min(item.height, 40.0), 1))
 
 
 def build(out_path):
@@ -605,7 +615,7 @@ def build(out_path):
         if kind(v) in ("nmos", "pmos"):
             whole = Mos(d, v)
             ng = int(v["params"].get("ng", 1))
-            if whole.width > 16.0 and ng % 2 == 0:
+            if whole.width > 16.0 and ng % 2 == 0 and v["name"] not in TALL:
                 # two halves, so that a substrate or well tie fits between (LU.b, LU.a)
                 w = "%gu" % (um(v["params"]["w"]) / 2)
                 return [Mos(d, v, w=w, ng=ng // 2), Mos(d, v, w=w, ng=ng // 2)]
