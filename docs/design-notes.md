@@ -192,11 +192,11 @@ channel shares one track where no stubs cross. Signal ports end on Metal3 at the
 
 | row (bottom to top) | left | middle | right (OUT edge) |
 |---|---|---|---|
-| 0, NMOS | boost detector, summing node, bias cap | NMOS pair (ABBA, dummies, ptap ring), tails, current switch | output NMOS, class-AB stacks |
-| 1, NMOS | loop-opening gates, decode | DAC reference and steering switches, fold sinks and cascodes (interdigitated) | nulling resistors |
-| 2 | boost resistors (folded) | DAC array, the reference's long NMOS in a ptap ring | Miller capacitors |
-| 3, PMOS | fold sources and boost copies, cascodes (interdigitated) | PMOS pair (4-finger ABBA blocks, dummies, ntap ring in its SP well) | output PMOS, class-AB stacks |
-| 4, PMOS | boost detector, summing mirrors | loop-opening gates, decode | tails, current switch |
+| 0, NMOS | rising detector, falling detector's bias, dead zones, line inputs | NMOS pair (ABBA, dummies, ptap ring), tails; current switch and its hand-over copies | output NMOS, class-AB stacks |
+| 1, NMOS | loop-opening gates, decode | DAC reference and steering switches, fold sinks and cascodes (interdigitated), the reference's long NMOS in a ptap ring | nulling resistors |
+| 2 | boost resistors (folded), DAC array | line limiters (32 um fingers) | Miller capacitors |
+| 3, PMOS | fold sources and the falling line's copies, cascodes (interdigitated) | PMOS pair (4-finger ABBA blocks, dummies, ntap ring in its SP well) | output PMOS, class-AB stacks |
+| 4, PMOS | falling detector, summing and line mirrors (interdigitated) | loop-opening gates, decode | tails, current switch, hand-over and rising-line copies |
 
 The DAC's units (one size, 0.3u/20u after the merge of the trim DAC work: 31 steered, the fixed
 unit, the search element and the ten units of the master diode) sit in two columns, point
