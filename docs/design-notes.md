@@ -208,6 +208,20 @@ LVS-clean when a block gains or loses devices. Devices taller than 10 um are fol
 wider than 16 um is drawn in two halves with a tie between them, and an rppd longer than 45 um
 is folded once, its stripes shortened by the length the kit's model adds for the bend.
 
+Figures of the drawn core after the merges (layout of commit eb0841e, tt unless named):
+
+| bench | view | figure |
+|---|---|---|
+| core (signoff/tislew_core.toml) | extracted | pm_10p 62.3 deg at tt, 64.2 at ss_cold, 59.2 at ff_hot |
+| core | schematic | pm_10p 66.5 deg at tt, 68.1 at ss_cold, 63.7 at ff_hot |
+| loop (signoff/tislew.toml) | extracted / schematic | pm_10p 62.2 / 66.4 deg, pm_line 66.1 / 68.4 deg; 17.5 / 11.2 s |
+| quiescent | extracted / schematic | 22.45 / 22.35 uA; 20 / 17 s |
+| channel | extracted / schematic | slew 9.65 / 9.67 V/us rising, 5.67 / 5.35 falling; boost_delay 165 / 158 ns (both above the 50 ns row); 11.9 / 9.1 min |
+
+The layout measures 203.7 um x 176.7 um (36,000 um2). scripts/layout_rules.py finds the worst
+N+ point 9.3 um from a substrate tie, and no space beside a wide line below its bound (Metal1
+0.33 um, Metal2 and Metal3 0.60 um).
+
 Failures met while drawing:
 
 - **The DAC's two columns shorted on one bus.** Both columns ran their Metal1 drain and gate
