@@ -1,6 +1,7 @@
 """Draw tislew_core (input stage, boost, output stage) from the kit's PCells.
 
 Usage: python3 layout/tislew_core.py [OUT.gds]   (default build/gds/tislew_core.gds)
+With LAYOUT_DEBUG=1 it prints where each segment ends and each channel's tracks and spines.
 """
 import os
 import re
