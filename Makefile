@@ -21,7 +21,7 @@ test: sar sar-step pytest pending signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: sar sar-step
+signoff: sar sar-step layout
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "==== signoff run $$c"; signoff run $$c; done
@@ -118,3 +118,21 @@ sweep-drift:
 sweep-trim: sar-step
 	signoff sim $(CONFIG) trim --corner tt,ss_cold --samples 30 --seed 2 -j $(JOBS) --out $(SWEEP_TRIM) \
 	  | tee $(SWEEP_TRIM).log
+
+# ---- drawn core ---------------------------------------------------------------------------
+# (section owned by the layout work; targets: layout, layout-rules, layout-png)
+# layout/tislew_core.py places the kit's PCells (library SG13_dev) for tislew_core and writes
+# build/gds/tislew_core.gds; signoff/tislew_core.toml judges it (DRC, LVS, core_pm_10p).
+PYTHON_EXE ?= python3
+CORE_GDS := build/gds/tislew_core.gds
+
+.PHONY: layout layout-rules layout-png
+layout:
+	$(PYTHON_EXE) layout/tislew_core.py $(CORE_GDS)
+
+# LU.b and the space beside wide lines, which the kit's deck does not check (exit 1 on a miss)
+layout-rules: layout
+	python3 scripts/layout_rules.py $(CORE_GDS)
+
+layout-png: layout
+	python3 scripts/layout_png.py $(CORE_GDS) docs/layout_core.png 1200 1100

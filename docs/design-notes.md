@@ -207,3 +207,83 @@ Detail and per-corner tables: notes-dac.md.
   loop's (design review P1): the boost fades only as the gap falls through its 0.3 V
   threshold, behind the detectors' slow followers. Kept: (1), for the binding slew rows.
 
+
+## Drawn core (layout/tislew_core.py)
+
+The core is drawn by `make layout`. The script reads circuits/tislew_core.sp and its three
+block files, places the kit's PCells in five rows and routes them on straight tracks: each
+device terminal leaves by a vertical Metal1 stub (drains and sources up, gates down) to a
+Metal2 track in the channel beside its row, and a net that lies in more than one channel, or is
+a port, gets one vertical Metal3 line that joins its tracks. A net reached from both sides of a
+channel shares one track where no stubs cross. Signal ports end on Metal3 at the top edge; VDD
+(top) and VSS (bottom) are 3 um Metal2 rails, joined by Metal3 rails at both sides.
+
+| row (bottom to top) | left | middle | right (OUT edge) |
+|---|---|---|---|
+| 0, NMOS | rising detector, falling detector's bias, dead zones, line inputs | NMOS pair (ABBA, dummies, ptap ring), tails; current switch and its hand-over copies | output NMOS, class-AB stacks |
+| 1, NMOS | loop-opening gates, decode | DAC reference and steering switches, fold sinks and cascodes (interdigitated), the reference's long NMOS in a ptap ring | nulling resistors |
+| 2 | boost resistors (folded), DAC array | line limiters (32 um fingers) | Miller capacitors |
+| 3, PMOS | fold sources and the falling line's copies, cascodes (interdigitated) | PMOS pair (4-finger ABBA blocks, dummies, ntap ring in its SP well) | output PMOS, class-AB stacks |
+| 4, PMOS | falling detector, summing and line mirrors (interdigitated) | loop-opening gates, decode | tails, current switch, hand-over and rising-line copies |
+
+The DAC's units (one size, 0.3u/20u after the merge of the trim DAC work: 31 steered, the fixed
+unit, the search element and the ten units of the master diode) sit in two columns, point
+symmetric, with a dummy row at each end, a well tie across the middle and an ntap ring. Bit
+groups are spread over the pairs of mirrored positions, and the groups of one unit (bit 0, the
+fixed unit, the search element) share the central pairs. A device that the floorplan does not
+name is placed at the end of its block's segment by its subcircuit and type, so the layout stays
+LVS-clean when a block gains or loses devices. Devices taller than 10 um are folded, a device
+wider than 16 um is drawn in two halves with a tie between them, and an rppd longer than 45 um
+is folded once, its stripes shortened by the length the kit's model adds for the bend.
+
+Figures of the drawn core after the merges (layout of commit eb0841e, tt unless named):
+
+| bench | view | figure |
+|---|---|---|
+| core (signoff/tislew_core.toml) | extracted | pm_10p 62.3 deg at tt, 64.2 at ss_cold, 59.2 at ff_hot |
+| core | schematic | pm_10p 66.5 deg at tt, 68.1 at ss_cold, 63.7 at ff_hot |
+| loop (signoff/tislew.toml) | extracted / schematic | pm_10p 62.2 / 66.4 deg, pm_line 66.1 / 68.4 deg; 17.5 / 11.2 s |
+| quiescent | extracted / schematic | 22.45 / 22.35 uA; 20 / 17 s |
+| channel | extracted / schematic | slew 9.65 / 9.67 V/us rising, 5.67 / 5.35 falling; boost_delay 165 / 158 ns (both above the 50 ns row); 11.9 / 9.1 min |
+
+The layout measures 203.7 um x 176.7 um (36,000 um2). scripts/layout_rules.py finds the worst
+N+ point 9.3 um from a substrate tie, and no space beside a wide line below its bound (Metal1
+0.33 um, Metal2 and Metal3 0.60 um).
+
+Failures met while drawing:
+
+- **The DAC's two columns shorted on one bus.** Both columns ran their Metal1 drain and gate
+  stubs across a shared set of Metal2 lines from opposite sides, so stubs of different nets
+  overlapped. Fix: each column has its own bus lines, joined in the channel below.
+- **A Metal3 line ran through a capacitor's via stack.** Blockages were recorded while drawing,
+  after the Metal3 lines had been placed (LVS short between GP and a diode net). Fix: the
+  stacks' columns are blocked before routing.
+- **Wells floated.** A tie's stub started at the top edge of the tie's metal, 30 nm above it.
+  Fix: every terminal point lies inside its metal.
+- **LU.a in the DAC.** Units 50 um long with a ring around them left the array's centre more than
+  20 um from a well tie. Fix: a tie row across the middle of the array. Tall single-finger
+  PMOS needed ties as tall as the device.
+- **LU.b on the boost limiter.** The 80u/4u device (37 um wide) had its middle 20.5 um from the
+  ties on its sides (scripts/layout_rules.py). Fix: two halves with a tie between.
+- **Phase margin lost to wiring.** The first floorplan (282 um wide, commit c60e688, core
+  bench, tt) took core_pm_10p from 65.1 deg (schematic) to 60.3 deg (extracted). Shorter rows, folded tall devices and shared tracks
+  gave 61.7 deg. With the extracted wiring capacitors removed from that netlist the margin is
+  65.6 deg, and no single net costs more than 0.9 deg (FBR, YL), so the loss is spread over the
+  routing; a reordering that put the PMOS rows next to the NMOS rows gained nothing.
+- **Channel benches run two to three times longer on the extracted core.** Before the merges
+  (commit 4a6167d), at tt, the loop
+  bench took 12.5 s against 6.8 s on the schematic, quiescent 22 s against 9.9 s, and channel
+  595 s against the 184-197 s of the schematic runs in review.md. The extraction holds 233 MOS
+  (split fingers, dummies, the DAC master as units) against 131, and about 1,000 capacitors.
+  On the quiescent deck, taking couplings under 0.5 fF to VSS saved 15-30% (on a machine
+  shared with other runs) and merging parallel fingers into multi-finger devices saved about as
+  much again, but the merge moved the quiescent current by 1.3% (the kit's multi-finger model
+  is not the sum of its fingers), so neither is applied: every row simulates Magic's netlist
+  as it is.
+- **One floorplan made the quiescent bench three times slower again.** On the merged trim DAC,
+  moving the boost limiter into row 0 took the extracted quiescent run at tt from 24 s to 70 s
+  with the same 7,200 time points and the same current (21.33 uA): Newton needed more
+  iterations a step, and the nodes that still moved 30-40 mV at 55-60 us were the floating
+  nodes inside the boost's stacked logic gates (n2) and the decode's NAND (dn1). Removing the
+  wiring capacitors of the DAC's nets changed nothing; removing all of them gave 13 s. The merged
+  boost has no such gates and the run took 24 s again (commit 6bd0018).
