@@ -1,4 +1,3 @@
-# tislew: build and run targets. `make help` lists them.
 SHELL := /bin/bash
 CONFIG ?= signoff/tislew.toml
 BLOCKS ?= benches/blocks.toml
@@ -14,9 +13,7 @@ help:
 	@echo "make sweep-drift | sweep-trim   trim DAC sweeps outside CI, recorded in doc/sweeps.md"
 	@echo "make test                    what CI runs: unit tests, then signoff run, then the pending list"
 
-# CI's entry: build what the benches load, the project's own tests, then the sign-off run
-# whole on each configuration in signoff/, then the list of what is not met or not built.
-test: sar sar-step pytest pending signoff
+test: sar sar-step pytest layout-rules pending signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -36,8 +33,7 @@ sim:
 block:
 	signoff sim $(BLOCKS) $(BENCH) --corner $(CORNER)
 
-# ---- search logic (SAR) -------------------------------------------------------------------
-# (section owned by the SAR work; targets: sar)
+# search logic (SAR)
 # The logic compiled for ngspice's d_cosim (simulation="ivlng"): Icarus writes a .vvp that the
 # harness benches/sar_io.inc names as $ROOT/build/sar/tislew_sar.vvp; d_cosim loads
 # /usr/local/lib/ngspice/ivlng.so, which runs it in libvvp with the ivlng.vpi module.
@@ -58,8 +54,7 @@ sar-lint:
 sar-block: sar
 	signoff sim $(BLOCKS) sar --corner $(CORNER)
 
-# ---- whole-channel benches: trim and channel ----------------------------------------------
-# (section owned by the channel benches; targets: sar-step, channel-plot)
+# whole-channel benches, trim and channel
 # The trim bench's fixture: the search logic unchanged plus a bench-only wrapper that steps the
 # found code to k, k-1, k+1 after the search (benches/tislew_sar_step.sv, not product logic).
 # The harness tislew_sar_io takes it through its instance parameter vvp.
@@ -100,7 +95,7 @@ sweep-crossings: sar
 # sweep-drift: the drift bench on 100 mismatch samples at tt; drift_fit.txt holds each sample's
 # code and signed drift, and the drift per code of distance from the balance code 16 fitted over
 # all samples. sweep-trim: the trim bench on 30 samples drawn with another seed than CI's, at tt
-# and ss_cold (about 2 minutes a sample, two at a time).
+# and ss_cold; VIEW=--schematic runs it on the schematic.
 SWEEP_DRIFT := build/sweep-drift
 SWEEP_TRIM  := build/sweep-trim
 
@@ -116,11 +111,10 @@ sweep-drift:
 	  $(SWEEP_DRIFT)/drift_fit.txt | tee -a $(SWEEP_DRIFT)/drift_fit.txt
 
 sweep-trim: sar-step
-	signoff sim $(CONFIG) trim --corner tt,ss_cold --samples 30 --seed 2 -j $(JOBS) --out $(SWEEP_TRIM) \
+	signoff sim $(CONFIG) trim --corner tt,ss_cold --samples 30 --seed 2 -j $(JOBS) $(VIEW) --out $(SWEEP_TRIM) \
 	  | tee $(SWEEP_TRIM).log
 
-# ---- drawn core ---------------------------------------------------------------------------
-# (section owned by the layout work; targets: layout, layout-rules, layout-png)
+# drawn core
 # layout/tislew_core.py places the kit's PCells (library SG13_dev) for tislew_core and writes
 # build/gds/tislew_core.gds; signoff/tislew_core.toml judges it (DRC, LVS, core_pm_10p).
 PYTHON_EXE ?= python3
