@@ -4,7 +4,7 @@ BLOCKS ?= benches/blocks.toml
 CORNER ?= tt
 BENCH ?= channel
 
-.PHONY: help sim block test signoff pytest pending
+.PHONY: help sim block test signoff pytest pending bench-times
 help:
 	@echo "make sim BENCH=x CORNER=y    one sign-off bench at one corner (signoff sim)"
 	@echo "make block BENCH=x CORNER=y  one design-time block bench (benches/blocks.toml)"
@@ -13,7 +13,7 @@ help:
 	@echo "make sweep-drift | sweep-trim   trim DAC sweeps outside CI, recorded in doc/sweeps.md"
 	@echo "make test                    what CI runs: unit tests, then signoff run, then the pending list"
 
-test: sar sar-step pytest layout-rules pending signoff
+test: sar sar-step pytest layout-rules pending signoff bench-times
 
 pytest:
 	python3 -m pytest -q tests
@@ -22,6 +22,14 @@ signoff: sar sar-step layout
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "==== signoff run $$c"; signoff run $$c; done
+
+# wall time of each sign-off run, from its folder's deck and log
+bench-times:
+	@echo "==== time of each bench run (s)"
+	@for d in build/signoff/*/spec/*/*/; do \
+	  if [ -f $$d/run.sp ] && [ -f $$d/run.log ]; then \
+	    echo "$$(( $$(stat -c %Y $$d/run.log) - $$(stat -c %Y $$d/run.sp) )) $${d#build/signoff/}"; fi; \
+	done
 
 pending:
 	@echo "==== signoff/pending: every figure not yet met, every part not yet built"
