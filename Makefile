@@ -137,4 +137,4 @@ layout-rules: layout
 	python3 scripts/layout_rules.py $(CORE_GDS)
 
 layout-png: layout
-	python3 scripts/layout_png.py $(CORE_GDS) docs/layout_core.png 1200 1100
+	python3 scripts/layout_png.py $(CORE_GDS) docs/layout_core.png 800 733
