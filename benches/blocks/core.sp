@@ -1,9 +1,10 @@
-* core block bench: tislew_core as a follower into the five-section line, bias from a bench stub
-.include $ROOT/benches/blocks/core_stub.inc
-.param vmid={vdd/2}
+* core follower steps, Miller current against the boosted tails
+.include $ROOT/benches/fixture.inc
+.param tl=6u t0=3u tei=10n
+.param vmid={vdd/2} va=0.3 vb=2.7 vc=0.8 vd={vdd-0.3} ve={vdd-0.8}
 VDD vdd 0 {vdd}
-XB vdd 0 vbp vcp vcn vbn core_stub
-* controls at VDD levels: normal mode, code 16
+
+* normal mode, code 16, at VDD levels
 VS  srch 0 0
 VSB srchb 0 {vdd}
 VO  open 0 0
@@ -18,57 +19,112 @@ VT1 t1 0 0
 VT1B t1b 0 {vdd}
 VT0 t0 0 0
 VT0B t0b 0 {vdd}
+
+* steps: full swing, 0.5 V from VSS, 0.5 V from VDD
 VM vm0 0 {vmid}
-RM vm0 vmid 10k
-VIN in0 0 PWL(0 {vmid} 2u {vmid} 2.01u 0.3 12u 0.3 12.01u 2.7 22u 2.7 22.01u 0.3)
-RIN in0 in 10k
-XC vdd 0 in out out vmid vbp vcp vcn vbn srch srchb open openb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b tislew_core
-* five-section data line, 150 pF / 5 kOhm (the panel's load model)
-R1 out l1 1k
-C1 l1 0 30p
-R2 l1 l2 1k
-C2 l2 0 30p
-R3 l2 l3 1k
-C3 l3 0 30p
-R4 l3 l4 1k
-C4 l4 0 30p
-R5 l4 far 1k
-C5 far 0 30p
+VIN in0 0 PWL(0 {vmid} {t0} {vmid} {t0+tei} {va}
++ {t0+tl} {va} {t0+tl+tei} {vb} {t0+2*tl} {vb} {t0+2*tl+tei} {va}
++ {t0+3*tl} {va} {t0+3*tl+tei} {vc} {t0+4*tl} {vc} {t0+4*tl+tei} {va}
++ {t0+5*tl} {va} {t0+5*tl+tei} {vd} {t0+6*tl} {vd} {t0+6*tl+tei} {ve}
++ {t0+7*tl} {ve} {t0+7*tl+tei} {vd})
+
+* on the line, each channel on its own bias
+XS_line in0 in_line tislew_src
+XM_line vm0 vm_line tislew_src
+XB_line vdd 0 vbp_line vcp_line vcn_line vbn_line tislew_bias
+X_line vdd 0 in_line out_line out_line vm_line vbp_line vcp_line vcn_line vbn_line srch srchb open openb
++ t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b tislew_core
+XLN out_line far_line tislew_line
+
+* into 10 pF
+XS_10p in0 in_10p tislew_src
+XM_10p vm0 vm_10p tislew_src
+XB_10p vdd 0 vbp_10p vcp_10p vcn_10p vbn_10p tislew_bias
+X_10p vdd 0 in_10p out_10p out_10p vm_10p vbp_10p vcp_10p vcn_10p vbn_10p srch srchb open openb
++ t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b tislew_core
+C10 out_10p 0 10p
+
+.nodeset v(vbn_line)=0.7 v(vbp_line)={vdd-0.8} v(vcn_line)=1.0 v(vcp_line)={vdd-1.15}
+.nodeset v(vbn_10p)=0.7 v(vbp_10p)={vdd-0.8} v(vcn_10p)=1.0 v(vcp_10p)={vdd-1.15}
+
+* step times and levels, for the control block
+.csparam tstop={t0+8*tl}
+.csparam ts_full_rise={t0+tl} vo_full_rise={va} vn_full_rise={vb}
+.csparam ts_full_fall={t0+2*tl} vo_full_fall={vb} vn_full_fall={va}
+.csparam ts_low_rise={t0+3*tl} vo_low_rise={va} vn_low_rise={vc}
+.csparam ts_low_fall={t0+4*tl} vo_low_fall={vc} vn_low_fall={va}
+.csparam ts_top_fall={t0+6*tl} vo_top_fall={vd} vn_top_fall={ve}
+.csparam ts_top_rise={t0+7*tl} vo_top_rise={ve} vn_top_rise={vd}
+
 .control
 set num_threads=1
 op
-print -i(vdd)*1e6 v(out) v(xc.gp) v(xc.gn) v(xc.xin.yl) v(xc.xin.fbl) v(xc.xin.ftl) v(xc.xin.sn) v(xc.xin.sp) v(xc.bp) v(xc.bn) v(xc.xbo.en) v(vcn) v(vcp) v(vbn) v(vbp)
-save v(in) v(out) v(far) v(xc.gp) v(xc.bp) v(xc.xbo.en) v(xc.xbo.cr) v(xc.xbo.er) v(xc.xbo.cf) v(xc.xbo.efb)
-save @n.xc.xin.xmcpr.nsg13_hv_pmos[ids] @n.xc.xin.xmcnr.nsg13_hv_nmos[ids] @n.xc.xin.xmcpl.nsg13_hv_pmos[ids] @n.xc.xin.xmcnl.nsg13_hv_nmos[ids] @n.xc.xbo.xbpd.nsg13_hv_pmos[ids]
-tran 5n 32u
-* design review R1: the cascodes keep conducting through the boosted 0.3 -> 2.7 V step, and
-* GP slews at about (I_tail + 2 I_boost) / (2 Cc)
-let icpr = abs(@n.xc.xin.xmcpr.nsg13_hv_pmos[ids])
-let icnr = abs(@n.xc.xin.xmcnr.nsg13_hv_nmos[ids])
-let icpl = abs(@n.xc.xin.xmcpl.nsg13_hv_pmos[ids])
-let icnl = abs(@n.xc.xin.xmcnl.nsg13_hv_nmos[ids])
-let ibst = abs(@n.xc.xbo.xbpd.nsg13_hv_pmos[ids])
-meas tran icpr_min min icpr from=12.03u to=12.25u
-meas tran icnr_min min icnr from=12.03u to=12.25u
-meas tran icpl_min min icpl from=12.03u to=12.25u
-meas tran icnl_min min icnl from=12.03u to=12.25u
-meas tran ibst_max max ibst from=12.03u to=12.25u
-let dgp = deriv(v(xc.gp))
-meas tran dgp_min min dgp from=12.02u to=12.3u
-let gp_slew_vus = -dgp_min/1e6
-let gp_expect_vus = (3e-6+2*ibst_max)/3e-12/1e6
-print icpr_min icnr_min icpl_min icnl_min ibst_max gp_slew_vus gp_expect_vus
-meas tran r20 when v(out)=0.78 rise=1 from=12u
-meas tran r80 when v(out)=2.22 rise=1 from=12u
-meas tran f80 when v(out)=2.22 fall=1 from=22u
-meas tran f20 when v(out)=0.78 fall=1 from=22u
-let sr = 1.44/(r80-r20)/1e6
-let sf = 1.44/(f20-f80)/1e6
-print sr sf
-meas tran vf1 find v(far) at=7u
-meas tran vf2 find v(far) at=17u
-meas tran vf3 find v(far) at=27u
-print (vf1-0.3)*1e3 (vf2-2.7)*1e3 (vf3-0.3)*1e3
-wrdata core_tran.txt v(in) v(out) v(far) v(xc.bp) v(xc.xbo.en)
+print v(out_line) v(out_10p) v(vbn_line) v(vbn_10p)
+save v(in0) v(out_line) v(out_10p) v(x_line.gp) v(x_line.gn) v(x_10p.gp) v(x_10p.gn)
+save @n.x_line.xin.xmcpl.nsg13_hv_pmos[ids] @n.x_line.xin.xmcpr.nsg13_hv_pmos[ids]
+save @n.x_line.xin.xmcnl.nsg13_hv_nmos[ids] @n.x_line.xin.xmcnr.nsg13_hv_nmos[ids]
+save @n.x_line.xin.xmtn.nsg13_hv_nmos[ids] @n.x_line.xin.xmtp.nsg13_hv_pmos[ids]
+save @n.x_line.xbo.xbprd.nsg13_hv_pmos[ids] @n.x_line.xbo.xbpfd.nsg13_hv_pmos[ids]
+save @n.x_10p.xin.xmcpl.nsg13_hv_pmos[ids] @n.x_10p.xin.xmcpr.nsg13_hv_pmos[ids]
+save @n.x_10p.xin.xmcnl.nsg13_hv_nmos[ids] @n.x_10p.xin.xmcnr.nsg13_hv_nmos[ids]
+save @n.x_10p.xin.xmtn.nsg13_hv_nmos[ids] @n.x_10p.xin.xmtp.nsg13_hv_pmos[ids]
+save @n.x_10p.xbo.xbprd.nsg13_hv_pmos[ids] @n.x_10p.xbo.xbpfd.nsg13_hv_pmos[ids]
+tran 2n $&tstop 0 5n
+
+* Miller current with Cc = 1.5 pF on each side (tislew_output), against the static tails
+* plus twice the line current (both lines' diodes; one is idle in each step)
+let miller_line = 1.5e-12*abs(deriv(v(out_line)-v(x_line.gp)) + deriv(v(out_line)-v(x_line.gn)))
+let drive_line = abs(@n.x_line.xin.xmtn.nsg13_hv_nmos[ids]) + abs(@n.x_line.xin.xmtp.nsg13_hv_pmos[ids])
+let drive_line = drive_line + 2*abs(@n.x_line.xbo.xbprd.nsg13_hv_pmos[ids]) + 2*abs(@n.x_line.xbo.xbpfd.nsg13_hv_pmos[ids])
+let cpl_line = abs(@n.x_line.xin.xmcpl.nsg13_hv_pmos[ids])
+let cpr_line = abs(@n.x_line.xin.xmcpr.nsg13_hv_pmos[ids])
+let cnl_line = abs(@n.x_line.xin.xmcnl.nsg13_hv_nmos[ids])
+let cnr_line = abs(@n.x_line.xin.xmcnr.nsg13_hv_nmos[ids])
+let miller_10p = 1.5e-12*abs(deriv(v(out_10p)-v(x_10p.gp)) + deriv(v(out_10p)-v(x_10p.gn)))
+let drive_10p = abs(@n.x_10p.xin.xmtn.nsg13_hv_nmos[ids]) + abs(@n.x_10p.xin.xmtp.nsg13_hv_pmos[ids])
+let drive_10p = drive_10p + 2*abs(@n.x_10p.xbo.xbprd.nsg13_hv_pmos[ids]) + 2*abs(@n.x_10p.xbo.xbpfd.nsg13_hv_pmos[ids])
+let cpl_10p = abs(@n.x_10p.xin.xmcpl.nsg13_hv_pmos[ids])
+let cpr_10p = abs(@n.x_10p.xin.xmcpr.nsg13_hv_pmos[ids])
+let cnl_10p = abs(@n.x_10p.xin.xmcnl.nsg13_hv_nmos[ids])
+let cnr_10p = abs(@n.x_10p.xin.xmcnr.nsg13_hv_nmos[ids])
+
+* each step: slew between 20% and 80% of the step, the two currents averaged over it, their
+* ratio; the cascodes' least current from the step to 2 us after it
+foreach load _line _10p
+  foreach step full_rise full_fall low_rise low_fall top_fall top_rise
+    let ts = ts_$step
+    let te = ts + 2e-6
+    let v20 = vo_$step + 0.2*(vn_$step - vo_$step)
+    let v80 = vo_$step + 0.8*(vn_$step - vo_$step)
+    meas tran t20 when v(out$load)=$&v20 cross=1 from=$&ts
+    meas tran t80 when v(out$load)=$&v80 cross=1 from=$&ts
+    meas tran im avg miller$load from=$&t20 to=$&t80
+    meas tran id avg drive$load from=$&t20 to=$&t80
+    meas tran c1 min cpl$load from=$&ts to=$&te
+    meas tran c2 min cpr$load from=$&ts to=$&te
+    meas tran c3 min cnl$load from=$&ts to=$&te
+    meas tran c4 min cnr$load from=$&ts to=$&te
+    let cmin = c1
+    if c2 lt cmin
+      let cmin = c2
+    end
+    if c3 lt cmin
+      let cmin = c3
+    end
+    if c4 lt cmin
+      let cmin = c4
+    end
+    let x = 0.6*abs(vn_$step - vo_$step)/(t80 - t20)/1e6
+    echo slew_vus_$step$load = $&x
+    let x = im*1e6
+    echo miller_ua_$step$load = $&x
+    let x = id*1e6
+    echo drive_ua_$step$load = $&x
+    let x = im/id
+    echo p2_$step$load = $&x
+    let x = cmin*1e6
+    echo cascode_min_ua_$step$load = $&x
+  end
+end
 .endc
 .end
