@@ -88,8 +88,14 @@ let cpr_10p = abs(@n.x_10p.xin.xmcpr.nsg13_hv_pmos[ids])
 let cnl_10p = abs(@n.x_10p.xin.xmcnl.nsg13_hv_nmos[ids])
 let cnr_10p = abs(@n.x_10p.xin.xmcnr.nsg13_hv_nmos[ids])
 
+* waveforms for inspection
+set wr_singlescale
+set wr_vecnames
+wrdata core_wave.data v(in0) v(out_line) v(out_10p) v(x_line.gp) v(x_line.gn) miller_line drive_line
++ cpl_line cpr_line cnl_line cnr_line cpl_10p cpr_10p cnl_10p cnr_10p
+
 * each step: slew between 20% and 80% of the step, the two currents averaged over it, their
-* ratio; the cascodes' least current from the step to 2 us after it
+* ratio; each cascode's least current from the step to 2 us after it
 foreach load _line _10p
   foreach step full_rise full_fall low_rise low_fall top_fall top_rise
     let ts = ts_$step
@@ -100,20 +106,10 @@ foreach load _line _10p
     meas tran t80 when v(out$load)=$&v80 cross=1 from=$&ts
     meas tran im avg miller$load from=$&t20 to=$&t80
     meas tran id avg drive$load from=$&t20 to=$&t80
-    meas tran c1 min cpl$load from=$&ts to=$&te
-    meas tran c2 min cpr$load from=$&ts to=$&te
-    meas tran c3 min cnl$load from=$&ts to=$&te
-    meas tran c4 min cnr$load from=$&ts to=$&te
-    let cmin = c1
-    if c2 lt cmin
-      let cmin = c2
-    end
-    if c3 lt cmin
-      let cmin = c3
-    end
-    if c4 lt cmin
-      let cmin = c4
-    end
+    meas tran cpl min cpl$load from=$&ts to=$&te
+    meas tran cpr min cpr$load from=$&ts to=$&te
+    meas tran cnl min cnl$load from=$&ts to=$&te
+    meas tran cnr min cnr$load from=$&ts to=$&te
     let x = 0.6*abs(vn_$step - vo_$step)/(t80 - t20)/1e6
     echo slew_vus_$step$load = $&x
     let x = im*1e6
@@ -122,8 +118,14 @@ foreach load _line _10p
     echo drive_ua_$step$load = $&x
     let x = im/id
     echo p2_$step$load = $&x
-    let x = cmin*1e6
-    echo cascode_min_ua_$step$load = $&x
+    let x = cpl*1e6
+    echo cascode_pl_min_ua_$step$load = $&x
+    let x = cpr*1e6
+    echo cascode_pr_min_ua_$step$load = $&x
+    let x = cnl*1e6
+    echo cascode_nl_min_ua_$step$load = $&x
+    let x = cnr*1e6
+    echo cascode_nr_min_ua_$step$load = $&x
   end
 end
 .endc
