@@ -69,18 +69,22 @@ save @n.x_10p.xin.xmcpl.nsg13_hv_pmos[ids] @n.x_10p.xin.xmcpr.nsg13_hv_pmos[ids]
 save @n.x_10p.xin.xmcnl.nsg13_hv_nmos[ids] @n.x_10p.xin.xmcnr.nsg13_hv_nmos[ids]
 save @n.x_10p.xin.xmtn.nsg13_hv_nmos[ids] @n.x_10p.xin.xmtp.nsg13_hv_pmos[ids]
 save @n.x_10p.xbo.xbprd.nsg13_hv_pmos[ids] @n.x_10p.xbo.xbpfd.nsg13_hv_pmos[ids]
+save @c.x_line.xou.xccp.c1[i] @c.x_line.xou.xccn.c1[i] @c.x_10p.xou.xccp.c1[i] @c.x_10p.xou.xccn.c1[i]
 tran 2n $&tstop 0 5n
 
-* Miller current with Cc = 1.5 pF on each side (tislew_output), against the static tails
-* plus twice the line current (both lines' diodes; one is idle in each step)
-let miller_line = 1.5e-12*abs(deriv(v(out_line)-v(x_line.gp)) + deriv(v(out_line)-v(x_line.gn)))
+* Miller current, read in the two capacitors of tislew_output, and as Cc d(OUT - GP)/dt +
+* Cc d(OUT - GN)/dt with their drawn 1.5 pF, which misses the kit's +/-10% at the cap corners;
+* against the static tails plus twice the line current (both lines' diodes, one idle a step)
+let miller_line = abs(@c.x_line.xou.xccp.c1[i] + @c.x_line.xou.xccn.c1[i])
+let nominal_line = 1.5e-12*abs(deriv(v(out_line)-v(x_line.gp)) + deriv(v(out_line)-v(x_line.gn)))
 let drive_line = abs(@n.x_line.xin.xmtn.nsg13_hv_nmos[ids]) + abs(@n.x_line.xin.xmtp.nsg13_hv_pmos[ids])
 let drive_line = drive_line + 2*abs(@n.x_line.xbo.xbprd.nsg13_hv_pmos[ids]) + 2*abs(@n.x_line.xbo.xbpfd.nsg13_hv_pmos[ids])
 let cpl_line = abs(@n.x_line.xin.xmcpl.nsg13_hv_pmos[ids])
 let cpr_line = abs(@n.x_line.xin.xmcpr.nsg13_hv_pmos[ids])
 let cnl_line = abs(@n.x_line.xin.xmcnl.nsg13_hv_nmos[ids])
 let cnr_line = abs(@n.x_line.xin.xmcnr.nsg13_hv_nmos[ids])
-let miller_10p = 1.5e-12*abs(deriv(v(out_10p)-v(x_10p.gp)) + deriv(v(out_10p)-v(x_10p.gn)))
+let miller_10p = abs(@c.x_10p.xou.xccp.c1[i] + @c.x_10p.xou.xccn.c1[i])
+let nominal_10p = 1.5e-12*abs(deriv(v(out_10p)-v(x_10p.gp)) + deriv(v(out_10p)-v(x_10p.gn)))
 let drive_10p = abs(@n.x_10p.xin.xmtn.nsg13_hv_nmos[ids]) + abs(@n.x_10p.xin.xmtp.nsg13_hv_pmos[ids])
 let drive_10p = drive_10p + 2*abs(@n.x_10p.xbo.xbprd.nsg13_hv_pmos[ids]) + 2*abs(@n.x_10p.xbo.xbpfd.nsg13_hv_pmos[ids])
 let cpl_10p = abs(@n.x_10p.xin.xmcpl.nsg13_hv_pmos[ids])
@@ -106,6 +110,7 @@ foreach load _line _10p
     meas tran t80 when v(out$load)=$&v80 cross=1 from=$&ts
     meas tran im avg miller$load from=$&t20 to=$&t80
     meas tran id avg drive$load from=$&t20 to=$&t80
+    meas tran inom avg nominal$load from=$&t20 to=$&t80
     meas tran cpl min cpl$load from=$&ts to=$&te
     meas tran cpr min cpr$load from=$&ts to=$&te
     meas tran cnl min cnl$load from=$&ts to=$&te
@@ -118,6 +123,8 @@ foreach load _line _10p
     echo drive_ua_$step$load = $&x
     let x = im/id
     echo p2_$step$load = $&x
+    let x = inom/id
+    echo p2_nominal_$step$load = $&x
     let x = cpl*1e6
     echo cascode_pl_min_ua_$step$load = $&x
     let x = cpr*1e6
