@@ -34,16 +34,21 @@ trim):
 ## Crossings
 
 `make sweep-crossings JOBS=3` on commit 5d94b91, 2026-12-24, schematic, no mismatch: all 46 runs
-ended and printed their figures (exit 0), with no 'timestep too small' and no ngspice error.
-The core bench's runs print `ft_polyfit @ N failed` from `deriv` one to four times each, all at
-33.03 us, on the 0.3 V -> VDD - 0.3 V transit, which is no measured step. Status "met" holds a
-figure to its row or the bench's own condition; the core bench's P2 ratio is held to 0.7 (design
-review P2) and its fold cascodes to "never below 50 nA" (design review R1).
+ended and printed their figures (exit 0), with no 'timestep too small' and no ngspice error. The
+core bench was then changed to read the Miller current in the capacitors themselves (section P2
+below), and its seven crossings were run again on commit ae985b5 with the sweep's command
+(`signoff sim benches/blocks.toml core --corner ... -j 3`, into build/sweeps/crossings_core/),
+again to the end without error; the core rows below are from that run, and its slews and
+cascode currents equal those of the first. Every core run prints `ft_polyfit @ N failed` from
+`deriv` up to seven times, all at 33.03 us, on the 0.3 V -> VDD - 0.3 V transit, which is no
+measured step.
 
-Core figures: the lowest P2 ratio of the twelve steps (its step), the slew of the 0.3 <-> 2.7 V
-steps into the line (20-80%), and the cascodes that fall below 50 nA (the same three cases at
-every crossing unless named: XMCNL on the rising steps from 0.3 V, XMCNR on the falling steps
-to 0.3 V, XMCPR on 0.3 -> 2.7 V).
+Status "met" holds a figure to its row or to the bench's own condition. The core bench is held to
+a P2 ratio of at least 0.7 (design review P2) and to fold cascodes never below 50 nA (design
+review R1). Core figures: the lowest P2 ratio of the twelve steps (its step), the slew of the
+0.3 <-> 2.7 V steps into the line (20-80%), and the cascodes below 50 nA. Unless named, these
+are the same at every crossing: XMCNL on both rising steps from 0.3 V, XMCNR on both falling
+steps to 0.3 V, XMCPR on 0.3 -> 2.7 V, each for tens to hundreds of nanoseconds (docs/design-notes.md).
 
 | bench | crossing | figures | status |
 | --- | --- | --- | --- |
@@ -54,18 +59,18 @@ to 0.3 V, XMCPR on 0.3 -> 2.7 V).
 | bias | fs_cold | I_U 436 nA, settle 0 / 4.06 / 0 us, margins 0.228 / 0.214 V | met |
 | bias | ss_rcbcs | I_U 585 nA, settle 0 / 3.98 / 0 us, margins 0.275 / 0.270 V | met |
 | bias | ff_rcwcs | I_U 438 nA, settle 0 / 2.24 / 0 us, margins 0.236 / 0.234 V | met |
-| core | ss_hot | P2 0.556 (2.7 -> 0.3 V, line), also 0.557 (10 pF), 0.609 / 0.610 (0.8 -> 0.3 V); slew 7.64 / 6.67 V/us | missed: P2 and cascodes |
-| core | ff_hot_lo | P2 0.451 (2.7 -> 0.3 V, line), also 0.460 (10 pF), 0.657 / 0.678 (0.3 -> 2.7 V); slew 9.39 / 7.11 V/us; XMCNL keeps 0.08 uA on 0.3 -> 0.8 V | missed: P2 and cascodes |
-| core | ff_cold_hi | P2 0.829 (0.3 -> 2.7 V, line); slew 12.34 / 6.64 V/us; XMCPR keeps 0.10 uA | missed: cascodes |
-| core | sf_cold | P2 0.729 (2.7 -> 0.3 V, 10 pF); slew 9.51 / 8.83 V/us | missed: cascodes |
-| core | fs_cold | P2 0.738 (0.8 -> 0.3 V, line); slew 9.47 / 8.74 V/us | missed: cascodes |
-| core | ss_rcbcs | P2 0.766 (0.8 -> 0.3 V, line); slew 11.42 / 10.50 V/us | missed: cascodes |
-| core | ff_rcwcs | P2 0.658 (0.3 -> 2.7 V, line), also 0.666 (10 pF), 0.662 / 0.665 (0.8 -> 0.3 V); slew 8.16 / 5.03 V/us | missed: P2 and cascodes |
+| core | ss_hot | P2 0.614 (2.7 -> 0.3 V, line), 0.620 (10 pF), 0.673 / 0.674 (0.8 -> 0.3 V); slew 7.64 / 6.67 V/us | missed: P2, cascodes |
+| core | ff_hot_lo | P2 0.411 (2.7 -> 0.3 V, line), 0.419 (10 pF), 0.593 / 0.612 (0.3 -> 2.7 V), 0.661 / 0.662 (0.8 -> 0.3 V); slew 9.39 / 7.11 V/us; XMCNL keeps 0.08 uA on 0.3 -> 0.8 V | missed: P2, cascodes |
+| core | ff_cold_hi | P2 0.747 (0.3 -> 2.7 V, line); slew 12.34 / 6.64 V/us; XMCPR keeps 0.10 uA | missed: cascodes |
+| core | sf_cold | P2 0.736 (2.7 -> 0.3 V, 10 pF); slew 9.51 / 8.83 V/us | missed: cascodes |
+| core | fs_cold | P2 0.751 (0.8 -> 0.3 V, line); slew 9.47 / 8.74 V/us | missed: cascodes |
+| core | ss_rcbcs | P2 0.695 (0.8 -> 0.3 V, line), 0.698-0.699 on both falling steps; slew 11.42 / 10.50 V/us | missed: P2, cascodes |
+| core | ff_rcwcs | P2 0.724 (0.3 -> 2.7 V, line); slew 8.16 / 5.03 V/us | missed: cascodes |
 | trimdac | ss_hot | LSB 1.309 mV, range up / down 19.70 / 21.07 mV, balance 0.010 mV | met |
 | trimdac | ff_hot_lo | LSB 1.189 mV, range 17.87 / 19.10 mV, balance 0.029 mV | met |
 | trimdac | ff_cold_hi | LSB 1.122 mV, range 17.00 / 18.17 mV, balance 0.016 mV | met |
 | trimdac | sf_cold | LSB 1.231 mV, range 18.70 / 20.01 mV, balance 0.004 mV | met |
-| trimdac | fs_cold | LSB 1.164 mV, range 17.65 / 18.88 mV, balance 0.003 mV | met (ran through; it stopped here before) |
+| trimdac | fs_cold | LSB 1.164 mV, range 17.65 / 18.88 mV, balance 0.003 mV | met (it stopped here before, R17) |
 | trimdac | ss_rcbcs | LSB 1.249 mV, range 18.87 / 20.17 mV, balance 0.004 mV | met |
 | trimdac | ff_rcwcs | LSB 1.172 mV, range 17.71 / 18.94 mV, balance 0.031 mV | met |
 | loop | ss_hot | PM 65.9 deg line (UGB 0.77 MHz), 68.0 deg 10 pF (1.42 MHz) | met |
@@ -75,30 +80,53 @@ to 0.3 V, XMCPR on 0.3 -> 2.7 V).
 | loop | fs_cold | PM 68.0 deg line (1.08 MHz), 65.1 deg 10 pF (1.92 MHz) | met |
 | loop | ss_rcbcs | PM 68.1 deg line (1.29 MHz), 62.3 deg 10 pF (2.27 MHz) | met |
 | loop | ff_rcwcs | PM 68.0 deg line (0.89 MHz), 69.1 deg 10 pF (1.55 MHz) | met |
-
+| lsup | ls_sf | flip 67.3 / 1.47 ns (Y rise / fall), Y at power-up at most 0.17 uV in every case, pull-down ratio 72, Y = A after both supply orders | met |
+| lsup | ls_fs | flip 52.0 / 0.53 ns (Y rise / fall), Y at power-up at most 0.14 uV in every case, pull-down ratio 189, Y = A after both supply orders | met |
+| lsup | ss_hot | flip 65.2 / 2.17 ns (Y rise / fall), Y at power-up at most 0.22 uV in every case, pull-down ratio 47, Y = A after both supply orders | met |
+| lsup | ff_hot_lo | flip 49.6 / 1.04 ns (Y rise / fall), Y at power-up at most 0.26 uV in every case, pull-down ratio 84, Y = A after both supply orders | met |
+| lsup | ff_cold_hi | flip 55.7 / 0.50 ns (Y rise / fall), Y at power-up at most 0.16 uV in every case, pull-down ratio 210, Y = A after both supply orders | met |
+| lsup | sf_cold | flip 54.0 / 0.88 ns (Y rise / fall), Y at power-up at most 0.15 uV in every case, pull-down ratio 109, Y = A after both supply orders | met |
+| lsup | fs_cold | flip 53.2 / 0.70 ns (Y rise / fall), Y at power-up at most 0.14 uV in every case, pull-down ratio 142, Y = A after both supply orders | met |
+| lsup | ss_rcbcs | flip 49.0 / 1.08 ns (Y rise / fall), Y at power-up at most 0.18 uV in every case, pull-down ratio 82, Y = A after both supply orders | met |
+| lsup | ff_rcwcs | flip 71.6 / 0.85 ns (Y rise / fall), Y at power-up at most 0.19 uV in every case, pull-down ratio 139, Y = A after both supply orders | met |
+| lsdn | ls_sf | trip 1.06 / -0.51 mV, hysteresis 1.57 mV, decision 126 / 83 ns, off current 12.2 nA, Y off 0.02 uV | met |
+| lsdn | ls_fs | trip 1.00 / -0.51 mV, hysteresis 1.51 mV, decision 100 / 85 ns, off current 10.1 nA, Y off 0.01 uV | met |
+| lsdn | ss_hot | trip 1.24 / -0.76 mV, hysteresis 2.01 mV, decision 122 / 106 ns, off current 10.2 nA, Y off 0.02 uV | met |
+| lsdn | ff_hot_lo | trip 1.23 / -0.69 mV, hysteresis 1.92 mV, decision 125 / 99 ns, off current 10.3 nA, Y off 0.26 uV | met |
+| lsdn | ff_cold_hi | trip 1.04 / -0.47 mV, hysteresis 1.51 mV, decision 124 / 81 ns, off current 12.2 nA, Y off 0.06 uV | met |
+| lsdn | sf_cold | trip 1.03 / -0.54 mV, hysteresis 1.56 mV, decision 105 / 86 ns, off current 10.1 nA, Y off 0.03 uV | met |
+| lsdn | fs_cold | trip 1.00 / -0.50 mV, hysteresis 1.50 mV, decision 101 / 85 ns, off current 10.1 nA, Y off 0.01 uV | met |
+| lsdn | ss_rcbcs | trip 1.11 / -0.65 mV, hysteresis 1.76 mV, decision 110 / 97 ns, off current 10.1 nA, Y off 0.01 uV | met |
+| lsdn | ff_rcwcs | trip 1.13 / -0.56 mV, hysteresis 1.69 mV, decision 134 / 88 ns, off current 12.2 nA, Y off 0.08 uV | met |
 ## P2: Miller current against the boosted tails
 
-Core block bench (`make block BENCH=core CORNER=c`) at tt, ss_cold and ff_hot, commit 5d94b91,
+Core block bench (`make block BENCH=core CORNER=c`) at tt, ss_cold and ff_hot, commit ae985b5,
 2026-12-24, schematic, no mismatch, each follower on its own bias. Each cell gives the ratio of
-the Miller current Cc d(OUT - GP)/dt + Cc d(OUT - GN)/dt (Cc = 1.5 pF each) to I_tail + 2 I_boost
-(the static tail devices' current plus twice the line diodes' current), both averaged over 20-80%
-of the step at the near end, then the two currents and the slew. Design review P2 asks at least
-0.7: missed at ff_hot on 0.3 -> 2.7 V and at ss_cold on the falling steps to 0.3 V. Near the top
-rail the ratio passes 1, because the current switch's hand-over copies in the fold sources add
-Miller current that I_tail + 2 I_boost does not count. On the 0.5 V steps the gap falls through
-the boost's threshold early in the step, so the 20-80% window is mostly unboosted.
+the Miller current to I_tail + 2 I_boost (the static tail devices' current plus twice the line
+diodes' current), both averaged over 20-80% of the step at the near end; in brackets the same
+ratio with the Miller current taken as Cc d(OUT - GP)/dt + Cc d(OUT - GN)/dt at the drawn
+Cc = 1.5 pF; then the Miller current, I_tail + 2 I_boost, and the slew. The bench reads the
+Miller current in the two capacitors themselves, because cap_cmim is 10% larger at the wcs
+corner (ss_cold) and 10% smaller at bcs (ff_hot): the capacitors then carry 10-12% more than the
+drawn-value form at ss_cold and 8-10% less at ff_hot, while at tt the two agree within 2%.
+
+Design review P2 asks at least 0.7. It is missed at ff_hot on 0.3 -> 2.7 V (0.57 line, 0.59
+10 pF) and on 0.8 -> 0.3 V (0.66 both). Near the top rail the ratio passes 1, because the current
+switch's hand-over copies in the fold sources add Miller current that I_tail + 2 I_boost does not
+count. On the 0.5 V steps the lines carry little over the window (I_tail + 2 I_boost 2.5-8.9 uA),
+so they slew at 0.7-3.0 V/us.
 
 | step | load | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| 0.3 -> 2.7 V | line | 0.77 (31.1 / 40.6 uA, 9.74 V/us) | 0.74 (24.5 / 33.2 uA, 7.67 V/us) | 0.63 (31.1 / 49.0 uA, 9.69 V/us) |
-| 0.3 -> 2.7 V | 10 pF | 0.77 (31.3 / 40.6 uA, 10.39 V/us) | 0.73 (24.4 / 33.2 uA, 8.09 V/us) | 0.65 (32.1 / 49.1 uA, 10.68 V/us) |
-| 2.7 -> 0.3 V | line | 0.86 (15.6 / 18.2 uA, 5.46 V/us) | 0.69 (22.6 / 32.7 uA, 7.12 V/us) | 0.85 (17.7 / 20.8 uA, 6.10 V/us) |
-| 2.7 -> 0.3 V | 10 pF | 0.86 (14.4 / 16.8 uA, 5.52 V/us) | 0.69 (22.5 / 32.7 uA, 7.40 V/us) | 0.87 (16.3 / 18.9 uA, 6.23 V/us) |
-| 0.3 -> 0.8 V | line | 0.86 (4.9 / 5.7 uA, 1.47 V/us) | 0.81 (2.5 / 3.1 uA, 0.77 V/us) | 0.90 (8.0 / 8.9 uA, 2.36 V/us) |
-| 0.3 -> 0.8 V | 10 pF | 0.87 (4.9 / 5.7 uA, 1.68 V/us) | 0.81 (2.5 / 3.1 uA, 0.81 V/us) | 0.91 (8.1 / 8.9 uA, 2.81 V/us) |
-| 0.8 -> 0.3 V | line | 0.71 (2.5 / 3.5 uA, 0.88 V/us) | 0.67 (1.9 / 2.9 uA, 0.73 V/us) | 0.73 (3.1 / 4.2 uA, 0.93 V/us) |
-| 0.8 -> 0.3 V | 10 pF | 0.72 (2.5 / 3.5 uA, 0.97 V/us) | 0.68 (1.9 / 2.9 uA, 0.81 V/us) | 0.73 (3.1 / 4.2 uA, 1.03 V/us) |
-| VDD - 0.3 -> VDD - 0.8 V | line | 0.96 (3.1 / 3.2 uA, 0.92 V/us) | 0.87 (2.2 / 2.5 uA, 0.66 V/us) | 1.05 (5.4 / 5.2 uA, 1.49 V/us) |
-| VDD - 0.3 -> VDD - 0.8 V | 10 pF | 0.96 (3.1 / 3.2 uA, 0.99 V/us) | 0.87 (2.2 / 2.5 uA, 0.70 V/us) | 1.01 (5.1 / 5.0 uA, 1.54 V/us) |
-| VDD - 0.8 -> VDD - 0.3 V | line | 1.33 (5.8 / 4.3 uA, 1.97 V/us) | 1.18 (4.3 / 3.7 uA, 1.55 V/us) | 1.43 (7.3 / 5.1 uA, 2.30 V/us) |
-| VDD - 0.8 -> VDD - 0.3 V | 10 pF | 1.44 (6.5 / 4.5 uA, 2.70 V/us) | 1.27 (4.9 / 3.8 uA, 2.13 V/us) | 1.51 (7.9 / 5.3 uA, 3.03 V/us) |
+| 0.3 -> 2.7 V | line | 0.77 [0.77] (31.1 / 40.6 uA, 9.74 V/us) | 0.81 [0.74] (27.0 / 33.2 uA, 7.67 V/us) | 0.57 [0.63] (28.0 / 49.0 uA, 9.69 V/us) |
+| 0.3 -> 2.7 V | 10 pF | 0.77 [0.77] (31.4 / 40.6 uA, 10.39 V/us) | 0.81 [0.73] (26.9 / 33.2 uA, 8.09 V/us) | 0.59 [0.65] (29.0 / 49.1 uA, 10.68 V/us) |
+| 2.7 -> 0.3 V | line | 0.88 [0.86] (15.9 / 18.2 uA, 5.46 V/us) | 0.77 [0.69] (25.0 / 32.7 uA, 7.12 V/us) | 0.78 [0.85] (16.3 / 20.8 uA, 6.10 V/us) |
+| 2.7 -> 0.3 V | 10 pF | 0.88 [0.86] (14.8 / 16.8 uA, 5.52 V/us) | 0.76 [0.69] (24.9 / 32.7 uA, 7.40 V/us) | 0.80 [0.87] (15.0 / 18.9 uA, 6.23 V/us) |
+| 0.3 -> 0.8 V | line | 0.87 [0.86] (4.9 / 5.7 uA, 1.47 V/us) | 0.89 [0.81] (2.8 / 3.1 uA, 0.77 V/us) | 0.82 [0.90] (7.3 / 8.9 uA, 2.36 V/us) |
+| 0.3 -> 0.8 V | 10 pF | 0.87 [0.87] (5.0 / 5.7 uA, 1.68 V/us) | 0.89 [0.81] (2.8 / 3.1 uA, 0.81 V/us) | 0.83 [0.91] (7.4 / 8.9 uA, 2.81 V/us) |
+| 0.8 -> 0.3 V | line | 0.72 [0.71] (2.5 / 3.5 uA, 0.88 V/us) | 0.75 [0.67] (2.2 / 2.9 uA, 0.73 V/us) | 0.66 [0.73] (2.8 / 4.2 uA, 0.93 V/us) |
+| 0.8 -> 0.3 V | 10 pF | 0.73 [0.72] (2.5 / 3.5 uA, 0.97 V/us) | 0.76 [0.68] (2.2 / 2.9 uA, 0.81 V/us) | 0.66 [0.73] (2.8 / 4.2 uA, 1.03 V/us) |
+| VDD - 0.3 -> VDD - 0.8 V | line | 0.97 [0.96] (3.1 / 3.2 uA, 0.92 V/us) | 0.96 [0.87] (2.4 / 2.5 uA, 0.66 V/us) | 0.95 [1.05] (4.9 / 5.2 uA, 1.49 V/us) |
+| VDD - 0.3 -> VDD - 0.8 V | 10 pF | 0.96 [0.96] (3.1 / 3.2 uA, 0.99 V/us) | 0.96 [0.87] (2.4 / 2.5 uA, 0.70 V/us) | 0.92 [1.01] (4.6 / 5.0 uA, 1.54 V/us) |
+| VDD - 0.8 -> VDD - 0.3 V | line | 1.36 [1.33] (5.9 / 4.3 uA, 1.97 V/us) | 1.33 [1.18] (4.9 / 3.7 uA, 1.55 V/us) | 1.31 [1.43] (6.7 / 5.1 uA, 2.30 V/us) |
+| VDD - 0.8 -> VDD - 0.3 V | 10 pF | 1.48 [1.44] (6.7 / 4.5 uA, 2.70 V/us) | 1.43 [1.27] (5.5 / 3.8 uA, 2.13 V/us) | 1.38 [1.51] (7.3 / 5.3 uA, 3.03 V/us) |

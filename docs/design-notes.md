@@ -214,12 +214,12 @@ The boost bench (benches/blocks/boost.sp) holds IN at 0.3 V, mid-supply and VDD 
 sweeps OUT from rail to rail (DC); the line currents are read in the line diodes, g_b in tail
 copies of tislew_input. The core bench (benches/blocks/core.sp) steps two followers on their
 own bias, one into the line and one into 10 pF, and reads the Miller current against the
-boosted tails (design review P2). Figures: commits 08edc7e (boost) and 5d94b91 (core).
+boosted tails (design review P2). Figures: commits 08edc7e (boost) and ae985b5 (core).
 
 | boost figure (line diodes, tail copies) | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
 | rising threshold (0.1 uA), IN mid / VDD - 0.3 V | 0.268 / 0.272 V | 0.233 / 0.237 V | 0.317 / 0.319 V |
-| falling threshold, IN 0.3 V / mid | 0.362 / 0.368 V | 0.315 / 0.319 V | 0.426 / 0.433 V |
+| falling threshold (OUT above IN), IN 0.3 V / mid | 0.362 / 0.368 V | 0.315 / 0.319 V | 0.426 / 0.433 V |
 | rising line at 0.6 / 1.2 V of gap, IN mid | 4.15 / 9.72 uA | 3.89 / 6.73 uA | 4.09 / 10.7 uA |
 | falling line at 0.6 / 1.2 V of gap, IN mid | 3.60 / 9.86 uA | 3.35 / 6.09 uA | 3.29 / 11.5 uA |
 | largest line current, rising (IN VDD - 0.3 V) / falling (IN 0.3 V) | 19.2 / 19.9 uA | 14.3 / 14.1 uA | 25.4 / 27.4 uA |
@@ -231,19 +231,27 @@ boosted tails (design review P2). Figures: commits 08edc7e (boost) and 5d94b91 (
   sits at the bound (45.1 uS falling). The line's 48-unit cap is not reached within the rails
   at any of the three corners (the largest line current is read with OUT at a rail), so the
   slope is the detectors' own. Not changed: the circuits are frozen for the drawing.
-- **Miller current under 70% of the boosted tails (open, design review P2).** Core bench,
-  average over 20-80% of each step: ff_hot 0.3 -> 2.7 V 0.634 (line) and 0.654 (10 pF);
-  ss_cold 2.7 -> 0.3 V 0.692 / 0.686 and 0.8 -> 0.3 V 0.672 / 0.675. The other steps hold 0.71
-  or more. Above 1 near the top rail (1.18-1.51 on VDD - 0.8 -> VDD - 0.3 V): the current
-  switch's hand-over copies in the fold sources add Miller current that I_tail + 2 I_boost
-  does not count.
+- **Miller current under 70% of the boosted tails (open, design review P2).** Core bench, ratio
+  of the Miller current (read in the two capacitors) to I_tail + 2 I_boost, averaged over 20-80%
+  of each step: ff_hot 0.572 (line) and 0.590 (10 pF) on 0.3 -> 2.7 V, 0.662 / 0.663 on
+  0.8 -> 0.3 V; tt and ss_cold hold 0.72 or more. At the crossings (doc/sweeps.md) it falls to
+  0.411 at ff_hot_lo and 0.614 at ss_hot on 2.7 -> 0.3 V, and to 0.695 at ss_rcbcs. Near the top
+  rail it passes 1 (1.31-1.48 on VDD - 0.8 -> VDD - 0.3 V): the current switch's hand-over
+  copies in the fold sources add Miller current that I_tail + 2 I_boost does not count.
+- **The Miller current taken at the drawn Cc misread the cap corners.** Core bench, first form:
+  Cc d(OUT - GP)/dt + Cc d(OUT - GN)/dt with Cc = 1.5 pF gave ss_cold 0.67-0.69 on the falling
+  steps (a miss) and ff_hot 0.63 on 0.3 -> 2.7 V. Cause: cap_cmim is 10% larger at the wcs
+  corner and 10% smaller at bcs, so the capacitors carried 10-12% more than that form at
+  ss_cold and 8-10% less at ff_hot (both forms agree within 2% at tt). Fix (bench): the Miller
+  current is read in the capacitors' own elements, the drawn-value form stays as p2_nominal.
 - **Fold cascodes cut off during the boosted steps (open, design review R1).** Core bench, tt
   into the line: on 0.3 -> 2.7 V the left NMOS cascode (XMCNL) falls below 50 nA from 8 to
   32 ns after the step and the right PMOS cascode (XMCPR) from 17 to 267 ns, both to under
-  1 pA; on 2.7 -> 0.3 V and 0.8 -> 0.3 V the right NMOS cascode (XMCNR) is below 50 nA from
-  14 to 796 ns and from 15 to 617 ns, to under 1 pA; on 0.3 -> 0.8 V XMCNL dips to 3.5 nA for
-  about 10 ns. ss_cold is alike; at ff_hot XMCPR keeps 0.19 uA and XMCNL 0.09 uA on 0.3 -> 0.8 V, the others
-  still empty. Each
-  returns to 2.0-2.7 uA at rest, and the 0.5 V steps near VDD keep every cascode at 0.14 uA or
-  more. Suspected cause, not simulated apart: in a boosted step the pair that steers to one
-  fold node takes more than that node's source (static plus 1.2 times the line) can give.
+  1 pA. On 2.7 -> 0.3 V and 0.8 -> 0.3 V the right NMOS cascode (XMCNR) is below 50 nA from 14
+  to 796 ns and from 15 to 617 ns, to under 1 pA, and on 0.3 -> 0.8 V XMCNL dips to 3.5 nA for
+  about 10 ns. Each returns to 2.0-2.7 uA at rest, and the 0.5 V steps near VDD keep every
+  cascode at 0.14 uA or more. The same cascodes empty at ss_cold, ff_hot and every crossing,
+  except that XMCPR keeps 0.19 uA at ff_hot and 0.10 uA at ff_cold_hi, and XMCNL keeps
+  0.08-0.09 uA on 0.3 -> 0.8 V at ff_hot and ff_hot_lo. Suspected cause, not simulated apart:
+  in a boosted step the pair that steers to one fold node takes more than that node's source
+  (static plus 1.2 times the line) can give.
