@@ -27,9 +27,10 @@ synthesisable SystemVerilog that runs inside ngspice through d_cosim.
              |  |      +------------------+                |         |  |
              +--|----->| B3 tislew_boost  |----------------+<--------|--+ OUT
                 |      | IN-OUT gap on    |
-                |      | gates, capped    |
-                |      | current, off in  |     T4..T0 SRCH OPEN  +--------------------+
-                |      | search           |<---- 7 x B5 lsup <----| rtl/tislew_sar.sv  |
+                |      | gates, current   |
+                |      | grows with it,   |     T4..T0 SRCH OPEN  +--------------------+
+                |      | capped; off in   |<---- 7 x B5 lsup <----| rtl/tislew_sar.sv  |
+                |      | search           |                       |                    |
                 +----->| B5 tislew_lsdn   |------ CMP (1.2 V) --->| (d_cosim in benches)|
          OUT --------->| OUT vs VMID      |                       +--------------------+
                        +------------------+
@@ -104,8 +105,9 @@ the specification's crossings as corners in `benches/blocks.toml`).
   holds each figure to the specification. Its last line is the verdict, and only
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in
   `signoff/pending`, which CI prints.
-- ngspice 45 with d_cosim (Icarus `ivlng`), Icarus Verilog, Verilator (lint), the IHP SG13G2 kit
-  under `$PDK_ROOT`, Python 3 with pytest and matplotlib (`.ci/run` installs the last two).
+- ngspice 45 with d_cosim (Icarus `ivlng`), Icarus Verilog, Verilator (lint), Magic and Netgen
+  (signoff's extraction and LVS), KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
+  pytest, matplotlib and klayout (`.ci/run` installs the last three).
 
 ## Interface
 
@@ -124,20 +126,21 @@ Ports of `tislew` (circuits/tislew.sp): `VDD VSS VDDL IN OUT FB VMID T4 T3 T2 T1
   starts only once the bias is valid (second review of the plan, case 2). The benches release
   rst_n 3.3 us after the end of the later supply ramp.
 - Power-up: each up-shifter comes up at Y=0 (normal mode, code 0) while VDDL is absent.
+- Trim: code k steers k units to one summing node and 31 - k to the other, and a fixed unit
+  balances the DAC on code 16, where the search starts.
 
 ## Files
 
-- `circuits/`: one block a file (`tislew_bias`, `tislew_input`, `tislew_boost`, `tislew_output`,
-  `tislew_core`, `tislew_lsup`, `tislew_lsdn`) and the channel `tislew.sp`.
-- `benches/`: sign-off decks (quiescent, startup, loop, dc, trimdac, trim, channel, drift), the
-  fixture (`fixture.inc`: the data line, the DAC source of IN and VMID, fixed logic levels), the
-  search logic's harness (`sar_io.inc`) and the trim bench's code-stepping wrapper
-  (`tislew_sar_step.sv`, a bench fixture, not product logic); `benches/blocks/`: block benches
-  used while designing (`benches/blocks.toml`); `benches/netlist.toml`: the netlists and
-  simulator options that the sign-off and block configurations share.
-- `rtl/tislew_sar.sv`: the search logic. `scripts/plot_channel.py`: the channel plot, with tests
-  in `tests/`. `tests/faults/`: planted faults (deliberate test bugs applied to a copy).
-- `signoff/`: the configuration, the locked limits (copy) and the pending list.
-- `docs/design-notes.md`: each design failure, its cause and fix; `docs/review.md`: the design
-  review's findings and the runs that close them; `doc/design_review.rst`: the second review's
-  cases; `docs/notes-*.md`: block notes with per-corner tables.
+| path | contents |
+| --- | --- |
+| `circuits/` | one block a file (`tislew_bias`, `tislew_input`, `tislew_boost`, `tislew_output`, `tislew_core`, `tislew_lsup`, `tislew_lsdn`) and the channel `tislew.sp` (wiring only) |
+| `layout/tislew_core.py` | the drawn core: the kit's PCells placed by klayout.db, `make layout` writes `build/gds/tislew_core.gds` |
+| `benches/` | sign-off decks (quiescent, startup, loop, dc, trimdac, trim, channel, ramp, step10p, drift, core), the fixture (`fixture.inc`), the search logic's harness (`sar_io.inc`) and the trim bench's code stepper (`tislew_sar_step.sv`, a bench fixture) |
+| `benches/blocks/`, `benches/blocks.toml` | block benches and the specification's crossings, used while designing |
+| `rtl/tislew_sar.sv` | the search logic |
+| `scripts/` | the channel plot, the layout picture, and `layout_rules.py` (LU.b and the space beside wide lines, measured on the GDS) |
+| `signoff/` | the channel's configuration (kind models), the core's (kind analog), the locked limits (copies) and the pending list |
+| `tests/` | tests of the project's scripts; `tests/faults/`, planted faults (deliberate test bugs applied to a copy) |
+| `doc/design_review.rst` | the design review: every case, its fix and the run that covers it |
+| `doc/sweeps.md` | sweeps outside CI: drift on 100 samples, trim beyond CI's seeds, the crossings |
+| `docs/` | design notes (each failure, its cause and fix), block notes, plots |
