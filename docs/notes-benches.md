@@ -8,15 +8,15 @@ five-section line.
 
 ## Common set-up
 
-- VDD and VDDL ramp from 0 in 100 us (PWL); VMID (and IN in trim) follow at VDD/2 through
+- VDD and VDDL ramp from 0 in 20 us (PWL; the startup bench keeps 100 us for bias_settle); VMID (and IN in trim) follow at VDD/2 through
   10 kOhm. OUT is tied to FB. CMP goes straight to the harness (its own buffer is inside).
-- CLK 1 MHz from 100 us and RSTN, at VDDL levels through 1 kOhm, 5 ns edges. RSTN stays low
-  until both supplies are in range and is released at 103.3 us, 0.7 us before a clock edge
+- CLK 1 MHz from 20 us and RSTN, at VDDL levels through 1 kOhm, 5 ns edges. RSTN stays low
+  until both supplies are in range and is released at 23.3 us, 0.7 us before a clock edge
   (the channel's interface rule: the search must not start before the bias is valid). DONE
-  rises 126.7 us later, at 230.0 us.
+  rises 126.7 us later, at 150.0 us.
 - One transient a run: an Icarus d_cosim instance runs once per ngspice process.
 - Every figure comes from a `meas` that voids the run when it fails: DONE must rise (in the
-  channel bench, before the pattern starts at 235 us); windows must lie inside the run.
+  channel bench, before the pattern starts at 155 us); windows must lie inside the run.
 
 ## trim
 
@@ -26,15 +26,18 @@ The harness takes a compiled file through its instance parameter `vvp`; the trim
 0..31), then the balance code 16, in normal mode. Offsets are OUT - IN averaged over the last
 2 us of each window; the window at code 16 gives offset_untrimmed_mv (design review R18). The
 deck reads the codes back in each window and voids the run, printing nothing, if they are not
-k, k-1, k+1, 16 or SRCH is still high. Simulated time 264 us (the 100 us ramp, 3.3 us, the
-126.7 us search, 4 x 8 us): longer than the ~150 us first planned, because the search now
-starts only after the supply ramp.
+k, k-1, k+1, 16 or SRCH is still high. At code 16 IN then moves to 0.3 V and to VDD - 0.3 V for
+8 us each (offset_lo_mv, offset_hi_mv: one input pair alone, R18). Simulated time 198.3 us (the
+20 us ramp, 3.3 us, the 126.7 us search, 6 x 8 us, 0.3 us).
 
 ## channel
 
-IN: mid-supply, then from 235 us 10 us a level: mid, 0.3, 2.7, 0.3, 1.50, 1.51, 0.2,
-VDD - 0.2, 10 ns edges at the source, then 10 kOhm. Errors |FAR - IN| at the IN pin 5 us after
-each step (err_l1..err_l7), slew at OUT between 0.78 V and 2.22 V. Simulated time 315.1 us.
+IN: mid-supply, then from 155 us 10 us a level: mid, 0.3, 2.7, 0.3, 1.50, 1.51, 0.2,
+VDD - 0.2, then VDD - 0.3, VDD - 0.8, VDD - 0.3, VDD - 0.4, VDD - 0.3, 0.3, 0.8, 0.3, 0.4, 0.3,
+mid, mid + 0.5, mid, mid - 0.5, mid (22 steps), 10 ns edges at the source, then 10 kOhm. Each
+step prints |FAR - IN| at the IN pin 5 us after it (err_s1..err_s22) and the delay until OUT has
+moved 10% of it (delay_s1..delay_s22; delay_max_ns, the worst of the steps of 0.45 V or more);
+slew at OUT between 0.78 V and 2.22 V on steps 2 and 3. Simulated time 385.1 us.
 The deck writes `channel_wave.data` (time, IN, OUT, FAR over the pattern) in its run folder;
 `make channel-plot` runs the bench at tt and `scripts/plot_channel.py` draws
 `docs/channel_tt.png` (tests: `make test-plot`). The committed plot was drawn by `scripts/plot_channel.py` from the
