@@ -17,6 +17,7 @@ schematic.
 | 2026-12-24 | cebac7a | sweep-drift | 100 at tt | all 100 met trim_drift (at most 1 mV): worst \|offset\| at 85 C 0.635 mV (sample 39), 17 samples above 0.5 mV; drift sigma 0.051 mV; drift per code of distance from code 16, fitted over the samples, 0.0039 mV (plan: within 0.04 mV); codes found 13-20 |
 | 2026-12-24 | cebac7a | sweep-trim | not run in full (30 samples at two corners is ~1 h at two runs at a time) | the partial run below |
 | 2026-12-24 | cebac7a | the sweep's command with `--samples 6` (seeds 20001-20006) | 6 at tt, 6 at ss_cold, and the four supply-order runs | all 16 ran and met their rows (offset at most 1 mV): worst 0.612 mV (ss_cold, seed 20006, code 16), at tt 0.598 mV (seed 20006); rounds = 1 in every run; codes 16-18; offset before trim (code 16) -2.66 to +0.60 mV; supply order, no mismatch: code 16, 0.017 mV at tt, 0.014 mV at ss_cold |
+| 2026-12-24 | 3a38969 (circuits of 2724037, benches with 20 us ramps) | `make sweep-trim VIEW=--schematic JOBS=7` | stopped after 22 minutes to free the machine for CI: 27 of the 30 tt samples finished, none of the 30 at ss_cold | all 27 met the offset row: worst \|offset\| 0.603 mV (seed 20016), codes 14-18; rounds = 0 on seed 20016 (code 18 left +0.603 mV where code 17 gave -0.533 mV, a search that did not round), 1 on the other 26; offset before trim (code 16) -2.35 to +2.16 mV; single-pair offsets at code 16, 0.3 V: -8.90 to +8.49 mV, VDD - 0.3 V: -4.83 to +5.70 mV |
 
 Per run of the partial trim sweep (signed OUT - IN in mV at the code found, and at code 16 before
 trim):
