@@ -38,7 +38,9 @@ Runs named in the table:
      - A constant half-step leaves the search truncating; residual up to 1 LSB.
      - major
      - One unit added to node B only while SRCH = 1.
-     - Trim bench prints the offset at k, k-1, k+1 and ``rounds`` (offset row, 30 samples).
+     - Trim bench prints the offset at k, k-1, k+1 and ``rounds`` (offset row, 30 samples);
+       the sweep beyond CI's seeds found one search of 27 that did not round (seed 20016,
+       0.603 mV at code 18 against 0.533 mV at 17, within the row; ``doc/sweeps.md``).
    * - R3
      - A PTAT LSB cannot hold the window over temperature.
      - major

@@ -41,46 +41,43 @@ instantiates the bias, the core, seven up-shifters and one down-shifter.
 
 ## Results
 
-All figures are on the schematic (no part is drawn yet), from `signoff run signoff/tislew.toml`
-inside `.ci/run` on a clean clone of commit 8b05a6b, 2026-12-24, 8 cores (spec group 705 s).
-Clean-clone runs of the later commits ecc6e72 and 839f31b (docs only) and dfd9a82 (the benches'
-source model and options moved into shared files, the same netlist) gave the same figures (their
-values.csv files are identical byte for byte, and the table below was checked against them). CI time (R10): the whole of `.ci/run` took 12 minutes on ecc6e72
-(spec group 711 s); in the run of 839f31b (spec group 661 s, benches run in parallel) each trim
-sample took 105-133 s (32 runs), each channel corner 184-197 s, trimdac 19-23 s, and quiescent,
-startup, loop, dc and each drift sample 2-9 s (from the run folders' file times). Offset and drift
-rows give the worst of ten fixed-seed mismatch samples at each corner. Corners: tt (3.3 V, 27 C),
-ss_cold (slow, 3.0 V, -20 C), ff_hot (fast, 3.6 V, 85 C).
+The figures below come from single-bench runs of this session, before CI, each named in the
+run column: B is `signoff sim` of the channel benches at tt, ss_cold and ff_hot on the schematic
+(commit 2724037, the review table's run B); X is the same on the extracted core at ss_cold and
+ff_hot (commit 58923e3); L is the layout work's runs on the extracted core at tt (commit
+eb0841e, the same circuits); S is `make sweep-trim` (27 samples at tt, schematic, commit
+3a38969). The sign-off run of CI on this commit has not been read into this table. Corners: tt
+(3.3 V, 27 C), ss_cold (slow, 3.0 V, -20 C), ff_hot (fast, 3.6 V, 85 C).
 
 | row | limit | tt | ss_cold | ff_hot | view | run | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| iq, VDD current idle at mid-supply | <= 35 uA | 21.2 |  |  | schematic | signoff run, 8b05a6b, 2026-12-24 | met |
-| slew_rise, near end, 0.3 V to 2.7 V into the line | >= 4 V/us | 7.64 | 9.15 | 5.13 | schematic | signoff run, 8b05a6b, 2026-12-24 | met |
-| slew_fall, near end, 2.7 V to 0.3 V | >= 4 V/us | 7.75 | 7.54 | 6.15 | schematic | signoff run, 8b05a6b, 2026-12-24 | met |
-| track_rise, far end 5 us after the rising step | <= 2 mV | 0.63 | 0.57 | 0.65 | schematic | signoff run, 8b05a6b, 2026-12-24 | met |
-| track_fall, far end 5 us after the falling step | <= 2 mV | 0.70 | 0.59 | 0.79 | schematic | signoff run, 8b05a6b, 2026-12-24 | met |
-| offset at mid-supply after the search, 10 samples a corner | <= 1 mV | 0.67 | 0.52 | 0.71 | schematic | signoff run, 8b05a6b, 2026-12-24 | met |
-| pm_line, follower into the line | >= 55 deg | 67.5 | 65.9 | 68.3 | schematic | signoff run, 8b05a6b, 2026-12-24 | met |
-| pm_10p, follower into 10 pF | >= 55 deg | 64.6 | 65.4 | 62.3 | schematic | signoff run, 8b05a6b, 2026-12-24 | met |
-| dc_error, 0.1 V to VDD - 0.1 V, no mismatch | <= 3 mV | 0.73 | 0.64 | 0.89 | schematic | signoff run, 8b05a6b, 2026-12-24 | met |
-| bias_settle after a 100 us supply ramp | <= 20 us | 0 | 3.3 | 0 | schematic | signoff run, 8b05a6b, 2026-12-24 | met |
-| trim_range_up, balanced point to code 31 | >= 15 mV | 19.5 | 17.2 | 22.2 | schematic | signoff run, 8b05a6b, 2026-12-24 | met |
-| trim_range_down, balanced point to code 0 | >= 15 mV | 19.5 | 17.2 | 22.3 | schematic | signoff run, 8b05a6b, 2026-12-24 | met |
-| function_tt, gray-level pattern after the search | <= 2 mV | 0.73 |  |  | schematic | signoff run, 8b05a6b, 2026-12-24 | met |
-| function, the same pattern at every corner | <= 2 mV | 0.73 | 0.62 | 0.80 | schematic | signoff run, 8b05a6b, 2026-12-24 | met |
-| model_agree, model against transistors | <= 15 % |  |  |  | none | none: not built | pending: model not built |
-| logic_bench, failed checks around the model | 0 |  |  |  | none | none: not built | pending: bench not built |
-| logic_reset, outputs unknown after reset | 0 |  |  |  | none | none: not built | pending: test not built |
-| flow_route, flow_setup/hold_slow/fast | 0 violations, >= 0 ns |  |  |  | none | none: not built | pending: flow not built |
-| iq_stretch (stretch) | <= 20 uA | 21.2 |  |  | schematic | signoff run, 8b05a6b, 2026-12-24 | missed (stretch) |
-| slew_rise_stretch (stretch) | >= 8 V/us |  | 9.15 |  | schematic | signoff run, 8b05a6b, 2026-12-24 | met (stretch) |
-| slew_fall_stretch (stretch) | >= 8 V/us |  | 7.54 |  | schematic | signoff run, 8b05a6b, 2026-12-24 | missed (stretch) |
-| trim_drift (own row): code found at -20 C, offset at 85 C, 10 samples | <= 1 mV | 0.90 |  |  | schematic | signoff run, 8b05a6b, 2026-12-24 | met |
-| supply_order (own row): offset after the search, VDDL 50 us before / after VDD | <= 1 mV | 0.61 / 0.61 |  |  | schematic | signoff run, 8b05a6b, 2026-12-24 | met |
+| iq | <= 35 uA | 22.45 | | | extracted | L | met |
+| slew_rise | >= 4 V/us | 9.65 | 7.68 | 9.56 | extracted | L, X | met |
+| slew_fall | >= 4 V/us | 5.67 | 7.21 | 6.74 | extracted | L, X | met |
+| track_rise | <= 2 mV | 0.019 | 0.058 | 0.185 | tt schematic, others extracted | B, X | met |
+| track_fall | <= 2 mV | 0.010 | 0.065 | 0.103 | tt schematic, others extracted | B, X | met |
+| offset | <= 1 mV | 0.603 (27 samples) | | | schematic | S | met where run; CI's 30 samples not run before CI |
+| pm_line | >= 55 deg | 66.1 | 65.3 | 66.3 | extracted | L, X | met |
+| pm_10p | >= 55 deg | 62.2 | 64.1 | 59.1 | extracted | L, X | met |
+| core_pm_10p | >= 55 deg | 62.3 | 64.2 | 59.2 | extracted | L (`signoff run signoff/tislew_core.toml`) | met |
+| dc_error | <= 3 mV | 0.007 | 0.062 | 0.237 | tt schematic, others extracted | B, X | met |
+| bias_settle | <= 20 us | 0 | 0 | 0 | tt schematic, others extracted | B, X | met |
+| trim_range_up | >= 15 mV | 18.32 | 19.80 | 18.17 | tt schematic, others extracted | B, X | met |
+| trim_range_down | >= 15 mV | 19.59 | 21.19 | 19.41 | tt schematic, others extracted | B, X | met |
+| function_tt, function | <= 2 mV | 0.020 | 0.066 | 0.264 | tt schematic, others extracted | B, X | met |
+| boost_delay (own) | <= 50 ns | 159 | 214 | 129 | tt schematic, others extracted | B, X | missed, pending |
+| ramp_ripple (own) | <= 30 mV | 298 | 278 | 310 | tt schematic, others extracted | B, X | missed, pending |
+| ramp_boost_count (own) | <= 1 | 1 | 1 | 1 | tt schematic, others extracted | B, X | met |
+| ramp_error (own) | <= 2 mV | 0.14 | 0.19 | 0.19 | tt schematic, others extracted | B, X | met |
+| overshoot_rise / fall (own) | <= 30 mV | 92 / 94 | 98 / 119 | 81 / 118 | tt schematic, others extracted | B, X | missed, pending |
+| model_agree, logic_bench, logic_reset, flow_* | | | | | none | none | not built, pending |
 
-The verdict of that run is SIGNOFF OPEN: every row not met and every part not built stands in
-`signoff/pending`, which CI prints. The planted bias start-up fault (tests/faults/) is caught:
-it fails bias_settle.
+The drawn core is DRC and LVS clean (`signoff/tislew_core.toml`, 203.7 um x 176.7 um); the
+project's own layout rules give 9.3 um as the farthest N+ point from a substrate tie (LU.b,
+20 um) and 0.33 um on Metal1 and 0.60 um on Metal2 and Metal3 as the least space beside a wide
+line. Everything not met or not built stands in `signoff/pending`, which CI prints.
+
+![layout of tislew_core](docs/layout_core.png)
 
 ![channel at typical](docs/channel_tt.png)
 
