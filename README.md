@@ -81,9 +81,10 @@ line. Everything not met or not built stands in `signoff/pending`, which CI prin
 
 ![channel at typical](docs/channel_tt.png)
 
-The gray-level pattern at tt after the start-up search (code 15): IN, OUT at the near end and
-the line's far end, drawn by `scripts/plot_channel.py` from the channel run of the same sign-off
-run.
+The first landing's gray-level pattern at tt after the start-up search (code 15): IN, OUT at the
+near end and the line's far end, drawn by `scripts/plot_channel.py` from the channel run of the
+sign-off run of commit 8b05a6b (schematic, switched boost). It is not yet redrawn for the longer
+pattern and the continuous boost (`make channel-plot`).
 
 ## Commands
 
