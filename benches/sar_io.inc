@@ -5,7 +5,7 @@
 *
 * Every analog pin sees a real stdcell gate (inputs) or a real stdcell driver (outputs); the
 * XSPICE bridges sit only between d_cosim and those buffers. CMP comes from the down-shifter's
-* output (tislew_lsdn Y) and goes through its own buffer here, so the lead wires Y to CMP
+* output (tislew_lsdn Y) and goes through its own buffer here, so the channel wires Y to CMP
 * directly; CLK and RSTN get a buffer each for the same reason.
 *
 * Ports: VDDL VSS CLK RSTN CMP T4 T3 T2 T1 T0 SRCH OPEN DONE

@@ -1,10 +1,4 @@
-* tislew: one channel of the LCD source driver, wiring only.
-* B1 tislew_bias, the core (B2 + B3 + B4, tislew_core), seven up-shifters (trim bits T4..T0,
-* SRCH, OPEN: 1.2 V logic to VDD) and one down-shifter (OUT against VMID to CMP at 1.2 V).
-* FB is the feedback sense: the user ties it to OUT at the pad.
-* The leaf cells are separate files (circuits/{cell}.sp); a deck includes this file and the
-* leaf cells are supplied with it (signoff inlines them).
-* Ports: VDD VSS VDDL IN OUT FB VMID T4 T3 T2 T1 T0 SRCH OPEN CMP
+* tislew: one channel of the source driver
 .subckt tislew VDD VSS VDDL IN OUT FB VMID T4 T3 T2 T1 T0 SRCH OPEN CMP
 XB VDD VSS VBP VCP VCN VBN tislew_bias
 XC VDD VSS IN FB OUT VMID VBP VCP VCN VBN SRCHH SRCHHB OPENH OPENHB

@@ -1,7 +1,4 @@
-* tislew_core: B2 + B3 + B4 of the tislew channel, wired; the block that is drawn.
-* B2 tislew_input (pairs, folded cascode, trim DAC, loop-opening TGs), B3 tislew_boost
-* (time-difference boost onto the BN/BP lines), B4 tislew_output (class-AB output, Miller).
-* Ports: VDD VSS IN FB OUT VMID VBP VCP VCN VBN SRCH SRCHB OPEN OPENB T4..T0 T4B..T0B
+* tislew_core: B2, B3 and B4, the drawn block
 .include tislew_input.sp
 .include tislew_boost.sp
 .include tislew_output.sp

@@ -1,19 +1,4 @@
-* tislew_input: B2, the input and summing stage of the tislew channel.
-* Complementary rail-to-rail pairs with a 1:1 current switch (constant gm), a folded-cascode
-* summing stage whose right branch ends on GP/GN (the output stage's gates, joined there by the
-* floating class-AB control of tislew_output), the steered 5-bit trim DAC with its search-only
-* half-LSB element, and the transmission gates that open the loop for the search.
-*
-* Sizes count in units of the bias contract: I_U = 0.5 uA at tt flows in an NMOS w=2u l=4u at
-* VGS = VBN, and in a PMOS w=6u l=4u at VSG = VDD - VBP. Mirrors keep that current density.
-* Junction areas: the kit's sg13_hv_* subcircuits compute as/ad/ps/pd from w and ng (left at 0).
-*
-* Signs: M1/M3 (gate INN) drain to the left (diode) side, M2/M4 (gate INP) to the right (output)
-* side, so OUT follows INP. DAC current into node A (FBL) raises OUT; into node B (FBR) lowers it.
-* The half-LSB element feeds node B only while SRCH=1: the search then rounds instead of
-* truncating (design review R2).
-*
-* Ports: VDD VSS IN FB VMID BN BP GP GN VBP VCP VCN VBN SRCH SRCHB OPEN OPENB T4..T0 T4B..T0B
+* tislew_input: B2, input pairs, folded-cascode summing stage and trim DAC
 .subckt tislew_input VDD VSS IN FB VMID BN BPR BPF GP GN VBP VCP VCN VBN SRCH SRCHB OPEN OPENB
 + T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B
 

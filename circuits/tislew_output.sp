@@ -1,13 +1,4 @@
-* tislew_output: B4, the class-AB output stage of the tislew channel.
-* Common-source PMOS/NMOS pair driven at GP/GN; a floating class-AB control (XABP, XABN) joins
-* GP and GN and closes two translinear loops with the bias stacks below, which set the output
-* pair's quiescent current to ~25 times the stacks' 0.4 uA (10 uA at tt). Miller compensation
-* from OUT to GP and to GN, each 1.5 pF cap_cmim in series with an rppd nulling resistor of
-* ~1/gm_out, which moves the right-half-plane zero out (design review R5).
-* Sizes in units of the bias contract: I_U = 0.5 uA in NMOS w=2u l=4u at VBN, PMOS w=6u l=4u at VBP.
-* Junction areas: computed by the kit's sg13_hv_* subcircuits (as/ad left at 0).
-*
-* Ports: VDD VSS GP GN OUT VBP VBN
+* tislew_output: B4, class-AB output stage
 .subckt tislew_output VDD VSS GP GN OUT VBP VBN
 
 * ---- output pair ---------------------------------------------------------------------------------
