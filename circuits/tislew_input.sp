@@ -1,4 +1,6 @@
 * tislew_input: B2, input pairs, folded-cascode summing stage and trim DAC
+* M1 and M3 (gate INN) drain to the diode side, M2 and M4 (gate INP) to the output side, so OUT
+* follows INP; DAC current into FBL raises OUT, into FBR lowers it.
 .subckt tislew_input VDD VSS IN FB VMID BN BPR BPF GP GN VBP VCP VCN VBN SRCH SRCHB OPEN OPENB
 + T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B
 
