@@ -1,7 +1,4 @@
-* core: loop gain of tislew_core alone as a follower into 10 pF
-* The bias lines come from the channel's reference, the 3.3 V-side controls from rail-level
-* sources behind 2 kOhm (normal mode, code 16), IN and VMID from the string DAC's tap. The probe
-* VPR sits in the feedback wire: FB drives only gates, so T = -v(out)/v(fb).
+* core: loop gain of tislew_core alone into 10 pF
 .include $ROOT/circuits/tislew_bias.sp
 .include $ROOT/benches/fixture.inc
 VDD  vdd  0 {vdd}
@@ -9,7 +6,7 @@ VIN  in0  0 {vdd/2}
 XIN  in0  in  tislew_src
 XVM  in0  vmid tislew_src
 XB vdd 0 vbp vcp vcn vbn tislew_bias
-* controls: SRCH=0, OPEN=0, T4=1, T3..T0=0, with their complements
+* controls behind 2 kOhm: normal mode, code 16
 VLO lo 0 0
 VHI hi 0 {vdd}
 RS  srch  lo 2k
@@ -28,9 +25,10 @@ R0  t0  lo 2k
 R0B t0b hi 2k
 XC vdd 0 in fb out vmid vbp vcp vcn vbn srch srchb open openb
 + t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b tislew_core
+* fb drives only gates, so the probe reads T = -v(out)/v(fb)
 VPR out fb DC 0 AC 1
 CL  out 0 10p
-* the self-biased reference has a zero-current state that an operating point can land in
+* hint the reference's live state
 .nodeset v(vbn)=0.7 v(vbp)={vdd-0.8} v(vcn)=1.0 v(vcp)={vdd-1.15}
 .control
 set num_threads=1

@@ -1,19 +1,16 @@
-* dc: the follower's systematic error, inputs 0.1 V to VDD - 0.1 V in 10 mV steps, code 16,
-* normal mode, no mismatch. err_mv = max |OUT - IN|. A second channel at code 20 gives the
-* output shift of 4 trim codes at 0.3 V, mid-supply and VDD - 0.3 V: its ratio to mid-supply
-* shows the input stage's gm held near the rails (design review R4). in_na: the largest
-* current drawn from the 10 kOhm input source (R6: IN sees gates only).
+* dc: follower error over the input range
 .include $ROOT/circuits/tislew.sp
 .include $ROOT/benches/fixture.inc
 VDD  vdd  0 {vdd}
 VDDL vddl 0 {vddl}
 VIN  in0  0 {vdd/2}
-* IN and VMID come from a resistor-string DAC's tap (tislew_src: 10 kOhm, ~1 pF)
+* inputs from a resistor-string tap
 XIN1 in0  in1 tislew_src
 XIN2 in0  in2 tislew_src
 VM   vm0  0 {vdd/2}
 XM1  vm0  vm1 tislew_src
 XM2  vm0  vm2 tislew_src
+* code 16 and code 20: four codes' shift gives gm near the rails
 XLA vddl 0 a4 a3 a2 a1 a0 srch open tislew_logic_fixed code=16 srch=0 open=0
 XLB vddl 0 b4 b3 b2 b1 b0 srch open tislew_logic_fixed code=20 srch=0 open=0
 X1 vdd 0 vddl in1 out1 out1 vm1 a4 a3 a2 a1 a0 srch open cmp1 tislew
@@ -22,10 +19,13 @@ XLN1 out1 far1 tislew_line
 XLN2 out2 far2 tislew_line
 XCB1 cb1 cmp1 vddl 0 sg13g2_buf_1
 XCB2 cb2 cmp2 vddl 0 sg13g2_buf_1
-* the self-biased reference has a zero-current state that an operating point can land in (its
-* start-up acts on the supply ramp): hint the live state for each channel
+* hint the reference's live state: its start-up acts on the supply ramp, and an operating
+* point can land in the zero-current state
 .nodeset v(X1.vbn)=0.7 v(X1.vbp)={vdd-0.8} v(X1.vcn)=1.0 v(X1.vcp)={vdd-1.15}
 .nodeset v(X2.vbn)=0.7 v(X2.vbp)={vdd-0.8} v(X2.vcn)=1.0 v(X2.vcp)={vdd-1.15}
+* raise the dc iteration limits: at tt the extracted core needs more than 50 newton steps from
+* 2.82 V to 2.83 V, and from a cold start at 2.83 V only the transient fallback converges
+.options itl1=500 itl2=500
 .control
 set num_threads=1
 op

@@ -1,15 +1,10 @@
 * drift: the trim held across temperature
-* The code is found at -20 C by the search run at DC (the search logic's five decisions: bit set,
-* follower with SRCH=1 so that the search element is in, keep the bit if OUT < VMID), then held,
-* and the offset at mid-supply is read again at 85 C, as in a panel that starts cold and warms up.
-* One mismatch sample a run. drift_per_code_mv is the drift over the code's distance from the
-* balance code 16 (printed when the code differs from 16).
 .include $ROOT/circuits/tislew.sp
 .include $ROOT/benches/fixture.inc
 VDD  vdd  0 {vdd}
 VDDL vddl 0 {vddl}
 VIN  in0  0 {vdd/2}
-* IN and VMID come from a resistor-string DAC's tap (tislew_src: 10 kOhm, ~1 pF)
+* inputs from a resistor-string tap
 XIN  in0  in tislew_src
 XM   in0  vmid tislew_src
 XL vddl 0 t4 t3 t2 t1 t0 srch open tislew_logic_fixed code=16 srch=1 open=0
@@ -20,6 +15,7 @@ XCB cb cmp vddl 0 sg13g2_buf_1
 .control
 set num_threads=1
 * reset re-reads the deck's own temperature line: set the temperature after each reset
+* search at -20 C by operating points: set the bit, keep it if OUT < VMID
 let code = 0
 let bitw = 16
 while bitw ge 1

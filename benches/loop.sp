@@ -1,27 +1,28 @@
-* loop: loop gain of the follower by a probe in the feedback wire (VPR: AC 1 V between OUT
-* and FB; FB drives only gates, so voltage injection reads T = -v(out)/v(fb)). Two channels:
-* one with the five-section line, one with 10 pF. Code 16, normal mode, IN at mid-supply.
+* loop: loop gain by a probe in the feedback wire
 .include $ROOT/circuits/tislew.sp
 .include $ROOT/benches/fixture.inc
 VDD  vdd  0 {vdd}
 VDDL vddl 0 {vddl}
 VIN  in0  0 {vdd/2}
-* IN and VMID come from a resistor-string DAC's tap (tislew_src: 10 kOhm, ~1 pF)
+* inputs from a resistor-string tap
 XIN1 in0  in1 tislew_src
 XIN2 in0  in2 tislew_src
 XM1  in0  vm1 tislew_src
 XM2  in0  vm2 tislew_src
+* fb drives only gates, so the probe reads T = -v(out)/v(fb)
 XL vddl 0 t4 t3 t2 t1 t0 srch open tislew_logic_fixed code=16 srch=0 open=0
+* into the line
 X1 vdd 0 vddl in1 out1 fb1 vm1 t4 t3 t2 t1 t0 srch open cmp1 tislew
 VPR1 out1 fb1 DC 0 AC 1
 XLN out1 far1 tislew_line
+* into 10 pF
 X2 vdd 0 vddl in2 out2 fb2 vm2 t4 t3 t2 t1 t0 srch open cmp2 tislew
 VPR2 out2 fb2 DC 0 AC 1
 C10 out2 0 10p
 XCB1 cb1 cmp1 vddl 0 sg13g2_buf_1
 XCB2 cb2 cmp2 vddl 0 sg13g2_buf_1
-* the self-biased reference has a zero-current state that an operating point can land in (its
-* start-up acts on the supply ramp): hint the live state for each channel
+* hint the reference's live state: its start-up acts on the supply ramp, and an operating
+* point can land in the zero-current state
 .nodeset v(X1.vbn)=0.7 v(X1.vbp)={vdd-0.8} v(X1.vcn)=1.0 v(X1.vcp)={vdd-1.15}
 .nodeset v(X2.vbn)=0.7 v(X2.vbp)={vdd-0.8} v(X2.vcn)=1.0 v(X2.vcp)={vdd-1.15}
 .control

@@ -1,15 +1,10 @@
-* startup: VDD and VDDL ramp together from 0 over 100 us (IN and VMID follow at mid-supply,
-* code 16, normal mode). settle_us is the time after the ramp's end from which the bias lines
-* VBN and VBP stay within a window of their final gate voltages that bounds the bias currents
-* to 5%: a unit device is at most in weak inversion, where dI/I = dV / (n UT), so a window of
-* n UT ln(1.05) with n = 1.2 (the lowest slope factor of these devices) keeps 5% or better.
-* The bench's temperature is read from the simulator (B-source on temper, a probe only).
+* startup: bias settling after a 100 us supply ramp
 .include $ROOT/circuits/tislew.sp
 .include $ROOT/benches/fixture.inc
 VDD  vdd  0 PWL(0 0 100u {vdd})
 VDDL vddl 0 PWL(0 0 100u {vddl})
 VIN  in0  0 PWL(0 0 100u {vdd/2})
-* IN and VMID come from a resistor-string DAC's tap (tislew_src: 10 kOhm, ~1 pF)
+* inputs from a resistor-string tap
 XIN  in0  in tislew_src
 VM   vm0  0 PWL(0 0 100u {vdd/2})
 XM   vm0  vmid tislew_src
@@ -17,11 +12,13 @@ XL vddl 0 t4 t3 t2 t1 t0 srch open tislew_logic_fixed code=16 srch=0 open=0
 X1 vdd 0 vddl in out out vmid t4 t3 t2 t1 t0 srch open cmp tislew
 XLN out far tislew_line
 XCB cmpb cmp vddl 0 sg13g2_buf_1
+* temperature probe
 BTK tk 0 V=temper
 .control
 set num_threads=1
 save v(vdd) v(x1.vbn) v(x1.vbp) v(tk) v(out)
 tran 50n 160u
+* window n UT ln(1.05), n = 1.2: 5% of a unit device's current in weak inversion
 let tol = 1.2*8.617e-5*(v(tk)[0]+273.15)*ln(1.05)
 meas tran vbnf avg v(x1.vbn) from=155u to=160u
 let vsgp = v(vdd)-v(x1.vbp)

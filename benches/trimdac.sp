@@ -1,14 +1,10 @@
-* trimdac: follower offset at mid-supply at codes 0, 15, 16 and 31
-* Four channels of one sample, no mismatch, normal mode. The DAC balances at code 16 (its fixed
-* unit on B); the ranges are measured from there, lsb_mv is the step from 15 to 16. Read from a
-* transient after a 20 us supply ramp (an operating point of four channels failed at ss_cold),
-* averaged over 50-60 us.
+* trimdac: follower offset at codes 0, 15, 16 and 31
 .include $ROOT/circuits/tislew.sp
 .include $ROOT/benches/fixture.inc
 VDD  vdd  0 PWL(0 0 20u {vdd})
 VDDL vddl 0 PWL(0 0 20u {vddl})
 VIN  in0  0 PWL(0 0 20u {vdd/2})
-* IN and VMID come from a resistor-string DAC's tap (tislew_src: 10 kOhm, ~1 pF)
+* inputs from a resistor-string tap
 XI0  in0  i0  tislew_src
 XI15 in0  i15 tislew_src
 XI16 in0  i16 tislew_src
@@ -17,6 +13,7 @@ XM0  in0  m0  tislew_src
 XM15 in0  m15 tislew_src
 XM16 in0  m16 tislew_src
 XM31 in0  m31 tislew_src
+* ranges from the balance code 16, lsb from 15 to 16
 XL0  vddl 0 a4 a3 a2 a1 a0 srch open tislew_logic_fixed code=0
 XL15 vddl 0 b4 b3 b2 b1 b0 srch open tislew_logic_fixed code=15
 XL16 vddl 0 c4 c3 c2 c1 c0 srch open tislew_logic_fixed code=16

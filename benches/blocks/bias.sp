@@ -1,25 +1,5 @@
-* tislew_bias block bench: start-up from a supply ramp, loaded with its real loads
-*
-* The bias (block B1) drives the gates it drives in the channel: 20 unit NMOS on VBN and 20
-* unit PMOS on VBP, half of each cascoded by a device on VCN / VCP, all carrying current
-* from VDD / to VSS as mirror outputs do, plus an estimated wire load on each line.
-* Cascode devices are unit-sized (W/L 0.5 NMOS, 1.5 PMOS), the lowest W/L a block is expected
-* to put on VCN/VCP, so the Vds margins printed are the tight case.
-* VDD ramps from 0 through 10 ohm (the supply's source impedance) in 100 us; transient to
-* 200 us. Then the same with a 1 us and a 1 ms ramp.
-* Figures (100 us ramp, read at the end):
-*   iu_na       current of a cascoded unit NMOS mirror (I_U into a unit NMOS)
-*   iup_na      current of a cascoded unit PMOS mirror
-*   settle_us   time after the end of the ramp after which both stay within 5% of their
-*               final values (0 when already settled as the ramp ends)
-*   vcn_margin  Vds left on the cascoded unit NMOS (V); vcp_margin the same for the PMOS
-*   vbn, vbp, vcn, vcp  port voltages (V); ib_ua the bias's own supply current
-*   vsu_mv      start-up node (should be ~0: start-up off)
-*   settle_fast_us, settle_slow_us  as settle_us for the 1 us and 1 ms ramps
-* A run whose bias does not start (a unit current under 100 nA at the end, or a settling
-* measure that fails) prints FAIL lines, no settle figure, and quits with exit code 1.
-* Devices copied with m= share one mismatch draw; this bench runs without mismatch and m=
-* stands only for gate load and current.
+* bias: start-up from supply ramps of 1 us, 100 us and 1 ms, with its real loads
+* no mismatch: copies with m= stand only for gate load and current
 
 .param tramp=100u
 Vsup vsup 0 PWL(0 0 {tramp} {vdd})
@@ -58,7 +38,7 @@ Xlp2 0 vbp vdd vdd sg13_hv_pmos w=6u l=4u m=10
 set num_threads=1
 let nfail = 0
 
-* ---------- 100 us ramp, to 200 us ----------
+* 100 us ramp, to 200 us
 tran 20n 200u
 let iun = i(Vin)*1e9
 let iup = i(Vip)*1e9
@@ -102,7 +82,7 @@ else
   let nfail = nfail + 1
 end
 
-* ---------- 1 us ramp, to 50 us ----------
+* 1 us ramp, to 50 us
 alterparam tramp=1u
 reset
 tran 5n 50u
@@ -136,7 +116,7 @@ else
   let nfail = nfail + 1
 end
 
-* ---------- 1 ms ramp, to 1.1 ms ----------
+* 1 ms ramp, to 1.1 ms
 alterparam tramp=1m
 reset
 tran 100n 1.1m

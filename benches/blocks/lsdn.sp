@@ -1,19 +1,4 @@
-* lsdn: block bench of the down level shifter tislew_lsdn (design time, not a sign-off row)
-*
-* Copy 1 (trip points): INN = VMID = {vdd}/2; EN = 1 from 5 us; INP a triangle of +/-50 mV
-*   around INN, 2.5 mV/us (as slow as OUT moves in the search's open phase, tens of mV
-*   over microseconds): up from -50 mV at 10 us to +50 mV at 50 us, down to -50 mV at
-*   90 us. Trip points are INP - INN at Y's 50% crossings. VDD current with EN = 1 is read
-*   at INP - INN = +25 mV and -25 mV (second stage off and on). EN falls at 95 us; the cell's VDD
-*   current is read at 110-120 us (ioff_na) and Y there (y_off, must be 0).
-* Copy 2 (decision time): INP steps between INN - 20 mV and INN + 20 mV (10 ns edges) at
-*   20 us and 40 us; delay from the step to Y's 50% crossing. Then INP goes to VDD - 0.1 V
-*   (60-80 us) and to 0.1 V (80-95 us), as OUT may in the open phase: Y must stay right.
-* Copy 3 (static trip): EN = 1 held, INP swept in DC by 0.01 mV steps up, then down;
-*   trip_dc_up_mv / trip_dc_dn_mv show what the triangle's hysteresis owes to delay.
-* Y loads: a kit sg13g2_buf_1 on VDDL (its input is what the logic reads).
-* EN, ENB: VDD-level edges of 20 ns. Bias (bench stimulus standing in for B1): I_U = 0.5 uA
-*   from a current source into a unit NMOS diode (w=2u l=4u) makes VBN.
+* lsdn: trip points, decision time and static trip of the down shifter
 
 .subckt dnbench VDDX VDDLX INP INN EN ENB Y VDUT
 Ibn VDDX vbn 0.5u

@@ -1,23 +1,4 @@
-* lsup: block bench of the up level shifter tislew_lsup (design time, not a sign-off row)
-*
-* Copy 1 (flip): VDD = {vdd}, VDDL = {vddl}; A comes from a kit sg13g2_buf_1 on VDDL whose
-*   input steps 0 -> VDDL at 10 us and back at 30 us (1 ns edges). Y and YB carry 50 fF each
-*   (gates of the input block's hv switches). Prints the flip times, 50% A to 50% Y, and the
-*   cell's VDD current settled in each state (averaged over 2 us).
-* Power-up copies, each with its own supplies and bias: VDD ramps 0 -> {vdd} in 100 us.
-*   p0: VDDL = 0 throughout (y_powerup = Y at the end of the ramp; must be 0);
-*   p0 again with loads 5/50 fF and 50/5 fF on Y/YB, and with a 5 us ramp;
-*   late: VDDL ramps 0 -> {vddl} in 100 us starting 50 us after VDD is up, buffer input
-*         held at 0 and at 1 (Y at the end of the VDD ramp, and finally Y = A);
-*   bias late: VDDL = 0, VBP held at VDD (B1 not started) through the ramp and released
-*         50 us after it, Y/YB loads 5/50 fF (the case least favourable to Y = 0);
-*   early: VDDL up first, VDD ramps starting 50 us after VDDL is up, input at 0 and 1.
-* Copy R (ratio): A held at 1, Y held at 0 V and YB at VDD/2 by bench sources: the YB
-*   pull-down's current against the YB-side limited pull-up current (ratio_pd_pu, >= 5).
-* Bias (bench stimulus, standing in for B1): I_U = 0.5 uA from a current source into a unit
-*   NMOS diode (w=2u l=4u), copied by a unit NMOS into a unit PMOS diode (w=6u l=4u) that
-*   makes VBP. The NMOS copy gives VBP a real compliance while VDD ramps (VBP = 0 while VDD is
-*   below a PMOS Vth, then VDD - Vsg).
+* lsup: flip times, power-up states and pull ratio of the up shifter
 
 .subckt lsbench VDDX VDDLX AIN Y YB VDUT
 Ibn VDDX nbn 0.5u
@@ -28,7 +9,7 @@ Xbuf a AIN VDDLX 0 sg13g2_buf_1
 Xdut VDDLX VDUT 0 vbp a Y YB tislew_lsup
 .ends lsbench
 
-* ---- copy 1: flip times and static current ----
+* copy 1: flip times and static current
 V1 vdd1 0 {vdd}
 VL1 vddl1 0 {vddl}
 Vin1 in1 0 PWL(0 0 10u 0 10.001u {vddl} 30u {vddl} 30.001u 0)
@@ -37,7 +18,7 @@ X1 vdd1 vddl1 in1 y1 yb1 vdut1 lsbench
 XC1a y1 0 cparasitic c=50f
 XC1b yb1 0 cparasitic c=50f
 
-* ---- p0: VDDL absent, VDD ramps in 100 us ----
+* p0: VDDL absent, VDD ramps in 100 us
 V2 vdd2 0 PWL(0 0 100u {vdd})
 X2 vdd2 0 0 y2 yb2 vdd2 lsbench
 XC2a y2 0 cparasitic c=50f
@@ -56,7 +37,7 @@ X5 vdd5 0 0 y5 yb5 vdd5 lsbench
 XC5a y5 0 cparasitic c=50f
 XC5b yb5 0 cparasitic c=50f
 
-* ---- late: VDDL starts 50 us after VDD is up (VDD 0-100 us, VDDL 150-250 us) ----
+* late: VDDL starts 50 us after VDD is up (VDD 0-100 us, VDDL 150-250 us)
 VL6 vddl6 0 PWL(0 0 150u 0 250u {vddl})
 X6 vdd2 vddl6 0 y6 yb6 vdd2 lsbench
 XC6a y6 0 cparasitic c=50f
@@ -65,7 +46,7 @@ X7 vdd2 vddl6 vddl6 y7 yb7 vdd2 lsbench
 XC7a y7 0 cparasitic c=50f
 XC7b yb7 0 cparasitic c=50f
 
-* ---- early: VDD starts 50 us after VDDL is up (VDDL 0-100 us, VDD 150-250 us) ----
+* early: VDD starts 50 us after VDDL is up (VDDL 0-100 us, VDD 150-250 us)
 VL8 vddl8 0 PWL(0 0 100u {vddl})
 V8 vdd8 0 PWL(0 0 150u 0 250u {vdd})
 X8 vdd8 vddl8 0 y8 yb8 vdd8 lsbench
@@ -75,13 +56,13 @@ X9 vdd8 vddl8 vddl8 y9 yb9 vdd8 lsbench
 XC9a y9 0 cparasitic c=50f
 XC9b yb9 0 cparasitic c=50f
 
-* ---- bias late: VBP = VDD (limiters off) until 150 us, then VDD - 1.1 V ----
+* bias late: VBP = VDD (limiters off) until 150 us, then VDD - 1.1 V
 VBPL vbpl 0 PWL(0 0 100u {vdd} 150u {vdd} 151u {vdd-1.1})
 X10 0 vdd2 0 vbpl 0 y10 yb10 tislew_lsup
 XC10a y10 0 cparasitic c=5f
 XC10b yb10 0 cparasitic c=50f
 
-* ---- copy R: pull-down against limited pull-up, at YB = VDD/2 ----
+* copy R: pull-down against limited pull-up, at YB = VDD/2
 VmR vdd1 vdutR 0
 XR vdd1 vddl1 vddl1 yR ybR vdutR lsbench
 VfY yR 0 0

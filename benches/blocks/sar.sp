@@ -1,16 +1,5 @@
-* tislew block bench: search logic in d_cosim through its harness (tislew_sar_io)
-*
-* CLK (1 MHz) and RSTN come from sources through 1 kOhm with 5 ns edges. CMP is a bench
-* stimulus standing in for amplifier + down-shifter: it reads the code back from the analog
-* T4..T0 levels and says "code too high" (CMP = 1) when the code exceeds the chosen true
-* offset, which sits halfway between codes target and target+1, so the search must end on
-* code = target.
-*
-* Five searches run in one transient, one in each window of tw: RSTN is low for the first trl
-* of a window, the target changes while it is low, and the search must finish before the
-* window ends. (An Icarus d_cosim instance can't be restarted by `reset`, so alterparam + reset
-* can't repeat the search; the targets are the parameters tg0..tg4.)
-* Needs the compiled logic: make sar.
+* sar: five searches of the logic in d_cosim against a stimulus comparator
+* d_cosim can't be restarted by reset: the five targets run in windows of one transient
 
 .include $ROOT/benches/sar_io.inc
 
