@@ -23,13 +23,14 @@ signoff: sar sar-step layout
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "==== signoff run $$c"; signoff run $$c; done
 
-# wall time of each sign-off run, from its folder's deck and log
+# one thread a run, so a bench's summed run time is its cpu time
 bench-times:
-	@echo "==== time of each bench run (s)"
+	@echo "==== time of each bench: runs, cpu s (summed runs), longest run s"
 	@for d in build/signoff/*/spec/*/*/; do \
 	  if [ -f $$d/run.sp ] && [ -f $$d/run.log ]; then \
 	    echo "$$(( $$(stat -c %Y $$d/run.log) - $$(stat -c %Y $$d/run.sp) )) $${d#build/signoff/}"; fi; \
-	done
+	done | awk '{ split($$2, p, "/"); b = p[1] "/" p[3]; n[b]++; s[b] += $$1; if ($$1 > m[b]) m[b] = $$1 } \
+	  END { for (b in n) printf "%-22s %3d %7d %6d\n", b, n[b], s[b], m[b] }' | sort -k3 -n -r
 
 pending:
 	@echo "==== signoff/pending: every figure not yet met, every part not yet built"

@@ -44,8 +44,8 @@ VIN  in0  0 PWL(0 0 {tramp} {vl0}
 +  {tp0+22*tl} {vl21} {tp0+22*tl+tei} {vl22})
 XIN  in0  in tislew_src
 
-* clock and reset at logic levels
-VCK  ck_s 0 PULSE(0 {vddl} {tramp} {te} {te} {0.5u-te} 1u)
+* clock and reset at logic levels; the clock stops after the search, as the datasheet allows
+VCK  ck_s 0 PULSE(0 {vddl} {tramp} {te} {te} {0.5u-te} 1u 133)
 RCK  ck_s clk {rsrc}
 VRS  rs_s 0 PWL(0 0 {trel} 0 {trel+te} {vddl})
 RRS  rs_s rstn {rsrc}
@@ -71,7 +71,7 @@ XLN out far tislew_line
 
 .control
 set num_threads=1
-tran 20n $&tstop
+tran 50n $&tstop
 
 * the search must end before the pattern starts, or this measure voids the run
 meas tran t_done when v(done)=$&hl rise=1 from=$&trel to=$&tp0

@@ -1,8 +1,5 @@
-* Bench fixture shared by the channel's decks: the panel's data line, and fixed logic levels.
-* Not part of the channel.
-
-* The data line: five RC sections, 150 pF and 5 kOhm in total (the specification's load).
-* A model of the panel's glass line, outside the chip, so plain R and C.
+* data line: five sections, 150 pF and 5 kOhm
+* plain r and c: the panel's glass line is outside the chip
 .subckt tislew_line NEAR FAR
 R1 NEAR l1  1k
 C1 l1   0   30p
@@ -16,17 +13,14 @@ R5 l4   FAR 1k
 C5 FAR  0   30p
 .ends tislew_line
 
-* The source of IN and VMID: a resistor-string DAC's tap, 10 kOhm, with ~1 pF of pin and wire.
-* The 1 pF also keeps the pin's pole at 10 ns: with only ~10 fF of gates the simulator stopped
-* on "timestep too small" at IN during power-up (design notes, benches).
+* resistor-string tap: 10 kOhm and 1 pF of pin and wire
+* keep the 1 pF: with ~10 fF of gates alone the simulator stopped at IN during power-up
 .subckt tislew_src DAC PIN
 R1 DAC PIN 10k
 C1 PIN 0   1p
 .ends tislew_src
 
-* Fixed logic: a trim code and the mode lines as 1.2 V levels, each through a kit
-* sg13g2_buf_1 on VDDL, as the search logic drives them. Bit b of code is
-* floor(code / 2^b) mod 2.
+* fixed code and mode levels through kit buffers
 .subckt tislew_logic_fixed VDDL VSS T4 T3 T2 T1 T0 SRCH OPEN code=16 srch=0 open=0
 V4 a4 VSS {vddl*(floor(code/16)-2*floor(code/32))}
 V3 a3 VSS {vddl*(floor(code/8)-2*floor(code/16))}

@@ -1,23 +1,4 @@
-// tislew_sar_step: bench fixture of the trim bench, not product logic.
-//
-// The search logic (tislew_sar, unchanged, default parameters) runs as in the product; once it
-// has finished, this wrapper steps the trim code it found, so that one transient (an Icarus
-// d_cosim instance runs once per ngspice process) can read the follower's offset at the chosen
-// code k and at both neighbours (design review R2: k must give the smallest magnitude), and
-// then at the DAC's balance code 16, the channel as it would run untrimmed (design review R18).
-//
-// Ports: those of tislew_sar, in the same order, so the harness tislew_sar_io takes this
-// compiled file in its place (instance parameter vvp).
-//
-// After DONE rises at clock edge D (SRCH = 0 from there on, as in the product):
-//   edges D          .. D +   HOLD   code k       (the search's result)
-//   edges D +   HOLD .. D + 2 HOLD   code k - 1   (0 stays 0)
-//   edges D + 2 HOLD .. D + 3 HOLD   code k + 1   (31 stays 31)
-//   from  D + 3 HOLD                 code 16 (the balance code), held until reset
-// srch, open and done are the search logic's own outputs. During the search trim is the
-// search logic's own output, so the search itself is exactly the product's.
-// HOLD must be at least 2.
-
+// fixture, not product logic: after DONE it holds code k, k - 1, k + 1, then the balance code 16
 `timescale 1ns / 1ps  // d_cosim takes its tick length from the time unit
 
 module tislew_sar_step #(
