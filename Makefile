@@ -8,9 +8,9 @@ BENCH ?= channel
 help:
 	@echo "make sim BENCH=x CORNER=y    one sign-off bench at one corner (signoff sim)"
 	@echo "make block BENCH=x CORNER=y  one design-time block bench (benches/blocks.toml)"
-	@echo "make channel-plot            the channel at typical, with docs/channel_tt.png"
 	@echo "make sar | sar-lint | sar-block   the search logic: build for d_cosim, lint, block bench"
 	@echo "make sweep-drift | sweep-trim   trim DAC sweeps outside CI, recorded in doc/sweeps.md"
+	@echo "make datasheet-plots | datasheet-table   the datasheet's curves and results table"
 	@echo "make test                    what CI runs: unit tests, then signoff run, then the pending list"
 
 test: sar sar-step pytest layout-rules pending signoff bench-times
@@ -23,7 +23,7 @@ signoff: sar sar-step layout
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "==== signoff run $$c"; signoff run $$c; done
 
-# wall time of each sign-off run, from its folder's deck and log
+# wall time of each bench run, from its deck and log
 bench-times:
 	@echo "==== time of each bench run (s)"
 	@for d in build/signoff/*/spec/*/*/; do \
@@ -41,10 +41,9 @@ sim:
 block:
 	signoff sim $(BLOCKS) $(BENCH) --corner $(CORNER)
 
-# search logic (SAR)
-# The logic compiled for ngspice's d_cosim (simulation="ivlng"): Icarus writes a .vvp that the
-# harness benches/sar_io.inc names as $ROOT/build/sar/tislew_sar.vvp; d_cosim loads
-# /usr/local/lib/ngspice/ivlng.so, which runs it in libvvp with the ivlng.vpi module.
+# search logic
+# d_cosim loads /usr/local/lib/ngspice/ivlng.so, which runs the .vvp named by benches/sar_io.inc
+# ($ROOT/build/sar/tislew_sar.vvp) in libvvp.
 SAR_RTL := rtl/tislew_sar.sv
 SAR_VVP := build/sar/tislew_sar.vvp
 
@@ -58,38 +57,40 @@ $(SAR_VVP): $(SAR_RTL)
 sar-lint:
 	verilator --lint-only -Wall $(SAR_RTL)
 
-# block bench of the harness (five searches, targets 0 31 16 15 5)
+# five searches, targets 0 31 16 15 5
 sar-block: sar
 	signoff sim $(BLOCKS) sar --corner $(CORNER)
 
-# whole-channel benches, trim and channel
-# The trim bench's fixture: the search logic unchanged plus a bench-only wrapper that steps the
-# found code to k, k-1, k+1 after the search (benches/tislew_sar_step.sv, not product logic).
-# The harness tislew_sar_io takes it through its instance parameter vvp.
+# trim bench's code stepper
+# A bench fixture, not product logic: after the search it steps the found code to k, k-1, k+1.
 SAR_STEP_SV  := benches/tislew_sar_step.sv
 SAR_STEP_VVP := build/sar/tislew_sar_step.vvp
 
-.PHONY: sar-step channel-plot test-plot
+.PHONY: sar-step
 sar-step: $(SAR_STEP_VVP)
 
 $(SAR_STEP_VVP): $(SAR_RTL) $(SAR_STEP_SV)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s tislew_sar_step -o $@ $(SAR_RTL) $(SAR_STEP_SV)
 
-# The gray-level pattern at typical, plotted: the channel bench writes IN, OUT and FAR over the
-# pattern (wrdata, channel_wave.data in its run folder); scripts/plot_channel.py draws them.
-CHANNEL_OUT  := build/signoff/tislew.sim.channel
-CHANNEL_WAVE := $(CHANNEL_OUT)/spec/channel/tt/channel_wave.data
+# datasheet
+# The pattern, settling and offset curves and the results table read a sign-off run's folder;
+# the boosted step and the loop gain run their own decks at tt on this commit.
+SIGNOFF_RUN ?= build/signoff/tislew
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
 
-channel-plot: sar
-	signoff sim $(CONFIG) channel --corner tt --out $(CHANNEL_OUT)
-	python3 scripts/plot_channel.py $(CHANNEL_WAVE) docs/channel_tt.png
+.PHONY: datasheet-plots datasheet-table
+datasheet-plots: sar layout-png
+	python3 scripts/plot_channel.py $(SIGNOFF_RUN)/spec/channel/tt $(RUN_COMMIT) doc/channel_tt.png
+	python3 scripts/plot_settling.py $(SIGNOFF_RUN)/spec/channel/tt $(RUN_COMMIT) doc/settling_tt.png
+	python3 scripts/plot_offset.py $(SIGNOFF_RUN)/spec/trim $(RUN_COMMIT) doc/offset_trim.png
+	python3 scripts/plot_boost.py doc/boost_step_tt.png
+	python3 scripts/plot_loop.py doc/loop_tt.png
 
-test-plot:
-	python3 -m pytest -q tests/test_plot_channel.py
+datasheet-table:
+	python3 scripts/datasheet_table.py $(SIGNOFF_RUN) $(RUN_COMMIT) doc/datasheet.md
 
-# sweeps outside CI
-# Each writes its run folders under build/sweeps/; the results are recorded in doc/sweeps.md.
+# sweeps outside CI, recorded in doc/sweeps.md
 CROSSINGS := ss_hot,ff_hot_lo,ff_cold_hi,sf_cold,fs_cold,ss_rcbcs,ff_rcwcs
 JOBS ?= 4
 
@@ -100,10 +101,8 @@ sweep-crossings: sar
 	signoff sim $(BLOCKS) lsup lsdn --corner ls_sf,ls_fs,$(CROSSINGS) -j $(JOBS) \
 	  --out build/sweeps/crossings_ls
 
-# sweep-drift: the drift bench on 100 mismatch samples at tt; drift_fit.txt holds each sample's
-# code and signed drift, and the drift per code of distance from the balance code 16 fitted over
-# all samples. sweep-trim: the trim bench on 30 samples drawn with another seed than CI's, at tt
-# and ss_cold; VIEW=--schematic runs it on the schematic.
+# drift_fit.txt: each sample's code and signed drift, then the drift per code of distance from
+# the balance code 16, fitted over all samples. VIEW=--schematic runs sweep-trim on the schematic.
 SWEEP_DRIFT := build/sweep-drift
 SWEEP_TRIM  := build/sweep-trim
 
@@ -123,8 +122,6 @@ sweep-trim: sar-step
 	  | tee $(SWEEP_TRIM).log
 
 # drawn core
-# layout/tislew_core.py places the kit's PCells (library SG13_dev) for tislew_core and writes
-# build/gds/tislew_core.gds; signoff/tislew_core.toml judges it (DRC, LVS, core_pm_10p).
 PYTHON_EXE ?= python3
 CORE_GDS := build/gds/tislew_core.gds
 
@@ -132,9 +129,9 @@ CORE_GDS := build/gds/tislew_core.gds
 layout:
 	$(PYTHON_EXE) layout/tislew_core.py $(CORE_GDS)
 
-# LU.b and the space beside wide lines, which the kit's deck does not check (exit 1 on a miss)
+# LU.b and the space beside wide lines, which the kit's deck does not check
 layout-rules: layout
 	python3 scripts/layout_rules.py $(CORE_GDS)
 
 layout-png: layout
-	python3 scripts/layout_png.py $(CORE_GDS) docs/layout_core.png 800 733
+	python3 scripts/layout_png.py $(CORE_GDS) doc/layout_core.png 800 733

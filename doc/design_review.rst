@@ -71,7 +71,7 @@ Runs named in the table:
      - A latching down-shifter freezes CMP across the search.
      - major
      - Non-latching preamp, tail on only in search.
-     - lsdn block bench at 12 corners (``docs/notes-ls.md``); crossings (``doc/sweeps.md``).
+     - lsdn block bench at 12 corners (``doc/design-notes.md``); crossings (``doc/sweeps.md``).
    * - R8
      - Up-shifter fails at slow NMOS, fast PMOS, cold; random power-up state.
      - major

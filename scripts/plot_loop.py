@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Loop gain and phase of the follower at typical, with the line and with 10 pF.
+
+Usage: plot_loop.py OUT.png
+"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import wave_data
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "build/plots/loop_curve.sp"
+RUN = ROOT / "build/plot-loop"
+COLUMNS = ("freq_hz", "gain_line_db", "phase_line_deg", "gain_10p_db", "phase_10p_deg")
+
+# written after the loop bench's own measures, into its run folder
+WRITE = """set aplot = $curplot
+setplot new
+let freq_hz = real({$aplot}.frequency)
+let gain_line_db = {$aplot}.m1
+let phase_line_deg = {$aplot}.p1
+let gain_10p_db = {$aplot}.m2
+let phase_10p_deg = {$aplot}.p2
+setscale freq_hz
+set wr_singlescale
+set wr_vecnames
+wrdata loop_curve.data gain_line_db phase_line_deg gain_10p_db phase_10p_deg
+setplot $aplot
+"""
+
+
+def make_deck():
+    text = (ROOT / "benches/loop.sp").read_text()
+    head, found, tail = text.rpartition(".endc")
+    if not found:
+        raise wave_data.WaveError("benches/loop.sp: no .endc")
+    DECK.parent.mkdir(parents=True, exist_ok=True)
+    DECK.write_text(head + WRITE + found + tail)
+
+
+def crossing(data, gain, phase):
+    """Frequency and phase margin where the gain first falls through 0 dB."""
+    f, g, p = data["freq_hz"], data[gain], data[phase]
+    for i in range(1, len(f)):
+        if g[i - 1] > 0 >= g[i]:
+            k = g[i - 1] / (g[i - 1] - g[i])
+            return f[i - 1] + k * (f[i] - f[i - 1]), 180 + p[i - 1] + k * (p[i] - p[i - 1])
+    raise wave_data.WaveError(f"{gain}: no 0 dB crossing")
+
+
+def plot(data, label, png):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=100, sharex=True)
+    for gain, phase, name, color in (("gain_line_db", "phase_line_deg", "line", "tab:blue"),
+                                     ("gain_10p_db", "phase_10p_deg", "10 pF", "tab:red")):
+        ugb, margin = crossing(data, gain, phase)
+        text = f"{name}: {ugb / 1e6:.2f} MHz, {margin:.1f} deg"
+        top.semilogx(data["freq_hz"], data[gain], color=color, lw=1.0, label=text)
+        bottom.semilogx(data["freq_hz"], data[phase], color=color, lw=1.0)
+        bottom.plot([ugb], [margin - 180], "o", color=color, ms=3)
+    top.axhline(0, color="0.5", lw=0.5)
+    bottom.axhline(-180, color="0.5", lw=0.5)
+    top.set_ylabel("loop gain (dB)")
+    bottom.set_ylabel("phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    top.set_ylim(-60, 100)
+    bottom.set_ylim(-270, 0)
+    top.set_title(f"loop gain, {label}", fontsize=8)
+    top.legend(fontsize=7, loc="lower left")
+    for axis in (top, bottom):
+        axis.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: plot_loop.py OUT.png", file=sys.stderr)
+        return 2
+    make_deck()
+    subprocess.run(["signoff", "sim", "scripts/plots.toml", "loop_curve", "--corner", "tt",
+                    "--out", str(RUN)], cwd=ROOT, check=False)
+    folder = RUN / "spec/loop_curve/tt"
+    try:
+        data = wave_data.read_columns(folder / "loop_curve.data", COLUMNS)
+        label = f"commit {wave_data.commit_here()}, bench loop, tt, {wave_data.view_of(folder)}"
+        plot(data, label, argv[1])
+    except wave_data.WaveError as error:
+        print(f"plot_loop: {error}", file=sys.stderr)
+        return 1
+    print(f"plot_loop: {label} -> {argv[1]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

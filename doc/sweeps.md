@@ -49,7 +49,7 @@ a P2 ratio of at least 0.7 (design review P2) and to fold cascodes never below 5
 review R1). Core figures: the lowest P2 ratio of the twelve steps (its step), the slew of the
 0.3 <-> 2.7 V steps into the line (20-80%), and the cascodes below 50 nA. Unless named, these
 are the same at every crossing: XMCNL on both rising steps from 0.3 V, XMCNR on both falling
-steps to 0.3 V, XMCPR on 0.3 -> 2.7 V, each for tens to hundreds of nanoseconds (docs/design-notes.md).
+steps to 0.3 V, XMCPR on 0.3 -> 2.7 V, each for tens to hundreds of nanoseconds (doc/design-notes.md).
 
 | bench | crossing | figures | status |
 | --- | --- | --- | --- |

@@ -1,0 +1,793 @@
+# tislew: design notes
+
+Each design failure met while building the channel, with its cause and its fix, and the detail
+of each block (sizes, per-corner tables). All figures are schematic (transistors, estimated wire
+loads) unless marked otherwise, from `signoff sim` runs of the named bench and corner.
+
+## Bias (B1): circuit and block bench
+
+Circuit: `circuits/tislew_bias.sp`. Block bench: `benches/blocks/bias.sp`
+(`make block BENCH=bias CORNER=x`). Planted fault: `tests/faults/bias_startup.patch`.
+All figures below are from the schematic (transistors, no extraction, no mismatch).
+
+### Circuit
+
+Beta multiplier, all sg13_hv, L = 4 um on every mirror device:
+
+| device | size | why |
+|---|---|---|
+| MN1 (diode, VBN) | 2u/4u | the contract's unit NMOS itself |
+| MN2 | 8 x 2u/4u, separate instances | K = 8: weak inversion, dVgs ~0.11 V, matched units |
+| MP1, MP2 (diode, VBP) | 6u/4u | the contract's unit PMOS, 1:1 mirror |
+| R | rppd w=1u l=840u (~220 kOhm) | sets I_U = 0.5 uA at tt in the unit loads |
+| MP3 -> MN3 (diode, VCN) | 4.8u/4u -> 0.5u/10u | 0.4 uA branch; VCN = VBN + 0.32 V at tt |
+| MN4 -> MP4 (diode, VCP) | 1.6u/4u -> 1.2u/10u | 0.4 uA branch; VCP = VBP - 0.36 V at tt |
+| C (start-up) | cap_cmim 10u x 10u, VDD to S | carries S up with the ramp |
+| MS3 | 4u/2u, gate VBN | empties S once the core runs |
+| MS1 (injector) | w=1u l=1u, VBP to VBN, gate S | pushes current through MP2 and MN1 |
+
+The start-up has no DC path once S is low: its current after start is fA in simulation
+(ammeters in series with MS1 and MS3 in a separate plain-ngspice deck, tt and ff_hot). Peak injection: ~1 uA with a
+1 us ramp, ~9 nA with a 100 us ramp (the core's loop gain is above 1 at low current).
+
+Port voltages at tt (3.3 V, 27 C), bench: VBN 0.716 V, VBP 2.511 V (Vsg 0.789 V),
+VCN 1.037 V, VCP 2.147 V. All four are gate-only lines.
+
+### Block bench figures (signoff sim benches/blocks.toml bias, every corner)
+
+Loads: 20 unit NMOS on VBN and 20 unit PMOS on VBP, 10 of each cascoded by a unit-sized device
+on VCN/VCP, 50 fF wire load per line. Ramp 0 -> VDD in 100 us through 10 ohm, then 1 us and
+1 ms ramps. settle_* is the time after the ramp end after which both mirror currents stay
+within 5% of their final values (0: settled before the ramp ended); t5 is that time from t = 0
+for the 100 us ramp (both currents). Margins: Vds left on the cascoded unit device (V).
+
+| corner | iu_na | iup_na | ib_ua | settle_us | t5_us | settle_fast_us | settle_slow_us | vcn_margin | vcp_margin |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 497.6 | 504.3 | 1.842 | 0 | 57.1 | 3.08 | 0 | 0.253 | 0.249 |
+| ss_cold | 386.4 | 396.8 | 1.449 | 0 | 71.1 | 4.26 | 0 | 0.224 | 0.204 |
+| ff_hot | 668.6 | 667.8 | 2.438 | 0 | 43.6 | 2.61 | 0 | 0.300 | 0.314 |
+| ss_hot | 501.1 | 508.1 | 1.850 | 0 | 56.0 | 3.47 | 0 | 0.277 | 0.282 |
+| ff_hot_lo | 651.4 | 657.9 | 2.396 | 0 | 48.7 | 3.13 | 0 | 0.297 | 0.310 |
+| ff_cold_hi | 521.2 | 525.1 | 1.924 | 0 | 56.8 | 2.74 | 0 | 0.241 | 0.229 |
+| sf_cold | 442.5 | 453.6 | 1.657 | 0 | 67.9 | 3.70 | 0 | 0.234 | 0.213 |
+| fs_cold | 434.5 | 444.9 | 1.625 | 0 | 68.1 | 4.09 | 0 | 0.228 | 0.214 |
+| ls_sf | 456.8 | 461.6 | 1.690 | 0 | 59.1 | 2.73 | 0 | 0.236 | 0.217 |
+| ls_fs | 434.5 | 444.9 | 1.625 | 0 | 68.1 | 4.09 | 0 | 0.228 | 0.214 |
+| ss_rcbcs | 584.3 | 595.0 | 2.167 | 0 | 68.5 | 4.00 | 0 | 0.275 | 0.270 |
+| ff_rcwcs | 435.9 | 437.4 | 1.602 | 0 | 49.0 | 2.26 | 0 | 0.236 | 0.234 |
+
+(ls_fs equals fs_cold: the two differ only in the logic supply, which the bias does not use.)
+
+I_U spread (unit NMOS): 0.498 uA tt, 0.386 uA ss_cold (-22%), 0.669 uA ff_hot (+34%); over all
+corners 0.386-0.669 uA. It is PTAT over rppd (T/R): -20 to 85 C is 1.41x and the rppd sheet
++/-10%. K = 4 and K = 24 (R retuned) gave the same ratios, so K does not help; a flatter I_U
+needs a CTAT share (Vgs/R), which is outside this block's 1.8 uA budget. Supply: I_U rose 1.6%
+from 3.0 to 3.6 V at tt (operating point, separate plain-ngspice deck), so the core is not cascoded.
+
+Also run outside the bench (plain ngspice, kit models, the same unit loads without wire loads): 10 ms ramp at tt, ss_cold and ff_hot
+and 100 ms ramp at tt, ss_cold and ff_hot: the bias starts each time (with the fault below it
+does not start at tt or ss_cold with a 100 ms ramp, so there the capacitor does the work). Not run: mismatch samples, noise, the
+channel's start-up bench (with VDDL), a supply glitch without a full ramp down.
+
+### Planted fault
+
+`tests/faults/bias_startup.patch`: the injector MS1's gate wired to VBN (its own source)
+instead of S, so it never injects. Checked on a copy of the repository with the patch applied:
+at every corner above, the 100 us ramp leaves both unit currents below 1 nA at 200 us
+(fA at the cold corners, 0.87 nA at most, at ff_hot), the bench prints FAIL lines and no settle_us, and ngspice exits 1. Without the patch
+all corners pass (table above). At ff_hot and ff_hot_lo, leakage alone starts the faulted core
+0.3-0.6 ms after a 100 us ramp, and within a 1 ms ramp: a fault check must use the 100 us ramp
+and a window of no more than ~300 us after it.
+
+### Design failures
+
+- First sizing: R = 52 kOhm (K = 8) gave 4.9 uA, not 0.5 uA: the unit device is in moderate
+  inversion, where dVgs grows with current, so I falls slower than 1/R^2 and faster than 1/R.
+  Fix: R swept in the bench, 840 squares.
+- Bench: `>` inside ngspice `if` and `let` is output redirection, not a comparison: the clamp
+  of settle_us to 0 never ran (settle_us = -42.9 printed) and files named `0` and `tp` appeared
+  in the run folder. Fix: `gt`/`lt` and plain if blocks.
+- Bench: a settling measure taken relative to the final value passes on a dead bias (with the
+  fault, 0.25 pA "settles" within 5% of itself at 61 us). Fix: both unit currents must exceed
+  100 nA before settling is measured; otherwise FAIL lines, no figure, exit code 1.
+- Limitation kept: the start-up is armed by the supply ramp (capacitor); a core that collapsed
+  with VDD held high would not restart until VDD falls. No static current was the requirement;
+  a DC detector would need an always-on pull-up, estimated (not simulated) well above 20 nA
+  at ff_hot for any drawable long-L PMOS.
+
+## Trim DAC of B2: circuit, LSB, range and drift
+
+Circuit: the trim DAC section of `circuits/tislew_input.sp`. Benches: `benches/trimdac.sp`
+(LSB and range), `benches/drift.sp` (the trim held from -20 C to 85 C), `benches/trim.sp` (the
+search on the transistors). Sweeps outside CI: `make sweep-drift`, `make sweep-trim`, recorded in
+`doc/sweeps.md`. Figures are on the schematic, from `signoff sim` runs of commit cebac7a, 2026-12-24.
+
+### Circuit
+
+Code k steers k units to node A (FBL, raises OUT) and 31 - k to node B (FBR). One fixed unit
+feeds B in both modes, so the steered currents are equal at code 16: a channel without mismatch
+trims to about zero, the range is 15 LSB up and 16 LSB down, and the step is LSB = 2 I_u / Gm.
+The search element (one unit on B only while SRCH = 1) makes the search round.
+
+| device | size | role |
+|---|---|---|
+| units XU*, XUF, XUH | 33 x PMOS 0.3u/20u, one instance each | 31 steered, one fixed on B, one for the search |
+| master XDMD0-8 | 9 x PMOS 0.3u/20u, diode | sets the units' gate; ~22 nA a unit at tt |
+| XDMS | NMOS 0.43u/4u on VBN | PTAT part of the master current |
+| XDS0 | PMOS 0.3u/4u on VBP | ~25 nA into the diode stack |
+| XDS1, XDS2 | NMOS 1u/4u, stacked diodes | two Vgs above VSS |
+| XDC1-6 | 6 x NMOS 0.3u/20u in series, gates on the stack | part of the master current that falls with temperature |
+| switches XSA*, XSB*, XSF, XSHB, XSHD | NMOS 1u/0.45u | steering; XSF always on, like the others' drop |
+
+Gm is biased from the PTAT reference, so a PTAT unit current gives a PTAT step (1.41 times from
+-20 C to 85 C). The long NMOS on two stacked diodes sees two Vgs against one Vth: its current falls
+to about half from -20 C to 85 C. Mixing it with the PTAT part sets the step's temperature ratio;
+the mix (PTAT device width and master size) is set on the drift bench, where the mismatch offset's
+own temperature dependence shows: the step must grow as the offset does, about 4% from -20 C to
+85 C at tt.
+
+DAC supply current (plain op of the DAC section with its bias, fold nodes held at 0.3 V, code 31):
+1.02 uA at tt, 0.95 uA at ss, 1.12 uA at ff (27 C); it moves less than 5% from -20 C to 85 C.
+
+Layout: 42 PMOS of one size (33 units and the 9 master devices) in one array with dummies, bits
+spread; the six series NMOS, the stack and the switches beside it.
+
+### LSB and range (trimdac bench, schematic, no mismatch)
+
+| corner | lsb_mv | range_up_mv | range_down_mv | offset_balance_mv |
+|---|---|---|---|---|
+| tt (27 C) | 1.214 | 18.34 | 19.61 | 0.008 |
+| tt, -20 C | 1.207 | 18.32 | 19.60 | 0.005 |
+| tt, 85 C | 1.256 | 18.90 | 20.20 | 0.014 |
+| ss_cold | 1.302 | 19.83 | 21.23 | 0.005 |
+| ff_hot | 1.209 | 18.19 | 19.44 | 0.057 |
+| ss_hot | 1.310 | 19.72 | 21.09 | 0.010 |
+| ff_hot_lo | 1.190 | 17.89 | 19.12 | 0.031 |
+| ff_cold_hi | 1.124 | 17.02 | 18.20 | 0.013 |
+| sf_cold | 1.232 | 18.72 | 20.03 | 0.004 |
+| fs_cold | 1.161 (dc bench, lsb_mid_mv) | not measured | not measured | not measured |
+| ss_rcbcs | 1.251 | 18.88 | 20.19 | 0.003 |
+| ff_rcwcs | 1.174 | 17.74 | 18.96 | 0.027 |
+
+The crossings run with `signoff sim benches/blocks.toml trimdac --corner C`. At fs_cold the
+trimdac bench stops at 12 us, on the supply ramp, on 'timestep too small' in the boost's
+detector (design review R17, as before this DAC); the dc bench, an operating point, gives the
+LSB there.
+
+### Drift (drift bench, tt, schematic)
+
+CI's 30 samples: drift per code of distance from code 16 fitted over the samples 0.006 mV
+(limit of the plan 0.04 mV); drift sigma 0.049 mV; worst |offset| at 85 C 0.62 mV (sample 27).
+The 100-sample sweep is in `doc/sweeps.md`.
+
+## Level shifters (B5): circuits and block benches
+
+Circuits: `circuits/tislew_lsup.sp` (seven in the channel: T4..T0, SRCH, OPEN) and
+`circuits/tislew_lsdn.sp` (one: CMP). Block benches: `benches/blocks/lsup.sp`,
+`benches/blocks/lsdn.sp` (`make block BENCH=lsup CORNER=x`). All figures here come from the
+schematic (transistors, junction areas from the kit's subcircuits, no extraction), run with
+`signoff sim benches/blocks.toml BENCH --corner C` at the twelve corners of that file.
+
+### tislew_lsup (VDDL VDD VSS VBP A Y YB)
+
+| device | size | why |
+|---|---|---|
+| XPI / XNI, lv inverter on VDDL | 0.6u/0.13u, 0.3u/0.13u | makes AB; drives one hv gate |
+| XNA (YB), XNB (Y), hv pull-downs | 2u/0.45u | 77 uA at Vgs 1.08 V, Vds VDD/2, ls_sf |
+| XLY, XLB, limiters at VBP | 12u/4u (2 units) | each pull-up carries at most 2 I_U |
+| XPY, XPB, cross-coupled hv PMOS | 1u/0.4u | switch only; the limiter sets the current |
+| XCPU, cap_cmim VDD to YB | 5.8u x 5.8u (~50 fF) | power-up: lifts YB with the VDD ramp |
+| XNW, hv NMOS Y to VSS, gate YB | 1u/0.45u | power-up: holds Y at 0 while YB is high |
+
+Y follows A. Static current: the conducting pull-up always faces an off pull-down.
+At ls_sf the kit's hv NMOS has Vth ~0.65 V (10u/2u carries 0.2 uA at 0.6 V), so the pull-downs
+have ~0.4 V of overdrive, not the ~0.15 V the plan assumed; at 0.15 V the current would be
+~1/7 (square law) and the ratio would still be ~10.
+
+Bench: A from a kit sg13g2_buf_1 on VDDL, 1 ns input edges; 50 fF (cparasitic) on Y and YB.
+Bias: 0.5 uA into a unit NMOS diode, copied by a unit NMOS into the unit PMOS diode (VBP),
+so VBP has a real compliance while VDD ramps (a plain source into the PMOS diode would drive
+VBP negative below a PMOS Vth). Flip times are 50% A to 50% Y (or YB). ratio_pd_pu: a copy
+with A = 1, Y held at 0 V and YB at VDD/2 by bench sources: pull-down current over the YB-side
+limited pull-up current. Power-up copies (VDD ramp 0 to vdd in 100 us): VDDL = 0 (y_powerup,
+at the ramp's end); the same with Y/YB loads 5/50 and 50/5 fF, with a 5 us ramp, and with VBP
+held at VDD through the ramp (bias not started; released 50 us later); VDDL ramping 50 us
+after VDD is up, input 0 and 1 (Y at the end of VDD's ramp, and finally); VDD ramping 50 us
+after VDDL is up, input 0 and 1. Every Y=0 case below is read at most 0.3 uV; every Y=1
+case reads VDD.
+
+| corner | rise ns | fall ns | YB rise / fall ns | istatic_na | ratio_pd_pu | ipu_ua | y_powerup V | Y=1 cases, late / early |
+|---|---|---|---|---|---|---|---|---|
+| tt | 60.0 | 0.95 | 129 / 1.6 | 0.00074 | 109 | 1.04 | 1.8e-07 | 3.30 / 3.30 |
+| ss_cold | 63.3 | 1.68 | 133 / 3.0 | 8.1e-06 | 60 | 1.03 | 1.5e-07 | 3.00 / 3.00 |
+| ff_hot | 57.4 | 0.66 | 123 / 1.1 | 0.13 | 158 | 1.05 | 2.8e-07 | 3.60 / 3.60 |
+| ls_sf | 67.4 | 1.47 | 142 / 2.6 | 0.00055 | 73 | 1.05 | 1.7e-07 | 3.60 / 3.60 |
+| ls_fs | 52.1 | 0.53 | 118 / 0.9 | 4.2e-05 | 190 | 1.04 | 1.4e-07 | 3.00 / 3.00 |
+| ss_hot | 65.2 | 2.17 | 131 / 3.8 | 0.0045 | 47 | 1.03 | 2.2e-07 | 3.00 / 3.00 |
+| ff_hot_lo | 49.6 | 1.04 | 102 / 1.8 | 0.099 | 84 | 1.04 | 2.6e-07 | 3.00 / 3.00 |
+| ff_cold_hi | 55.8 | 0.50 | 125 / 0.8 | 0.0025 | 212 | 1.06 | 1.6e-07 | 3.60 / 3.60 |
+| sf_cold | 54.0 | 0.88 | 118 / 1.5 | 0.00013 | 110 | 1.04 | 1.5e-07 | 3.00 / 3.00 |
+| fs_cold | 53.3 | 0.70 | 118 / 1.2 | 4.1e-05 | 143 | 1.04 | 1.4e-07 | 3.00 / 3.00 |
+| ss_rcbcs | 49.2 | 1.08 | 104 / 1.9 | 9.8e-05 | 83 | 1.03 | 1.8e-07 | 3.00 / 3.00 |
+| ff_rcwcs | 71.8 | 0.85 | 157 / 1.5 | 0.0087 | 140 | 1.06 | 1.9e-07 | 3.60 / 3.60 |
+
+Mismatch: 10 samples each at ls_sf and ff_hot: every power-up case right, ratio 66-79 (ls_sf),
+rise 66-72 ns (ls_sf). Run once outside the bench (scratch copies, not kept): a 2 ms VDD
+ramp with VDDL = 0 at ff_hot, ls_sf, ss_hot: Y = 0; the bench with the project's B1
+(tislew_bias) in place of the bench bias at tt, ss_cold, ff_hot, ls_sf: all power-up cases
+right, rise 48-84 ns, YB rise 96-170 ns, ratio 78-125 (I_U moves 0.39-0.67 uA with B1).
+
+### tislew_lsdn (VDD VDDL VSS VBN INP INN EN ENB Y)
+
+| device | size | why |
+|---|---|---|
+| XN0 tail, XNS switch (EN) | 8u/4u (4 units), 2u/0.45u | 2 uA, only while EN = 1 |
+| XN1, XN2 pair | 20u/2u each | weak inversion; 1.1 mV sigma each |
+| XP3 (diode), XP4 mirror | 4u/8u | matching (0.8 mV each), output resistance |
+| XPD, O1 to VDD (gate EN) | 0.5u/0.4u | EN = 0: O1 defined, no path through the pair |
+| XP6, second stage | 1u/2u | W/L of a mirror device at its current: no systematic offset; small gate |
+| XN7 load, XN7S switch (EN) | 4u/4u (2 units), 2u/0.45u | 1 uA, only while EN = 1 |
+| XPD2, O2 to VDD (gate EN) | 0.5u/0.4u | EN = 0: O2 high, hence Y = 0 |
+| XP8 / XN8, hv inverter | 1u/0.4u, 0.5u/0.45u | O2B |
+| XN9, XN10, hv pull-downs | 1u/0.45u | gates at VDD swing |
+| XP11, XP12, cross-coupled lv PMOS on VDDL | 0.3u/0.5u | weak: the pull-downs win by far |
+| XNE, Y to VSS (gate ENB) | 0.5u/0.45u | EN = 0: Y low directly |
+
+Bench: INN = vdd/2; INP a +/-50 mV triangle at 2.5 mV/us (the open phase moves OUT tens of
+mV in 12 us); Y loaded by a kit sg13g2_buf_1 on VDDL; EN, ENB with 20 ns edges; VBN from
+0.5 uA into a unit NMOS diode. trip_up/dn are INP - INN at Y's 50% crossings; hyst = up - dn,
+offset = their mean. The static trip points come from DC sweeps of INP (0.01 mV steps, up,
+then down, EN held at 1). tdec: delay from a 20 mV-overdrive step of INP to Y's 50% point.
+ion: VDD current with EN = 1 at INP - INN = +25 mV and -25 mV. ioff, y_off: EN = 0. Also read:
+Y with INP at VDD - 0.1 V and at 0.1 V (OUT may rail in the open phase).
+
+| corner | trip_up_mv | trip_dn_mv | hyst_mv | offset_mv | static trip up/dn mV | tdec up/dn ns | ion uA hi/lo | ioff_na | Y at INP VDD-0.1 / 0.1 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.14 | -0.60 | 1.74 | 0.27 | 0.123 / 0.123 | 122 / 92 | 2.11 / 3.17 | 0.062 | 1.20 / 4.0e-08 |
+| ss_cold | 1.02 | -0.54 | 1.57 | 0.24 | 0.117 / 0.117 | 102 / 88 | 2.09 / 3.15 | 0.054 | 1.08 / 5.8e-09 |
+| ff_hot | 1.27 | -0.66 | 1.93 | 0.30 | 0.124 / 0.124 | 147 / 97 | 2.12 / 3.19 | 0.183 | 1.32 / 4.8e-07 |
+| ls_sf | 1.07 | -0.50 | 1.57 | 0.28 | 0.127 / 0.127 | 126 / 83 | 2.11 / 3.19 | 0.052 | 1.08 / 2.8e-08 |
+| ls_fs | 1.00 | -0.50 | 1.51 | 0.25 | 0.125 / 0.125 | 100 / 85 | 2.11 / 3.17 | 0.052 | 1.32 / 2.1e-08 |
+| ss_hot | 1.25 | -0.76 | 2.01 | 0.25 | 0.106 / 0.106 | 122 / 106 | 2.09 / 3.14 | 0.081 | 1.08 / 2.9e-08 |
+| ff_hot_lo | 1.25 | -0.68 | 1.92 | 0.28 | 0.120 / 0.120 | 125 / 99 | 2.11 / 3.16 | 0.159 | 1.08 / 3.9e-07 |
+| ff_cold_hi | 1.05 | -0.46 | 1.51 | 0.29 | 0.135 / 0.135 | 124 / 81 | 2.13 / 3.21 | 0.053 | 1.32 / 9.0e-08 |
+| sf_cold | 1.03 | -0.53 | 1.57 | 0.25 | 0.125 / 0.125 | 105 / 86 | 2.10 / 3.15 | 0.053 | 1.20 / 4.4e-08 |
+| fs_cold | 1.01 | -0.50 | 1.50 | 0.25 | 0.125 / 0.125 | 101 / 85 | 2.11 / 3.17 | 0.052 | 1.20 / 1.5e-08 |
+| ss_rcbcs | 1.12 | -0.65 | 1.77 | 0.24 | 0.114 / 0.114 | 110 / 97 | 2.09 / 3.14 | 0.064 | 1.20 / 1.4e-08 |
+| ff_rcwcs | 1.15 | -0.55 | 1.69 | 0.30 | 0.129 / 0.129 | 134 / 88 | 2.13 / 3.20 | 0.068 | 1.20 / 1.2e-07 |
+
+y_off (Y with EN = 0) is at most 0.32 uV at every corner. Hysteresis plus offset: at most
+1.3 mV of the 15 mV allowed, without mismatch. The static trip points are equal both ways at
+every corner: the triangle's "hysteresis" is the preamp's lag (0.3-0.4 us at 2.5 mV/us).
+
+Mismatch (bench samples, kit mismatch models, fixed seeds): offset sigma 1.63 mV from 30
+samples at tt (triangle; -3.4 to +3.4 mV), 1.77 mV from 10 each at ls_sf, ff_hot, ss_cold;
+the DC-sweep copy (other draws) gave 1.2-1.5 mV. Hand estimate: 1.7 mV (pair 1.6, mirror
+0.45). Hysteresis under mismatch 1.52-1.99 mV. So 3 sigma plus hysteresis ~7 mV against 15.
+
+### Design failures
+
+- lsup powered up at Y=1 (ls_sf, VDDL = 0, 100 us ramp) with only XNW as the power-up pull.
+  Cause: below Vth the latch decides by sub-threshold currents and load capacitance (the
+  lighter node wins), before YB can turn XNW on. Fix: XCPU, ~50 fF from VDD to YB, lifts YB
+  with the ramp; Y = 0 since in every power-up case of the bench at all twelve corners.
+- lsdn drew 67 uA from VDD with EN = 0 (tt). Cause: the disable clamp pulled O1 to VSS;
+  current ran VDD, diode XP3, XN1, XN2 (reversed), O1, clamp. Fix: clamp O1 and O2 to VDD
+  with PMOS gated by EN, plus XNE on Y from ENB: 0.05-0.18 nA.
+- lsdn showed 6.9 mV of triangle hysteresis (tt) with XP6 at 4u/8u. Cause: XP6's gate (~160
+  fF) made O1 slow, a lag of ~1.4 us at 2.5 mV/us. Fix: XP6 1u/2u (same W/L): 1.5-2.0 mV.
+
+### Not run / open
+
+- No extraction; no whole-channel bench; lsdn mismatch only at tt, ls_sf, ff_hot, ss_cold;
+  lsup mismatch only at ls_sf and ff_hot.
+- Rise times scale as 1/I_U; with the bench's fixed I_U they are 50-72 ns (Y) and 102-157 ns
+  (YB); with B1 (scratch run, four corners) 48-84 and 96-170 ns.
+- VDDL glitches or dips with VDD up were not run. By reasoning only: a VDDL loss with VDD up
+  leaves the latch where it was (no pull-down acts); it does not return to Y = 0.
+- lsdn: EN and ENB must be complementary VDD-level lines (an lsup's Y and YB fit); with VDD
+  absent and VDDL up, Y is left at the latch's power-up state.
+
+## Search logic and its co-simulation harness
+
+### Interface
+
+`rtl/tislew_sar.sv`, module `tislew_sar`: ports `clk rst_n cmp -> trim[4:0] srch open done`;
+parameters `WAIT = 40`, `FOLLOW = 4`, `OPEN_CYC = 12` (cycles of the 1 MHz clock; each must be at
+least 1) and `CMP_HIGH_CLEARS = 1`. One clock, one asynchronous active-low reset, no latches;
+every output comes straight from a flip-flop, so the up-shifters and the trim DAC never see a
+decoding glitch.
+
+- Reset state (rst_n low, and held for two edges after it rises): SRCH=1, OPEN=0, trim=16,
+  DONE=0.
+- Reset release: a two-flip-flop synchroniser (`run_q`); nothing else leaves its reset value
+  until it reads 1, so a release close to a clock edge can only upset that synchroniser.
+- Sequence after release: 2 cycles synchroniser, WAIT cycles with code 16 (SRCH=1, OPEN=0), then
+  for bit 4 down to 0, with the bit under trial set and the bits below it 0:
+  FOLLOW cycles follower (OPEN=0), OPEN_CYC cycles open (OPEN=1), CMP sampled by the edge that
+  ends the open phase, one resolve cycle (OPEN=0, code unchanged), then the bit is kept or
+  cleared and the next one set. Then SRCH=0, OPEN=0, DONE=1, code held until reset.
+- Duration: 2 + WAIT + 5 * (FOLLOW + OPEN_CYC + 1) = 127 cycles with the defaults (DONE
+  126.7 us after RSTN rises in the block bench, where the release is 0.7 us before an edge).
+  The section "Modes" of the architecture counts 120 us; the difference is the synchroniser (2)
+  and one resolve cycle per bit (5), which give the sampled CMP a whole cycle to settle before
+  it reaches the code register.
+- CMP polarity (the interface rule): CMP = 1 means OUT > VMID in the open phase. A larger code
+  steers more DAC current to summing node A, and the channel is wired so that CMP = 1 means
+  "the code is too high": the bit under trial is cleared; CMP = 0 keeps it. A channel wired
+  the other way sets `CMP_HIGH_CLEARS = 0` (iverilog `-P tislew_sar.CMP_HIGH_CLEARS=0`).
+- `timescale 1ns/1ps` is in the RTL: d_cosim takes its tick from the time unit, and Icarus'
+  default unit is 1 s.
+
+### Harness: benches/sar_io.inc
+
+    .include $ROOT/benches/sar_io.inc
+    XSAR VDDL 0 CLK RSTN CMP T4 T3 T2 T1 T0 SRCH OPEN DONE tislew_sar_io
+
+Optional instance parameter `vlogic` (default `{vddl}`, the deck's logic supply): adc_bridge
+thresholds at vlogic/2, dac_bridge high level vlogic. Chain, per pin:
+
+    CMP, CLK, RSTN -> sg13g2_buf_1 (VDDL) -> adc_bridge (100 ps) -> d_cosim (300 ps)
+    d_cosim -> dac_bridge (200 ps edges) -> sg13g2_buf_1 (VDDL) -> T4..T0, SRCH, OPEN, DONE
+
+The input buffers are inside the subcircuit: wire the down-shifter's Y to CMP directly. Every
+bridge's timing is set (XSPICE defaults are 1 ns). The bridges sit only between d_cosim and the
+kit's buffers. d_cosim port order follows the RTL: inputs clk, rst_n, cmp; outputs trim[4]..[0]
+(MSB first), srch, open, done.
+
+How the .vvp is found: `make sar` runs `iverilog -g2012 -Wall -o build/sar/tislew_sar.vvp
+rtl/tislew_sar.sv`; the model line is `d_cosim simulation="ivlng"
+sim_args=["$ROOT/build/sar/tislew_sar.vvp"]` (ngspice's Icarus examples: the compiled file is
+the first sim_args entry; ivlng.so loads libvvp and /usr/local/lib/ngspice/ivlng.vpi). $ROOT
+works inside the included file: signoff inlines the include into the run's deck and points the
+path at a link to the .vvp in the run folder. The .vvp must be built before any deck runs.
+
+### What was run
+
+- `make sar-lint` (verilator --lint-only -Wall): clean. `make sar`: clean (iverilog -Wall).
+- Yosys `read_slang; synth`: 27 flip-flops with asynchronous reset, no latches.
+- Icarus test bench (scratch, not in the repository): all 32 targets with CMP = (code >
+  target): every search ends on the target; reset state checked before each search.
+- Block bench `signoff sim benches/blocks.toml sar` (`make sar-block`), five searches in one
+  transient (targets 0, 31, 16, 15, 5), at tt and ss_cold (VDDL 1.08 V): code = target,
+  done = 1, reset_ok = 1, open_us = 12, t_done_us = 126.7, failures = 0 at both. About 1.5
+  minutes for one run.
+- The same bench with the logic compiled at the wrong polarity: failures = 5 (the bench
+  catches it).
+- Not run: ff_hot and the crossings; the channel with the real amplifier and down-shifter.
+
+### Design failures
+
+- alterparam + reset to repeat the search: the second run found a d_cosim with no ports
+  ("This VVP simulation has already run and can not be reused"). Cause: an Icarus d_cosim
+  instance runs once per ngspice process. Fix: the bench runs its searches in one transient,
+  taking RSTN low between them; a deck that needs a new search needs a new ngspice run or a
+  new RSTN pulse.
+- Control vectors named `done`, `code`: `meas ... v(DONE)` then read the vector, not the node
+  (measures "out of interval"). Fix: control vectors get names of no node (c_done, c_code).
+- `>`/`<`/`&` in `let`: taken as redirections by ngspice's command parser. Fix: gt, lt, and.
+
+Later addition (channel benches): the harness takes the compiled logic as an instance parameter,
+`vvp` (default `$ROOT/build/sar/tislew_sar.vvp`), so that the trim bench can load its bench-only
+wrapper `build/sar/tislew_sar_step.vvp` (`make sar-step`) through the same subcircuit.
+
+## Whole-channel benches with the search logic acting: trim and channel
+
+Decks `benches/trim.sp` (row offset) and `benches/channel.sp` (rows slew_rise, slew_fall,
+track_rise, track_fall, function_tt, function), sign-off decks of `signoff/tislew.toml`. Both
+run the whole channel (`circuits/tislew.sp`, every block as transistors) with the search logic
+(`rtl/tislew_sar.sv`, unchanged) in ngspice's d_cosim behind the harness tislew_sar_io, on the
+five-section line.
+
+### Common set-up
+
+- VDD and VDDL ramp from 0 in 20 us (PWL; the startup bench keeps 100 us for bias_settle); VMID (and IN in trim) follow at VDD/2 through
+  10 kOhm. OUT is tied to FB. CMP goes straight to the harness (its own buffer is inside).
+- CLK 1 MHz from 20 us and RSTN, at VDDL levels through 1 kOhm, 5 ns edges. RSTN stays low
+  until both supplies are in range and is released at 23.3 us, 0.7 us before a clock edge
+  (the channel's interface rule: the search must not start before the bias is valid). DONE
+  rises 126.7 us later, at 150.0 us.
+- One transient a run: an Icarus d_cosim instance runs once per ngspice process.
+- Every figure comes from a `meas` that voids the run when it fails: DONE must rise (in the
+  channel bench, before the pattern starts at 155 us); windows must lie inside the run.
+
+### trim
+
+The harness takes a compiled file through its instance parameter `vvp`; the trim bench names
+`build/sar/tislew_sar_step.vvp` (`make sar-step`): the search logic plus the bench fixture
+`benches/tislew_sar_step.sv`, which after DONE holds k for 8 us, then k-1, then k+1 (clamped to
+0..31), then the balance code 16, in normal mode. Offsets are OUT - IN averaged over the last
+2 us of each window; the window at code 16 gives offset_untrimmed_mv (design review R18). The
+deck reads the codes back in each window and voids the run, printing nothing, if they are not
+k, k-1, k+1, 16 or SRCH is still high. At code 16 IN then moves to 0.3 V and to VDD - 0.3 V for
+8 us each (offset_lo_mv, offset_hi_mv: one input pair alone, R18). Simulated time 198.3 us (the
+20 us ramp, 3.3 us, the 126.7 us search, 6 x 8 us, 0.3 us).
+
+### channel
+
+IN: mid-supply, then from 155 us 10 us a level: mid, 0.3, 2.7, 0.3, 1.50, 1.51, 0.2,
+VDD - 0.2, then VDD - 0.3, VDD - 0.8, VDD - 0.3, VDD - 0.4, VDD - 0.3, 0.3, 0.8, 0.3, 0.4, 0.3,
+mid, mid + 0.5, mid, mid - 0.5, mid (22 steps), 10 ns edges at the source, then 10 kOhm. Each
+step prints |FAR - IN| at the IN pin 5 us after it (err_s1..err_s22) and the delay until OUT has
+moved 10% of it (delay_s1..delay_s22; delay_max_ns, the worst of the steps of 0.45 V or more);
+slew at OUT between 0.78 V and 2.22 V on steps 2 and 3. Simulated time 385.1 us.
+The deck writes `channel_wave.data` (time, IN, OUT, FAR over the pattern) in its run folder;
+`make datasheet-plots` draws the pattern and the far-end settling from the tt run of a sign-off
+run (doc/datasheet.md).
+
+### What was run (schematic, tt, one ngspice at a time)
+
+Each run simulated what it reports; no corner other than tt, no crossing, no extracted netlist.
+
+| run | time | figures |
+|---|---|---|
+| trim, tt, nominal (`--samples 0`) | 2 min 55 s | code 15, offset_mv 0.599 (signed -0.599), k-1 -1.804, k+1 +0.603, rounds 1 |
+| trim, tt, `--samples 2`, sample 1 | ~3 min | code 15, offset_mv 0.484, k-1 -1.659, k+1 +0.680, rounds 1 |
+| trim, tt, `--samples 2`, sample 2 | ~3 min | code 14, offset_mv 0.853, k-1 -2.029, k+1 +0.344, **rounds 0** |
+| channel, tt | 3 min 51 s (4 min 18 s before) | code 15, slew 9.13 / 8.25 V/us, err_rise 0.620, err_fall 0.714, err_max 0.719 mV |
+
+channel, error 5 us after each step (mV): l1 0.718, l2 0.620, l3 0.714, l4 0.601, l5 0.602,
+l6 0.719, l7 0.606: the residual offset at code 15 (-0.6 mV) plus ~0.1 mV at the low levels.
+The sample-2 trim runs were made before the windows were moved 0.1 us off the code change
+(same figures to 0.01 mV in the nominal run). `make test-plot`: 13 passed.
+
+Waveform facts, for the blocks' owners (circuits not changed here):
+- The search does not round (design review R2 still open). Sample 2, from the same deck with
+  more nodes saved (a scratch copy, not in the repository): in search mode, follower phase,
+  OUT - VMID = -1.146 / +0.047 / +1.245 mV at codes 14 / 15 / 16; in normal mode OUT - IN =
+  -0.853 / +0.344 mV at 14 / 15. The half-LSB element moves the offset by -0.30 mV, a quarter
+  of the LSB (1.20 mV), not half. At code 15 the search saw +0.047 mV, CMP = 1, and cleared
+  bit 0; with -0.60 mV it would have kept code 15 (0.344 mV). In all three runs
+  offset(k) < 0 < offset(k+1): the search truncates by about LSB/4. The comparator itself
+  decided cleanly: +0.047 mV grew to +6.7 mV at OUT in the 12 us open phase.
+- The follower settles to within 0.01 mV in 2 us after each code step in normal mode: the
+  8 us windows are long enough.
+- IN (after its 10 kOhm) is pushed off its source level, both ways, during large steps: 81,
+  39, 115, 24, 75, 52 mV at most, about 0.1-0.4 us after steps 1, 2, 3, 4, 6, 7 (the 2.7 ->
+  0.3 V step takes IN down to 0.226 V and back up past 0.3 V): some 10 uA flows in or out of
+  IN while OUT slews, so IN is not gate-only in transients (design review R6 asks it of DC
+  only). OUT first moves the wrong way on rising steps (to 0.207 V on 0.3 -> 2.7 V, to 0.096 V
+  on 0.2 -> 3.1 V) and overshoots falling ones at the near end (0.261 V for 0.3 V); all of
+  it has settled long before 5 us.
+
+### Design failures
+
+- `.model ... sim_args=[...]` with a fixed path in the harness: a second compiled file would
+  need a second copy of the harness. Fix: the path is the subcircuit's string parameter `vvp`
+  (ngspice takes `sim_args=[{vvp}]`, and signoff resolves `$ROOT` in the parameter). A path
+  that does not open is only a warning in ngspice, so each deck checks that DONE rises.
+- Control vectors named like nodes (`t1`..`t4` for times): they hide the nodes T1..T4 from
+  `meas`. Fix: names of no node (tm1..tm7).
+- `$tplot.w_t` to copy a vector from the transient's plot: ngspice reads the variable
+  `tplot.w_t`. Fix: `{$tplot}.w_t`.
+- `signoff sim ... --samples 1` is refused (0, or 2 or more): the mismatch check ran two
+  samples (`--samples 2 -j 1`).
+
+## Core (B2 input and summing stage, B3 boost, B4 output)
+
+- **Boost released late, output overshot by 0.4 V.** Core block bench (`make block BENCH=core`),
+  tt, 0.3 -> 2.7 V step: OUT rose to 3.1 V and took 3 us to come back. Cause: the rising
+  detector's level stage (ER) was pulled down by a 0.25 uA sink through ~10 fF, so the boost
+  stayed on ~130 ns after OUT had caught up; near VDD the falling detector (a PMOS pair) cannot
+  work, so nothing pulled OUT back fast. Fix: 2 uA sinks/sources on the level stages (they flow
+  only while the boost runs) and a 1/10 copy of the boost current added to the detectors' own
+  tails while the boost runs, so the release is decided ~10 times faster than the start. After:
+  no overshoot at tt, ss_cold, ff_hot (core bench).
+- **Falling detector's self-boost at 1/10 stopped the simulator.** `timestep too small` at
+  the first falling edge: the PMOS-side copy closes a regenerative loop (more boost, stronger
+  detector, more boost) that switched in femtoseconds. Fix: the PMOS-side copy at 1/20 (the
+  NMOS side keeps 1/10); the boost still ends at a gap of ~0.2 V.
+- **Trim LSB 1.9 mV, above the 0.97-1.45 mV window (design review R3).** trimdac, tt. Cause:
+  the pairs' gm came out at ~30 uS in place of the plan's 45 uS (slope factor and body effect
+  in the hv devices), so 27 nA units gave too large a step. Fix: DAC master diode of 14 unit
+  widths, 18 nA a unit: LSB 1.24 mV at tt, 1.00 mV at ss_cold, 1.38 mV at ff_hot (dc bench's
+  lsb_mid_mv).
+- **gm 30% low at 0.3 V input (design review R4).** dc bench, tt: the offset change per code at
+  0.3 V was 1.30 times that at mid-supply. Cause: with both tails switched to it, the 40u/2u
+  PMOS pair left weak inversion, and its body effect (bulk at VDD) added to it. Fix: PMOS pair
+  80u/2u in an NWell tied to its source: ratio 1.17 at tt, 1.16 at ss_cold, 1.18 at ff_hot
+  (still above the plan's 15%; listed in the review table).
+- **Operating point failed at ss_cold (loop, trimdac).** The self-biased reference has a
+  zero-current state that a DC solution can land in, and gmin/source stepping did not find the
+  live one. Fix: `.nodeset` of the four bias lines near their live values in the AC and DC
+  benches; the trimdac bench, with four channels, reads a transient after a 20 us supply
+  ramp instead.
+
+- **The search truncated on a mismatch sample (design review R2).** trim bench, tt, sample 2:
+  code 14 with 0.85 mV, where code 15 gave 0.34 mV (`rounds = 0`). Cause: the "half-LSB"
+  element carried half a unit's current into node B, but steering one unit from B to A moves
+  the difference by two units, so half a unit added to one side is a quarter LSB (0.30 mV
+  measured against the 1.20 mV step). Fix: the element is one full unit, added to B only while
+  SRCH=1.
+- **Simulator stops at ss_cold and ff_hot (loop, startup, one trim sample).** In the first
+  sign-off run the loop bench's operating point at ss_cold went to NaN, the startup bench at
+  ss_cold stopped on "timestep too small" at the end of the supply ramp (trouble with node IN),
+  and trim at ff_hot, sample 8, stopped the same way during the search. A separate FB node
+  (the loop probe) was enough to lose the operating point; tying FB to OUT found it. Cause:
+  numerical, ngspice's default voltage and current tolerances. Fix: `vntol=1e-5 abstol=1e-11`
+  in the configuration's spice options (tighter, not looser); all three then ran (loop PM
+  65.8 deg, settle 15.6 us, trim 0.73 mV), and a stricter pivot threshold also worked for the
+  operating point but not for the transient.
+- **...and again in the first clean-clone CI run.** After the 1.2:1 fold copies, the loop and dc
+  benches' operating points at ss_cold went to NaN again ("trouble with node in1"), and trim at
+  ff_hot, sample 8, stopped in the search again, with the tolerances above. Neither a larger
+  gmin, KLU, trapezoidal integration, a transient from zero first, nor taking the boost
+  detectors off IN helped; a 10 GOhm shunt from every node to ground (`rshunt=1e10`) did (loop
+  PM 65.9 / 65.3 deg, dc 0.64 mV, trim 0.71 mV at those cases), and so did a looser reltol
+  (not taken). The root cause is not found: the solver lands in NaN from a start of its own,
+  and every node is NaN by the time it gives up. The shunt is at most 0.36 nA a node; the
+  planted start-up fault still leaves the bias dead with it (startup bench, ss_cold and ff_hot).
+- **...and a third time, at tt, during the supply ramp.** Second clean-clone CI run: startup at
+  tt and trim at tt, sample 10, stopped at 37.5 us on "timestep too small, trouble with node
+  in". Each time the node named was IN (or the loop bench's in1): the pin sat behind 10 kOhm
+  with only ~10 fF of gates, a 100 ps pole at a node whose TG and detector devices switch hard
+  during power-up. Fix (benches): the source model now has the ~1 pF of pin and wire that a
+  resistor-string DAC's output line has, on IN and VMID; both failing runs then passed (settle
+  0 us; code 13, 0.03 mV). It slows IN's edges by 10 ns, against 10 us levels.
+
+- **The right PMOS cascode cut off during the boosted rising step (design review R1).** Core
+  block bench, tt, with the cascode currents printed: the right top cascode fell to 1e-20 A
+  while the boost ran. Cause: the fold sources' boost copies were 1:1 with the tails', but the
+  fold copy works at ~0.3 V of VSD and the tail copy at ~2 V of VDS, so channel-length
+  modulation left the fold short of the tail. Fix: fold copies 1.2:1 (top and bottom, equal on
+  both halves): the cascode keeps >= 0.3 uA; 1.5:1 kept 2.7 uA but cost 35% of the slew, since
+  the surplus flows into GP against the tails' pull. Channel slew at tt 9.1 -> 7.6 V/us rising.
+- **The search in the late-VDDL supply order stopped the simulator.** trim bench, tt, VDDL ramped
+  50 us after VDD: "timestep too small" at 101.8 us. Cause: the bench's 1 MHz clock started at
+  100 us at its full 1.2 V while VDDL was still at 0.6 V, driving the logic's input buffer far
+  above its own supply. Fix (bench): the clock starts at the end of the later supply ramp, as a
+  logic clock does; the run then gives code 15 and 0.60 mV, as with the supplies together.
+
+- **The boost detector releases late and chatters (open).** Boost block bench, tt: with OUT
+  swept slowly towards IN the rising detector turns off at a gap of 0.52 V (plan: 0.2-0.4 V)
+  and then toggles on and off; at ss_cold and ff_hot the simulator stops in the toggling.
+  Cause: the detector's own tail is boosted (1/10 of the boost) to speed up the release, which
+  raises the gap it needs while the boost runs (its narrow input device leaves weak
+  inversion): each release lowers the tail, which restarts the boost, a relaxation loop. On
+  the channel's fast edges the gap crosses the window in tens of ns, so the rows are met.
+  Not fixed yet; ways out: a tail boost that lowers the threshold (hysteresis the right way),
+  or a fixed larger tail with a lower K*M.
+- **Rising slew at ff_hot lost margin (met, open).** Sign-off run of commit 8b05a6b in CI:
+  near-end slew at ff_hot 5.13 V/us rising, 6.15 falling (limit 4), against 7.7 and 7.5 in the
+  second clean-clone run, before the 1.2:1 fold copies and the 1 pF on IN. The ff_hot rise in
+  that run's `channel_wave.data` is curved from its start, not a ramp at a fixed boosted
+  current. The core block bench, which prints the cascode and boost currents, runs at tt
+  (1.2:1: rising 7.5 V/us, cascode minimum 0.32 uA) but stops at ff_hot at 22 us on "timestep
+  too small" (node vbn), so the currents at ff_hot are not read yet; the cause is not
+  established. Suspected: the fold copies' surplus, which grows with hot channel-length
+  modulation at 3.6 V, flowing into GP against the tails' pull.
+
+## Trim DAC (second stage: design review R15, R16, P3, P4)
+
+Detail and per-corner tables: the section on the trim DAC above.
+
+- **trimdac stopped at -20 C with the first reference.** trimdac, tt at -20 C: 'timestep too
+  small' at 22.3 us, node IN of the code-0 channel, while the bias was still starting (VBN
+  0.55 V against 0.74 V settled) and the fold nodes fell. Cause: the new reference loaded the
+  bias lines (a 1.8u/10u PTAT device on VBN, a 0.6u/8u stack source on VBP) and slowed the
+  bias's start at cold; the 12 nA stack also started late. Fix: 0.43u/4u on VBN, 0.3u/4u on
+  VBP, 25 nA into the stack: the bench runs at -20, 27 and 85 C. The channel's fragility while
+  the bias rises (R17) is still there; the reference only stopped adding to it.
+- **The first mix over-corrected: 0.08 mV per code.** drift bench, tt, 10 samples: with a step
+  1.13 times larger at 85 C than at -20 C the drift grew 0.08 mV per code of distance from the
+  balance, and 0.045 mV per code at a ratio of 1.08 (30 samples). Cause: the offset of this
+  design's mismatch grows only about 4% from -20 C to 85 C, not the 17% that R15's 0.25 mV per
+  code suggested. Fix: a larger falling part (PTAT device 0.43u/4u, master of 9 units), ratio
+  1.04: 0.006 mV per code on the 30 samples.
+- **signoff took the trimmed offset for volts.** trim bench, tt, no mismatch: 0.017 mV at code 16
+  (the DAC now balances on a code), and signoff declined the supply_order figure as probably
+  not in mV. Fix: `as_printed = ["offset_mv"]` on the trim bench.
+- **trimdac stops at fs_cold (open, R17).** 'timestep too small' at 12 us on the supply ramp;
+  the nodes moving fastest are the boost detector's (er, x, n1). The same bench stopped there
+  before this DAC. The LSB at fs_cold comes from the dc bench (1.161 mV).
+
+## Benches
+
+- **`>` in ngspice control blocks redirects output.** `if a > b` wrote a file named `b`; the
+  startup bench's clamp never ran. Fix: `gt`, `lt` everywhere (also met in the bias bench).
+- **A dead bias "settles".** Settling measured against the final value passes when the
+  reference never started (zero is stable too). Fix: the startup bench calls the bias alive
+  only with both unit gate voltages above 0.45 V; a dead bias reports settle_us = 1e9 (never).
+- **Vectors vanish across analyses.** A `let` made after one `op` is not seen after the next
+  (each analysis opens a new plot). Fix: the drift bench carries the cold figure in a variable.
+- **`reset` re-reads the deck's temperature.** `option temp=-20` before a `reset` was lost, so
+  the first drift runs searched at 27 C. Fix: set the temperature after each reset; the bench
+  prints VBN at both temperatures (0.74 V cold, 0.68 V hot at tt) to show it took.
+
+## Bias (B1), level shifters (B5), search logic: failures met
+
+- B1: first resistor (52 kOhm) gave 4.9 uA, not 0.5 uA (unit device in moderate inversion);
+  fixed by sweeping R to 840 squares (~220 kOhm).
+- B1 limitation kept: the start-up is armed by the supply ramp through a capacitor; a core that
+  collapsed with VDD held up would not restart until VDD falls.
+- B5 up-shifter powered up at Y=1 at slow NMOS / fast PMOS, cold, 3.6 V (the ls_sf crossing):
+  below Vth the latch decided on sub-threshold currents before the NMOS hold conducted. Fix:
+  ~50 fF cap_cmim from VDD to YB.
+- B5 down-shifter drew 67 uA with EN=0: the preamp clamp to VSS opened a path through the
+  mirror diode and the pair. Fix: clamp to VDD, and pull Y low with ENB.
+- B5 down-shifter showed 6.9 mV of hysteresis on a triangle: a 4u/8u second-stage PMOS slowed
+  the preamp. Fix: 1u/2u, 1.5-2.0 mV.
+- Search logic: an Icarus d_cosim instance runs once per ngspice process, so a search cannot be
+  repeated with alterparam and reset. The benches run everything in one transient.
+
+## Boost, second stage (schematic)
+
+- **The switched boost replaced by a continuous one.** circuits/tislew_boost.sp now has two
+  tail-less detectors (rising: NMOS; falling: PMOS), each a folded flipped follower copying OUT
+  into a node Y and a device A on IN whose source meets Y through 45 kOhm, summed into BS with a
+  0.75 uA dead zone and capped at 24 units (12 uA at tt) into BP and BN. No enable logic.
+  Boost block bench (benches/blocks/boost.sp, DC, tt): no current below a 0.3 V gap, then
+  up to 7.4 uA a tail at 1.2 V; largest slope 34 uS summed over both tails against the pairs'
+  ~35 uS (loop bench UGB 1.86 MHz into 10 pF x 2 pi x 3 pF).
+- **Operating point unsolvable with a detector of each type for each direction.** loop, tt:
+  "DC solution failed" (NaN everywhere, trouble with node in1) with four detectors; with OUT
+  forced, with either detector type alone, or with A's drains on the rails it converged; no
+  option (itl1, gmin, srcsteps, rshunt, reltol, noopiter) or nodeset helped. A ramped transient
+  of the same channel settled cleanly (OUT 0.6 mV from IN, no boost), so the DC state exists.
+  Cause not found. Kept: one detector a direction (the ones with A on IN); loop at tt then
+  converged (PM 67.6 deg line, 64.6 deg 10 pF). The steps bench starts from a 20 us supply ramp
+  because its operating point at IN = VDD - 0.3 V still failed.
+- **R11 latch gone at tt; the rising step now waits (open).** steps bench, tt, code 15: 3.0 ->
+  2.5 V ends at 2.4994 V (no latch), 10% of the step after 154 ns; but 0.3 -> 3.0 V waits
+  741 ns: GN falls to 0.08 V while GP stays at 2.7 V, both output devices off. Cause: the
+  folded cascode with its mirror on the bottom; in a rising step the right top cascode feeds
+  S_t - I_n (0.5 + 1.4 I_b with 2.4:1 copies, ~19 uA) into GP, more than the floating class-AB
+  control can pass to GN, so GP cannot fall. A falling step needs S_t >= I_n + I_p, a rising
+  one S_t ~ I_n: the top sources must follow the NMOS pair's actual current (its tail, its
+  boost and what the current switch hands over), not a fixed multiple of the line. 1.2:1 with
+  no bottom copies stopped on "timestep too small" at 50.5 us (the 3.0 -> 0.3 V step).
+- **The falling step slewed at 2.7 V/us (binding row 4 V/us).** Channel bench, commit with the
+  first cut's detectors, fold copies back at 1.2:1 top and bottom and the current switch's
+  hand-over copied into the fold sources: R11 gone at tt, ss_cold and ff_hot (function rows
+  0.08 / 0.24 / 0.28 mV), rising slew 6.3 / 5.6 / 5.3 V/us, falling 2.7 / 3.3 / 3.3 V/us.
+  Cause: in a falling step the NMOS pair steers to the left fold node, so the bottom mirror,
+  fed from the left branch, collapses and the right bottom cascode cuts off; the Miller current
+  is then only the top source (static plus 1.2 times the boost), about one boost's worth where
+  a rising step gets both. A falling step needs the top sources to carry both pairs' tails, a
+  rising one only the NMOS pair's. Fix: the boost in two lines, rising (BPR) and falling (BPF),
+  each with its own dead zone and cap; the top fold copies are 1.2:1 on the rising line and
+  2.4:1 on the falling one, the bottom copies 1.2:1 on BN (both). A single line at 2.4:1
+  (tried first) gave 3.9 V/us falling at tt but 2.4 V/us rising at ff_hot.
+- **The rising step stalled with the surplus of the top sources.** Same attempt: at 2.4:1 on
+  one line the right top cascode pushes the fold's surplus into GP, and the floating class-AB
+  NMOS (1u/2u) could not pass it to GN. Fix: the floating pair and its replicas three times
+  wider at the same density (quiescent unchanged); with it the rising slew at tt went from 6.3
+  to 7.6 V/us on one line.
+- **Large-signal overshoot into 10 pF of about 0.1 V (own rows, open).** step10p, 0.3 V to
+  VDD - 0.3 V and back into 10 pF and 1 MOhm, three attempts, each at tt, ss_cold, ff_hot:
+  (1) the detectors' follower bias at 0.2 / 0.1 uA: 74-92 mV rising, 94-121 mV falling, three
+  swings, slew into the line 7.6-9.7 rising and 5.4-7.1 V/us falling; (2) that bias four times
+  larger with the sensing devices a quarter as wide (same threshold): 5-17 mV, but the boost
+  weakened and the rising slew fell to 2.6-3.5 V/us; (3) the bias doubled with the sensing
+  devices as in (1): 15-102 mV rising, 77-116 mV falling, slew as in (1). Without any boost
+  the base amplifier overshoots 18 mV rising and 1.6 mV falling, so the overshoot is the boost
+  loop's (design review P1): the boost fades only as the gap falls through its 0.3 V
+  threshold, behind the detectors' slow followers. Kept: (1), for the binding slew rows.
+
+
+## Drawn core (layout/tislew_core.py)
+
+The core is drawn by `make layout`. The script reads circuits/tislew_core.sp and its three
+block files, places the kit's PCells in five rows and routes them on straight tracks: each
+device terminal leaves by a vertical Metal1 stub (drains and sources up, gates down) to a
+Metal2 track in the channel beside its row, and a net that lies in more than one channel, or is
+a port, gets one vertical Metal3 line that joins its tracks. A net reached from both sides of a
+channel shares one track where no stubs cross. Signal ports end on Metal3 at the top edge; VDD
+(top) and VSS (bottom) are 3 um Metal2 rails, joined by Metal3 rails at both sides.
+
+| row (bottom to top) | left | middle | right (OUT edge) |
+|---|---|---|---|
+| 0, NMOS | rising detector, falling detector's bias, dead zones, line inputs | NMOS pair (ABBA, dummies, ptap ring), tails; current switch and its hand-over copies | output NMOS, class-AB stacks |
+| 1, NMOS | loop-opening gates, decode | DAC reference and steering switches, fold sinks and cascodes (interdigitated), the reference's long NMOS in a ptap ring | nulling resistors |
+| 2 | boost resistors (folded), DAC array | line limiters (32 um fingers) | Miller capacitors |
+| 3, PMOS | fold sources and the falling line's copies, cascodes (interdigitated) | PMOS pair (4-finger ABBA blocks, dummies, ntap ring in its SP well) | output PMOS, class-AB stacks |
+| 4, PMOS | falling detector, summing and line mirrors (interdigitated) | loop-opening gates, decode | tails, current switch, hand-over and rising-line copies |
+
+The DAC's units (one size, 0.3u/20u after the merge of the trim DAC work: 31 steered, the fixed
+unit, the search element and the ten units of the master diode) sit in two columns, point
+symmetric, with a dummy row at each end, a well tie across the middle and an ntap ring. Bit
+groups are spread over the pairs of mirrored positions, and the groups of one unit (bit 0, the
+fixed unit, the search element) share the central pairs. A device that the floorplan does not
+name is placed at the end of its block's segment by its subcircuit and type, so the layout stays
+LVS-clean when a block gains or loses devices. Devices taller than 10 um are folded, a device
+wider than 16 um is drawn in two halves with a tie between them, and an rppd longer than 45 um
+is folded once, its stripes shortened by the length the kit's model adds for the bend.
+
+Figures of the drawn core after the merges (layout of commit eb0841e, tt unless named):
+
+| bench | view | figure |
+|---|---|---|
+| core (signoff/tislew_core.toml) | extracted | pm_10p 62.3 deg at tt, 64.2 at ss_cold, 59.2 at ff_hot |
+| core | schematic | pm_10p 66.5 deg at tt, 68.1 at ss_cold, 63.7 at ff_hot |
+| loop (signoff/tislew.toml) | extracted / schematic | pm_10p 62.2 / 66.4 deg, pm_line 66.1 / 68.4 deg; 17.5 / 11.2 s |
+| quiescent | extracted / schematic | 22.45 / 22.35 uA; 20 / 17 s |
+| channel | extracted / schematic | slew 9.65 / 9.67 V/us rising, 5.67 / 5.35 falling; boost_delay 165 / 158 ns (both above the 50 ns row); 11.9 / 9.1 min |
+
+The layout measures 203.7 um x 176.7 um (36,000 um2). scripts/layout_rules.py finds the worst
+N+ point 9.3 um from a substrate tie, and no space beside a wide line below its bound (Metal1
+0.33 um, Metal2 and Metal3 0.60 um).
+
+Failures met while drawing:
+
+- **The DAC's two columns shorted on one bus.** Both columns ran their Metal1 drain and gate
+  stubs across a shared set of Metal2 lines from opposite sides, so stubs of different nets
+  overlapped. Fix: each column has its own bus lines, joined in the channel below.
+- **A Metal3 line ran through a capacitor's via stack.** Blockages were recorded while drawing,
+  after the Metal3 lines had been placed (LVS short between GP and a diode net). Fix: the
+  stacks' columns are blocked before routing.
+- **Wells floated.** A tie's stub started at the top edge of the tie's metal, 30 nm above it.
+  Fix: every terminal point lies inside its metal.
+- **LU.a in the DAC.** Units 50 um long with a ring around them left the array's centre more than
+  20 um from a well tie. Fix: a tie row across the middle of the array. Tall single-finger
+  PMOS needed ties as tall as the device.
+- **LU.b on the boost limiter.** The 80u/4u device (37 um wide) had its middle 20.5 um from the
+  ties on its sides (scripts/layout_rules.py). Fix: two halves with a tie between.
+- **Phase margin lost to wiring.** The first floorplan (282 um wide, commit c60e688, core
+  bench, tt) took core_pm_10p from 65.1 deg (schematic) to 60.3 deg (extracted). Shorter rows, folded tall devices and shared tracks
+  gave 61.7 deg. With the extracted wiring capacitors removed from that netlist the margin is
+  65.6 deg, and no single net costs more than 0.9 deg (FBR, YL), so the loss is spread over the
+  routing; a reordering that put the PMOS rows next to the NMOS rows gained nothing.
+- **Channel benches run two to three times longer on the extracted core.** Before the merges
+  (commit 4a6167d), at tt, the loop
+  bench took 12.5 s against 6.8 s on the schematic, quiescent 22 s against 9.9 s, and channel
+  595 s against the 184-197 s of the schematic runs in review.md. The extraction holds 233 MOS
+  (split fingers, dummies, the DAC master as units) against 131, and about 1,000 capacitors.
+  On the quiescent deck, taking couplings under 0.5 fF to VSS saved 15-30% (on a machine
+  shared with other runs) and merging parallel fingers into multi-finger devices saved about as
+  much again, but the merge moved the quiescent current by 1.3% (the kit's multi-finger model
+  is not the sum of its fingers), so neither is applied: every row simulates Magic's netlist
+  as it is.
+- **One floorplan made the quiescent bench three times slower again.** On the merged trim DAC,
+  moving the boost limiter into row 0 took the extracted quiescent run at tt from 24 s to 70 s
+  with the same 7,200 time points and the same current (21.33 uA): Newton needed more
+  iterations a step, and the nodes that still moved 30-40 mV at 55-60 us were the floating
+  nodes inside the boost's stacked logic gates (n2) and the decode's NAND (dn1). Removing the
+  wiring capacitors of the DAC's nets changed nothing; removing all of them gave 13 s. The merged
+  boost has no such gates and the run took 24 s again (commit 6bd0018).
+## Boost and core block benches (second stage, schematic)
+
+The boost bench (benches/blocks/boost.sp) holds IN at 0.3 V, mid-supply and VDD - 0.3 V and
+sweeps OUT from rail to rail (DC); the line currents are read in the line diodes, g_b in tail
+copies of tislew_input. The core bench (benches/blocks/core.sp) steps two followers on their
+own bias, one into the line and one into 10 pF, and reads the Miller current against the
+boosted tails (design review P2). Figures: commits 08edc7e (boost) and ae985b5 (core).
+
+| boost figure (line diodes, tail copies) | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| rising threshold (0.1 uA), IN mid / VDD - 0.3 V | 0.268 / 0.272 V | 0.233 / 0.237 V | 0.317 / 0.319 V |
+| falling threshold (OUT above IN), IN 0.3 V / mid | 0.362 / 0.368 V | 0.315 / 0.319 V | 0.426 / 0.433 V |
+| rising line at 0.6 / 1.2 V of gap, IN mid | 4.15 / 9.72 uA | 3.89 / 6.73 uA | 4.09 / 10.7 uA |
+| falling line at 0.6 / 1.2 V of gap, IN mid | 3.60 / 9.86 uA | 3.35 / 6.09 uA | 3.29 / 11.5 uA |
+| largest line current, rising (IN VDD - 0.3 V) / falling (IN 0.3 V) | 19.2 / 19.9 uA | 14.3 / 14.1 uA | 25.4 / 27.4 uA |
+| largest g_b into both tails, rising / falling | 41.4 / 45.1 uS | 34.4 / 34.8 uS | 46.2 / 53.3 uS |
+
+- **g_b above the pairs' gm at ff_hot (open, design review P1).** Boost bench, ff_hot: the
+  falling line's largest slope into both tails is 53.3 uS at mid-supply and 50.6 uS at 0.3 V,
+  the rising one's 46.2 uS at VDD - 0.3 V, against the bound of the pairs' gm (~45 uS); tt
+  sits at the bound (45.1 uS falling). The line's 48-unit cap is not reached within the rails
+  at any of the three corners (the largest line current is read with OUT at a rail), so the
+  slope is the detectors' own. Not changed: the circuits are frozen for the drawing.
+- **Miller current under 70% of the boosted tails (open, design review P2).** Core bench, ratio
+  of the Miller current (read in the two capacitors) to I_tail + 2 I_boost, averaged over 20-80%
+  of each step: ff_hot 0.572 (line) and 0.590 (10 pF) on 0.3 -> 2.7 V, 0.662 / 0.663 on
+  0.8 -> 0.3 V; tt and ss_cold hold 0.72 or more. At the crossings (doc/sweeps.md) it falls to
+  0.411 at ff_hot_lo and 0.614 at ss_hot on 2.7 -> 0.3 V, and to 0.695 at ss_rcbcs. Near the top
+  rail it passes 1 (1.31-1.48 on VDD - 0.8 -> VDD - 0.3 V): the current switch's hand-over
+  copies in the fold sources add Miller current that I_tail + 2 I_boost does not count.
+- **The Miller current taken at the drawn Cc misread the cap corners.** Core bench, first form:
+  Cc d(OUT - GP)/dt + Cc d(OUT - GN)/dt with Cc = 1.5 pF gave ss_cold 0.67-0.69 on the falling
+  steps (a miss) and ff_hot 0.63 on 0.3 -> 2.7 V. Cause: cap_cmim is 10% larger at the wcs
+  corner and 10% smaller at bcs, so the capacitors carried 10-12% more than that form at
+  ss_cold and 8-10% less at ff_hot (both forms agree within 2% at tt). Fix (bench): the Miller
+  current is read in the capacitors' own elements, the drawn-value form stays as p2_nominal.
+- **Fold cascodes cut off during the boosted steps (open, design review R1).** Core bench, tt
+  into the line: on 0.3 -> 2.7 V the left NMOS cascode (XMCNL) falls below 50 nA from 8 to
+  32 ns after the step and the right PMOS cascode (XMCPR) from 17 to 267 ns, both to under
+  1 pA. On 2.7 -> 0.3 V and 0.8 -> 0.3 V the right NMOS cascode (XMCNR) is below 50 nA from 14
+  to 796 ns and from 15 to 617 ns, to under 1 pA, and on 0.3 -> 0.8 V XMCNL dips to 3.5 nA for
+  about 10 ns. Each returns to 2.0-2.7 uA at rest, and the 0.5 V steps near VDD keep every
+  cascode at 0.14 uA or more. The same cascodes empty at ss_cold, ff_hot and every crossing,
+  except that XMCPR keeps 0.19 uA at ff_hot and 0.10 uA at ff_cold_hi, and XMCNL keeps
+  0.08-0.09 uA on 0.3 -> 0.8 V at ff_hot and ff_hot_lo. Suspected cause, not simulated apart:
+  in a boosted step the pair that steers to one fold node takes more than that node's source
+  (static plus 1.2 times the line) can give.
