@@ -13,7 +13,7 @@ import wave_data
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LIMIT_MV = 1.0
-NAMES = ("offset_untrimmed_mv", "offset_signed_mv", "code")
+NAMES = ("offset_untrimmed_signed_mv", "offset_signed_mv", "code")
 
 
 def read_samples(folder):
@@ -31,8 +31,11 @@ def read_samples(folder):
         missing = [n for n in NAMES if n not in found]
         if missing:
             raise wave_data.WaveError(f"{run}/run.log: {', '.join(missing)} not printed")
-        samples[corner].append((int(number), float(found[NAMES[0]]), float(found[NAMES[1]]),
-                                int(float(found["code"]))))
+        try:
+            samples[corner].append((int(number), float(found[NAMES[0]]), float(found[NAMES[1]]),
+                                    int(float(found["code"]))))
+        except ValueError as error:
+            raise wave_data.WaveError(f"{run}/run.log: {error}") from error
     if not any(samples.values()):
         raise wave_data.WaveError(f"{folder}: no sample runs")
     return {c: sorted(v) for c, v in samples.items() if v}

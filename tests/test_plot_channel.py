@@ -1,19 +1,12 @@
-"""Tests of scripts/plot_channel.py: the channel bench's wave file in, a PNG out.
-
-Known answer: three constant, unequal columns must come back under their own names (a swapped
-column fails). Every missing or garbled input must fail and write nothing.
-"""
-
-import importlib.util
 import struct
+import sys
 from pathlib import Path
 
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "plot_channel.py"
-spec = importlib.util.spec_from_file_location("plot_channel", SCRIPT)
-pc = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(pc)
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import plot_channel as pc  # noqa: E402
+import wave_data  # noqa: E402
 
 HEADER = " time_s          in_v            out_v           far_v          \n"
 
@@ -28,6 +21,7 @@ def wave_text(n=200, t0=235e-6, dt=20e-9, vin=0.3, vout=1.65, vfar=2.7):
 def write(tmp_path, text, name="channel_wave.data"):
     p = tmp_path / name
     p.write_text(text)
+    (tmp_path / "cells.spice").write_text("* tislew_core, extracted by Magic\n")
     return p
 
 
@@ -42,7 +36,8 @@ def test_columns_keep_their_names(tmp_path):
 
 def test_writes_a_small_png(tmp_path):
     png = tmp_path / "out.png"
-    assert pc.main(["plot_channel.py", str(write(tmp_path, wave_text())), str(png)]) == 0
+    write(tmp_path, wave_text())
+    assert pc.main(["plot_channel.py", str(tmp_path), "abc1234", str(png)]) == 0
     data = png.read_bytes()
     assert data[:8] == b"\x89PNG\r\n\x1a\n"
     width, height = struct.unpack(">II", data[16:24])
@@ -81,17 +76,17 @@ def garbled_cases():
 @pytest.mark.parametrize("case", sorted(garbled_cases()))
 def test_garbled_input_fails(tmp_path, case):
     p = write(tmp_path, garbled_cases()[case])
-    with pytest.raises(pc.WaveError):
+    with pytest.raises(wave_data.WaveError):
         pc.read_wave(p)
     png = tmp_path / "out.png"
-    assert pc.main(["plot_channel.py", str(p), str(png)]) == 1
+    assert pc.main(["plot_channel.py", str(tmp_path), "abc1234", str(png)]) == 1
     assert not png.exists()
 
 
 def test_missing_input_fails(tmp_path):
     png = tmp_path / "out.png"
-    with pytest.raises(pc.WaveError):
+    with pytest.raises(wave_data.WaveError):
         pc.read_wave(tmp_path / "absent.data")
-    assert pc.main(["plot_channel.py", str(tmp_path / "absent.data"), str(png)]) == 1
+    assert pc.main(["plot_channel.py", str(tmp_path), "abc1234", str(png)]) == 1
     assert not png.exists()
 
