@@ -1,0 +1,263 @@
+# tislew datasheet
+
+tislew is one output channel of a large LCD panel's source driver on IHP SG13G2. It is a 3.3 V
+rail-to-rail class-AB follower that drives a panel data line (five RC sections, 150 pF and
+5 kOhm in total) at about 22 uA of quiescent current. Its input tails are boosted only while the
+output lags the input. A few devices watch the gap between IN and OUT on their gates and add tail
+current while it exceeds about 0.3 V, so the channel slews fast without a clock or an enable.
+At start-up a 5-bit successive-approximation search trims the input offset, using the amplifier
+itself as its comparator.
+
+## Block diagram
+
+```
+  VDD 3.0-3.6 V                                                      VDDL 1.08-1.32 V
+  +------------------+ VBP VCP VCN VBN (gate lines)
+  | B1 tislew_bias   |------+------------------+------------------+
+  | beta multiplier, |      |                  |                  |
+  | start-up         |      v                  v                  v
+  +------------------+ +------------------+ GP,GN +------------------+
+  IN ---10k--+-------->| B2 tislew_input  |------>| B4 tislew_output |--+--> OUT ==[5 x 1k/30p]==> FAR
+             |         | N+P pairs with   |       | class-AB CS pair,|  |
+  VMID -10k--|--+----->| current switch,  |       | floating AB bias,|  +--> FB (tied to OUT at the pad)
+             |  |      | folded cascode,  |       | Cc + rppd to     |  |
+             |  |      | 5-bit steered    |       | GP and GN        |  |
+             |  |      | DAC, TGs         |<- BN, BP ------+         |  |
+             |  |      +------------------+                |         |  |
+             +--|----->| B3 tislew_boost  |----------------+<--------|--+ OUT
+                |      | IN-OUT gap on    |
+                |      | gates, current   |
+                |      | grows with it,   |     T4..T0 SRCH OPEN  +--------------------+
+                |      | capped; off in   |<---- 7 x B5 lsup <----| rtl/tislew_sar.sv  |
+                |      | search           |                       |                    |
+                +----->| B5 tislew_lsdn   |------ CMP (1.2 V) --->| (d_cosim in benches)|
+         OUT --------->| OUT vs VMID      |                       +--------------------+
+                       +------------------+
+```
+
+B2, B3 and B4 form `tislew_core`, the drawn block. The channel `tislew` (circuits/tislew.sp)
+contains the bias, the core, seven up-shifters and one down-shifter. The search logic is
+rtl/tislew_sar.sv on sg13g2_stdcell, supplied from VDDL.
+
+## Pins
+
+Channel `tislew`:
+
+| pin | direction | domain | description |
+| --- | --- | --- | --- |
+| VDD | supply | 3.3 V | amplifier supply |
+| VSS | ground | | ground and substrate |
+| VDDL | supply | 1.2 V | logic supply of the level shifters |
+| IN | input | VDD | signal input; drives gates only, fed from a resistor-string DAC through about 10 kOhm |
+| OUT | output | VDD | output to the data line |
+| FB | input | VDD | feedback sense; tie to OUT at the pad |
+| VMID | input | VDD | mid-supply reference (VDD/2) through about 10 kOhm; the input during the search |
+| T4..T0 | input | VDDL | trim code, T4 the most significant bit |
+| SRCH | input | VDDL | search mode (see Modes) |
+| OPEN | input | VDDL | open-loop phase; acts only while SRCH is asserted |
+| CMP | output | VDDL | asserted when OUT is above VMID in the open phase |
+
+Search logic `tislew_sar`:
+
+| pin | direction | domain | description |
+| --- | --- | --- | --- |
+| clk | input | VDDL | 1 MHz clock |
+| rst_n | input | VDDL | asynchronous reset, active low |
+| cmp | input | VDDL | from CMP, asynchronous to clk |
+| trim[4:0] | output | VDDL | to T4..T0 |
+| srch | output | VDDL | to SRCH |
+| open | output | VDDL | to OPEN |
+| done | output | VDDL | search finished, code held |
+
+## Operating conditions
+
+| parameter | min | typical | max | unit |
+| --- | --- | --- | --- | --- |
+| VDD | 3.0 | 3.3 | 3.6 | V |
+| VDDL | 1.08 | 1.2 | 1.32 | V |
+| temperature | -20 | 27 | 85 | C |
+| input range, IN | 0.1 | | VDD - 0.1 | V |
+| source resistance of IN and VMID | | 10 | | kOhm |
+| load | | five RC sections, 150 pF and 5 kOhm | | |
+| clock of the search logic | | 1 | | MHz |
+
+Every row is judged at three corners: tt (typical process, 3.3 V, 27 C), ss_cold (slow, 3.0 V,
+-20 C, VDDL 1.08 V, resistors and capacitors at wcs) and ff_hot (fast, 3.6 V, 85 C, VDDL 1.32 V,
+bcs). The stability rows also use a 10 pF load.
+
+## Modes
+
+| SRCH | OPEN | input pair sees | boost | use |
+| --- | --- | --- | --- | --- |
+| 0 | 0 or 1 | IN against FB | on | normal follower |
+| 1 | 0 | VMID against FB | off | search, follower phase; OUT settles to VMID plus the offset at the code under trial |
+| 1 | 1 | VMID against VMID | off | search, open phase; OUT runs away in the direction of the residual offset, and the down-shifter compares it with VMID |
+
+The input block decodes OPEN together with SRCH on the 3.3 V side, so a level shifter that powers
+up in a random state can never leave the channel open-loop in normal mode. While SRCH is
+asserted, one DAC unit is added to one side, so the search rounds to the nearest code instead of
+truncating.
+
+Code k steers k DAC units to one summing node and 31 - k to the other. A fixed unit balances the
+DAC on code 16, where the search starts, so a channel without mismatch trims to about zero. The
+unit current mixes a PTAT part with a part that falls with temperature, so the step follows the
+offset's own temperature dependence and a code found cold still holds hot (row trim_drift).
+
+## Offset search
+
+After rst_n rises, the search logic runs the sequence below on its 1 MHz clock. Each count is a
+parameter of rtl/tislew_sar.sv (WAIT, FOLLOW, OPEN_CYC).
+
+| phase | cycles | SRCH | OPEN | code |
+| --- | --- | --- | --- | --- |
+| reset release, synchronised | 2 | 1 | 0 | 16 |
+| bias and follower settle | 40 | 1 | 0 | 16 |
+| each bit, 4 down to 0: follower | 4 | 1 | 0 | bits decided, bit under trial set |
+| open loop, CMP sampled on the last edge | 12 | 1 | 1 | unchanged |
+| resolve | 1 | 1 | 0 | bit kept (CMP = 0) or cleared (CMP = 1) |
+| done | until reset | 0 | 0 | held, DONE asserted |
+
+The search takes 2 + 40 + 5 x (4 + 12 + 1) = 127 cycles, 127 us at 1 MHz. A reset gives
+SRCH = 1, OPEN = 0, code 16 and DONE = 0.
+
+Reset rule: rst_n must stay low until both VDD and VDDL are within their ranges, and the clock
+must not run above VDDL while VDDL is still rising. The 40 waiting cycles then cover the bias,
+which settles within 20 us of the end of the supply ramp (row bias_settle). The benches ramp both
+supplies in 20 us and release rst_n 3.3 us after the ramp ends, 0.7 us before a clock edge. The
+supply_order row repeats the search with VDDL 50 us before VDD and 50 us after it.
+
+While VDDL is absent, each up-shifter powers up with its output low, which means normal mode and
+code 0. The channel then follows as an untrimmed buffer until the search runs. The bias start-up
+is armed by the supply ramp through a capacitor. It started at every corner and crossing with
+ramps of 1 us, 100 us and 1 ms (bias block bench), and at tt, ss_cold and ff_hot with ramps of
+10 ms and 100 ms. Supply dips without a full ramp down were not run. A bias that collapses with
+VDD held up does not restart until VDD falls.
+
+## Results
+
+<!-- results table: scripts/datasheet_table.py writes below -->
+From the sign-off run of commit 7418f43 (its spec/table.md and spec/values.csv). A corner with more than one run (mismatch samples, or the cases a row lists) gives its worst, with the count in brackets.
+
+| row | limit | unit | tt | ss_cold | ff_hot | view | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| iq | at most 35 | uA | 22.45 |  |  | extracted core | met |
+| slew_rise | at least 4 | V/us | 9.651 | 7.68 | 9.562 | extracted core | met |
+| slew_fall | at least 4 | V/us | 5.672 | 7.207 | 6.745 | extracted core | met |
+| track_rise | at most 2 | mV | 0.07153 | 0.05792 | 0.1846 | extracted core | met |
+| track_fall | at most 2 | mV | 0.07014 | 0.0651 | 0.1026 | extracted core | met |
+| offset | at most 1 | mV | 0.3051 (10) | 0.4442 (10) | 0.3528 (10) | extracted core | met |
+| pm_line | at least 55 | deg | 66.06 | 65.26 | 66.3 | extracted core | met |
+| pm_10p | at least 55 | deg | 62.2 | 64.12 | 59.07 | extracted core | met |
+| dc_error | at most 3 | mV |  |  |  |  | not measured |
+| bias_settle | at most 20 | us | 0 | 0 | 0 | extracted core | met |
+| trim_range_up | at least 15 | mV | 18.32 | 19.8 | 18.17 | extracted core | met |
+| trim_range_down | at least 15 | mV | 19.59 | 21.19 | 19.41 | extracted core | met |
+| function_tt | at most 2 | mV | 0.0725 |  |  | extracted core | met |
+| function | at most 2 | mV | 0.0725 | 0.06601 | 0.2638 | extracted core | met |
+| model_agree | at most 15 | % |  |  |  |  | not measured |
+| logic_bench | at most 0 |  |  |  |  |  | not measured |
+| logic_reset | at most 0 |  |  |  |  |  | not measured |
+| flow_route | at most 0 |  |  |  |  |  | not measured |
+| flow_setup_slow | at least 0 | ns |  |  |  |  | not measured |
+| flow_hold_slow | at least 0 | ns |  |  |  |  | not measured |
+| flow_setup_fast | at least 0 | ns |  |  |  |  | not measured |
+| flow_hold_fast | at least 0 | ns |  |  |  |  | not measured |
+| iq_stretch | at most 20 | uA | 22.45 |  |  | extracted core | missed (stretch) |
+| slew_rise_stretch | at least 8 | V/us |  | 7.68 |  | extracted core | missed (stretch) |
+| slew_fall_stretch | at least 8 | V/us |  | 7.207 |  | extracted core | missed (stretch) |
+| trim_drift | at most 1 | mV | 0.7303 (30) |  |  | extracted core | met |
+| supply_order | at most 1 | mV | 0.06965 (2) |  |  | extracted core | met |
+| boost_delay | at most 50 | ns | 164.8 | 214.1 | 128.9 | extracted core | missed |
+| ramp_ripple | at most 30 | mV | 233.3 (8) | 277.8 (8) | 199.2 (8) | extracted core | missed |
+| ramp_boost_count | at most 1 | turn-ons | 1 (8) | 1 (8) | 1 (8) | extracted core | met |
+| ramp_error | at most 2 | mV | 0.07624 (8) | 0.0635 (8) | 0.1896 (8) | extracted core | met |
+| overshoot_rise | at most 30 | mV | 94.59 | 97.72 | 80.64 | extracted core | missed |
+| overshoot_fall | at most 30 | mV | 91.81 | 119 | 118.1 | extracted core | missed |
+| overshoot_swings | at most 1 | swings | 5 | 5 | 3 | extracted core | missed |
+<!-- end of the results table -->
+
+The view says what each run simulated: "extracted core" is Magic's netlist of the drawn
+tislew_core with the bias, the level shifters and the logic's buffers as schematics. The rows
+model_agree, logic_bench, logic_reset and flow_* come from benches that the run above did not
+have. In that run dc_error was not measured: at tt the dc bench's operating point failed with
+"timestep too small", which voids the run, so the row has no figure. The bench's logs at the other
+two corners print 0.062 mV (ss_cold) and 0.237 mV (ff_hot) against the 3 mV limit.
+
+The drawn core is judged on its own by signoff/tislew_core.toml: zero DRC errors, an LVS match,
+and core_pm_10p, the phase margin of the extracted core as a follower into 10 pF (at least
+55 deg). The last figures of that run are in doc/design-notes.md (section Drawn core).
+
+## Reported figures
+
+These are printed by the trim bench on 10 mismatch samples at each corner and judged against no
+limit (stretch rows offset_untrimmed, offset_single_lo, offset_single_hi). Each is the signed
+OUT - IN at code 16, before the search: at mid-supply, at 0.3 V where the PMOS pair works alone,
+and at VDD - 0.3 V where the NMOS pair works alone. Sign-off run of commit 7418f43, extracted
+core.
+
+| figure | tt | ss_cold | ff_hot | unit |
+| --- | --- | --- | --- | --- |
+| offset before trim, mid-supply | -2.06 to 3.65 | -2.06 to 3.65 | -2.00 to 3.65 | mV |
+| single-pair offset at 0.3 V | -5.40 to 7.41 | -5.12 to 7.22 | -5.60 to 7.55 | mV |
+| single-pair offset at VDD - 0.3 V | -2.42 to 7.60 | -2.38 to 7.67 | -2.27 to 7.63 | mV |
+
+The same samples after the search are in the offset row above and in the curve below.
+
+## Curves
+
+Each curve names its run in its title. The pattern, settling and offset curves are read from the
+sign-off run of commit 7418f43. The boosted step and the loop gain were simulated for this
+datasheet at tt. `make datasheet-plots` draws them all again, from the run folder given as
+SIGNOFF_RUN (build/signoff/tislew by default).
+
+![gray-level pattern](channel_tt.png)
+
+The gray-level pattern after the start-up search: IN, the near end (OUT) and the far end of the
+line, 10 us a level.
+
+![far-end settling](settling_tt.png)
+
+Far-end error after the 0.3 V to 2.7 V step and the step back. The dashed line is the 2 mV limit
+and the dotted line the 5 us point where the rows track_rise and track_fall read it.
+
+![boosted and unboosted step](boost_step_tt.png)
+
+The same step into the line with the boost (normal mode) and without it. The unboosted channel is
+the same circuit held in search mode (SRCH = 1, OPEN = 0), which turns the boost off and makes
+the input pair follow VMID, so the step is applied to VMID as well (scripts/boost_step.sp). The
+slews in the legend are measured at the near end, 20% to 80%.
+
+![offset before and after trim](offset_trim.png)
+
+Offset at mid-supply of each mismatch sample before the search (code 16) and after it. The
+shaded band is the 1 mV limit.
+
+![loop gain and phase](loop_tt.png)
+
+Loop gain of the follower, measured by a probe in the feedback wire, with the line and with
+10 pF. The legend gives the unity-gain frequency and the phase margin of each load.
+
+![layout of tislew_core](layout_core.png)
+
+The drawn core, 203.7 um x 176.7 um. The input pairs are placed in common centroid in the
+middle, the output pair at the right (OUT) edge, and the Miller capacitors between them.
+
+## Sweeps outside CI
+
+doc/sweeps.md records every sweep run outside CI, failures too, and doc/model.md the records that
+use the real-number model. In short, all on the schematic:
+
+| sweep | result |
+| --- | --- |
+| drift, 100 mismatch samples at tt | all met trim_drift, worst 0.635 mV at 85 C; drift 0.0039 mV per code of distance from code 16 |
+| trim, seeds beyond CI's | 27 of 30 samples at tt ran, all met the offset row, worst 0.603 mV; the 30 samples at ss_cold were not run |
+| crossings of process, supply, temperature and passives | every block bench ran through; bias, trim DAC, loop and both level shifters met their figures everywhere; the core bench missed the Miller-current ratio and the fold cascode currents (see Open items) |
+
+## Open items
+
+The missed rows in the table above are the project's own rows on the boost: boost_delay,
+ramp_ripple and the overshoot rows into 10 pF. The overshoot is the boost's own loop, and three
+attempts on it are recorded in doc/design-notes.md. The stretch rows on quiescent current and on
+slew at ss_cold are missed. During a boosted step the Miller current falls under 70% of the
+boosted tails at ff_hot, and the fold cascodes empty for tens to hundreds of nanoseconds.
+signoff/pending lists every open item.
