@@ -13,7 +13,7 @@ Runs named in the table:
 - run A: sign-off run of commit 8b05a6b in ``.ci/run`` on a clean clone (schematic, first landing).
 - run B: ``signoff sim signoff/tislew.toml channel loop quiescent dc startup trimdac step10p ramp
   --corner tt,ss_cold,ff_hot`` on commit 2724037 (schematic, the second-stage circuit).
-- run C: the sign-off run of the README's results table (extracted core).
+- run C: the sign-off run of the datasheet's results table (extracted core).
 - block sims: ``make block BENCH=x CORNER=y`` or ``signoff sim`` of one bench at one corner,
   commit named in the row. Sweeps outside CI are recorded in ``doc/sweeps.md``.
 
@@ -87,7 +87,7 @@ Runs named in the table:
      - CI time grows past its budget.
      - minor
      - Per-bench budgets; the trim bench stops once its windows are read.
-     - CI's per-bench times in the README.
+     - the per-bench times that ``make test`` prints (``make bench-times``).
    * - S1
      - The trim is held while a PTAT step grows with temperature: a channel trimmed cold
        over-corrects when hot.
@@ -172,4 +172,4 @@ Runs named in the table:
      - The CI budget was not recomputed.
      - minor
      - Drift keeps its DC search; CI prints each bench's time.
-     - CI time in the README (run C).
+     - the per-bench times of run C (``make bench-times``).

@@ -1,8 +1,4 @@
-"""Draw tislew_core (input stage, boost, output stage) from the kit's PCells.
-
-Usage: python3 layout/tislew_core.py [OUT.gds]   (default build/gds/tislew_core.gds)
-With LAYOUT_DEBUG=1 it prints where each segment ends and each channel's tracks and spines.
-"""
+"""Draw tislew_core (input stage, boost, output stage) from the kit's PCells."""
 import os
 import re
 import sys

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Write the results table of a sign-off run into doc/datasheet.md, between its two markers.
-
-Usage: datasheet_table.py SIGNOFF_RUN COMMIT DATASHEET.md
-(SIGNOFF_RUN is build/signoff/tislew: its spec/table.md, spec/values.csv and run folders)
-"""
+"""Write the results table of a sign-off run into doc/datasheet.md, between its two markers."""
 
 import csv
 import sys

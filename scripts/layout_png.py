@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Render a GDS file to a PNG with the kit's layer colours.
-
-Usage: layout_png.py FILE.gds OUT.png [WIDTH HEIGHT]
-"""
+"""Render a GDS file to a PNG with the kit's layer colours."""
 import os
 import sys
 

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Measure two of the kit's layout rules that its KLayout deck leaves out, on a GDS file.
-
-LU.b: every part of an N+ area outside an NWell lies within 20 um of a substrate tie.
-Wide-line space: the space beside a line wider than a bound, over a parallel run above a bound.
-
-Usage: layout_rules.py FILE.gds [--cell NAME] [--lyp LAYERS.lyp]
-Prints the worst figure of each rule; exits 1 on a violation, 2 when the file can't be read.
-"""
+"""Measure two of the kit's layout rules that its KLayout deck leaves out, on a GDS file."""
 import argparse
 import math
 import os

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""A 0.3 V to 2.7 V step into the line, boosted (normal mode) against unboosted (SRCH=1).
-
-Usage: plot_boost.py OUT.png
-"""
+"""A 0.3 V to 2.7 V step into the line, boosted (normal mode) against unboosted (SRCH=1)."""
 
 import re
 import subprocess

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""The gray-level pattern at typical: IN, the near end and the far end of the line.
-
-Usage: plot_channel.py CHANNEL_RUN_FOLDER COMMIT OUT.png
-(CHANNEL_RUN_FOLDER is spec/channel/tt of a sign-off run, which holds channel_wave.data.)
-"""
+"""The gray-level pattern at typical: IN, the near end and the far end of the line."""
 
 import sys
 from pathlib import Path

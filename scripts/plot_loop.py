@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Loop gain and phase of the follower at typical, with the line and with 10 pF.
-
-Usage: plot_loop.py OUT.png
-"""
+"""Loop gain and phase of the follower at typical, with the line and with 10 pF."""
 
 import subprocess
 import sys

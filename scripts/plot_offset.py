@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Offset at mid-supply before the search (code 16) and after it, each mismatch sample.
-
-Usage: plot_offset.py TRIM_RUN_FOLDER COMMIT OUT.png
-(TRIM_RUN_FOLDER is spec/trim of a sign-off run: one folder a corner and sample, each with run.log)
-"""
+"""Offset at mid-supply before the search (code 16) and after it, each mismatch sample."""
 
 import re
 import sys

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Far-end error against time after the 0.3 V to 2.7 V step and the step back.
-
-Usage: plot_settling.py CHANNEL_RUN_FOLDER COMMIT OUT.png
-(the channel bench's channel_wave.data, as for plot_channel.py)
-"""
+"""Far-end error against time after the 0.3 V to 2.7 V step and the step back."""
 
 import sys
 from pathlib import Path

@@ -1,9 +1,3 @@
-"""Tests of scripts/layout_rules.py on small GDS files written here.
-
-Known answers: each case's worst figure is a plain distance between two drawn boxes, checked to
-10 nm (a factor of 2 or a wrong edge fails). A missing and a garbled file must fail.
-"""
-
 import importlib.util
 from pathlib import Path
 
