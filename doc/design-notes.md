@@ -309,9 +309,8 @@ decoding glitch.
   cleared and the next one set. Then SRCH=0, OPEN=0, DONE=1, code held until reset.
 - Duration: 2 + WAIT + 5 * (FOLLOW + OPEN_CYC + 1) = 127 cycles with the defaults (DONE
   126.7 us after RSTN rises in the block bench, where the release is 0.7 us before an edge).
-  The section "Modes" of the architecture counts 120 us; the difference is the synchroniser (2)
-  and one resolve cycle per bit (5), which give the sampled CMP a whole cycle to settle before
-  it reaches the code register.
+  The phases alone would take 120 cycles. The synchroniser adds 2, and one resolve cycle a bit
+  adds 5, which give the sampled CMP a whole cycle to settle before it reaches the code register.
 - CMP polarity (the interface rule): CMP = 1 means OUT > VMID in the open phase. A larger code
   steers more DAC current to summing node A, and the channel is wired so that CMP = 1 means
   "the code is too high": the bit under trial is cleared; CMP = 0 keeps it. A channel wired
