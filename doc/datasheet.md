@@ -61,7 +61,7 @@ Search logic `tislew_sar`:
 
 | pin | direction | domain | description |
 | --- | --- | --- | --- |
-| clk | input | VDDL | 1 MHz clock |
+| clk | input | VDDL | clock |
 | rst_n | input | VDDL | asynchronous reset, active low |
 | cmp | input | VDDL | from CMP, asynchronous to clk |
 | trim[4:0] | output | VDDL | to T4..T0 |
@@ -90,8 +90,8 @@ bcs). The stability rows also use a 10 pF load.
 | SRCH | OPEN | input pair sees | boost | use |
 | --- | --- | --- | --- | --- |
 | 0 | 0 or 1 | IN against FB | on | normal follower |
-| 1 | 0 | VMID against FB | off | search, follower phase; OUT settles to VMID plus the offset at the code under trial |
-| 1 | 1 | VMID against VMID | off | search, open phase; OUT runs away in the direction of the residual offset, and the down-shifter compares it with VMID |
+| 1 | 0 | VMID against FB | off | search, follower phase. OUT settles to VMID plus the offset at the code under trial. |
+| 1 | 1 | VMID against VMID | off | search, open phase. OUT runs away in the direction of the residual offset, and the down-shifter compares it with VMID. |
 
 The input block decodes OPEN together with SRCH on the 3.3 V side, so a level shifter that powers
 up in a random state can never leave the channel open-loop in normal mode. While SRCH is
@@ -105,7 +105,7 @@ offset's own temperature dependence and a code found cold still holds hot (row t
 
 ## Offset search
 
-After rst_n rises, the search logic runs the sequence below on its 1 MHz clock. Each count is a
+After rst_n rises, the search logic runs the sequence below. Each count is a
 parameter of rtl/tislew_sar.sv (WAIT, FOLLOW, OPEN_CYC).
 
 | phase | cycles | SRCH | OPEN | code |
@@ -117,12 +117,12 @@ parameter of rtl/tislew_sar.sv (WAIT, FOLLOW, OPEN_CYC).
 | resolve | 1 | 1 | 0 | bit kept (CMP = 0) or cleared (CMP = 1) |
 | done | until reset | 0 | 0 | held, DONE asserted |
 
-The search takes 2 + 40 + 5 x (4 + 12 + 1) = 127 cycles, 127 us at 1 MHz. A reset gives
+The search takes 2 + 40 + 5 x (4 + 12 + 1) = 127 cycles, 127 us at the specified clock. A reset gives
 SRCH = 1, OPEN = 0, code 16 and DONE = 0.
 
 Reset rule: rst_n must stay low until both VDD and VDDL are within their ranges, and the clock
 must not run above VDDL while VDDL is still rising. The 40 waiting cycles then cover the bias,
-which settles within 20 us of the end of the supply ramp (row bias_settle). The benches ramp both
+which settles soon after the end of the supply ramp (row bias_settle). The benches ramp both
 supplies in 20 us and release rst_n 3.3 us after the ramp ends, 0.7 us before a clock edge. The
 supply_order row repeats the search with VDDL 50 us before VDD and 50 us after it.
 
@@ -183,9 +183,14 @@ have. In that run dc_error was not measured: at tt the dc bench's operating poin
 "timestep too small", which voids the run, so the row has no figure. The bench's logs at the other
 two corners print 0.062 mV (ss_cold) and 0.237 mV (ff_hot) against the 3 mV limit.
 
-The drawn core is judged on its own by signoff/tislew_core.toml: zero DRC errors, an LVS match,
-and core_pm_10p, the phase margin of the extracted core as a follower into 10 pF (at least
-55 deg). The last figures of that run are in doc/design-notes.md (section Drawn core).
+The drawn core is judged on its own by signoff/tislew_core.toml. Its run on commit 95a7a90 ended
+in SIGNOFF PASS with these results:
+
+| check | limit | tt | ss_cold | ff_hot | view |
+| --- | --- | --- | --- | --- | --- |
+| DRC (the kit's KLayout deck) | no error | no error | | | layout |
+| LVS | match | match | | | layout |
+| core_pm_10p, phase margin as a follower into 10 pF | at least 55 deg | 62.3 | 64.2 | 59.2 | extracted |
 
 ## Reported figures
 
