@@ -790,3 +790,20 @@ boosted tails (design review P2). Figures: commits 08edc7e (boost) and ae985b5 (
   0.08-0.09 uA on 0.3 -> 0.8 V at ff_hot and ff_hot_lo. Suspected cause, not simulated apart:
   in a boosted step the pair that steers to one fold node takes more than that node's source
   (static plus 1.2 times the line) can give.
+
+## Datasheet and its curves
+
+- **The step deck printed no figure.** `signoff sim scripts/plots.toml boost_step --corner tt`
+  on scripts/boost_step.sp, which at first only wrote its waves, ended with "no line 'name =
+  number' was printed". Fix: the deck measures the near-end slew of both channels (boosted
+  9.66 / 5.53 V/us, unboosted 0.91 / 0.68 V/us rising / falling, tt, extracted core).
+- **The offset before trim read back as a magnitude.** The trim bench prints offset_untrimmed_mv
+  as |OUT - IN|, so the first offset curve showed every sample above zero. Fix:
+  scripts/plot_offset.py reads offset_untrimmed_signed_mv.
+- **signoff's tables call every channel row "schematic".** In the sign-off run of 7418f43,
+  spec/values.csv gives "schematic" as the netlist of every row, and spec/table.md "met on the
+  schematic", although each run's cells.spice holds Magic's netlist of tislew_core. The
+  datasheet's table takes the view from each run folder's cells.spice.
+- **dc_error has no figure in the run of 7418f43.** At tt the dc bench's operating point failed
+  with "timestep too small" and signoff voided the run, so the row reads "not measured"; the
+  logs at ss_cold and ff_hot print figures within the limit. The cause was not looked into here.
