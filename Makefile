@@ -80,7 +80,7 @@ SIGNOFF_RUN ?= build/signoff/tislew
 RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
 
 .PHONY: datasheet-plots datasheet-table
-datasheet-plots: sar layout-png
+datasheet-plots: layout-png
 	python3 scripts/plot_channel.py $(SIGNOFF_RUN)/spec/channel/tt $(RUN_COMMIT) doc/channel_tt.png
 	python3 scripts/plot_settling.py $(SIGNOFF_RUN)/spec/channel/tt $(RUN_COMMIT) doc/settling_tt.png
 	python3 scripts/plot_offset.py $(SIGNOFF_RUN)/spec/trim $(RUN_COMMIT) doc/offset_trim.png

@@ -22,7 +22,10 @@ def figures(log):
     missing = [n for n in names if n not in found]
     if missing:
         raise wave_data.WaveError(f"run.log: {', '.join(missing)} not printed")
-    return {n: float(found[n]) for n in names}
+    try:
+        return {n: float(found[n]) for n in names}
+    except ValueError as error:
+        raise wave_data.WaveError(f"run.log: {error}") from error
 
 
 def plot(data, slews, label, png):

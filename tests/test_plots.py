@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import plot_boost  # noqa: E402
 import plot_loop  # noqa: E402
 import plot_offset  # noqa: E402
 import plot_settling  # noqa: E402
@@ -76,3 +77,15 @@ def test_offset_garbled_run_fails(tmp_path, text):
 def test_offset_without_runs_fails(tmp_path):
     with pytest.raises(wave_data.WaveError):
         plot_offset.read_samples(tmp_path)
+
+
+def test_boost_slews_keep_their_names():
+    log = ("r1 = 4e-05\nslew_boost_rise_vus = 9.5\nslew_boost_fall_vus = 5.5\n"
+           "slew_plain_rise_vus = 0.9\nslew_plain_fall_vus = 0.7\n")
+    assert plot_boost.figures(log) == {"slew_boost_rise_vus": 9.5, "slew_boost_fall_vus": 5.5,
+                                       "slew_plain_rise_vus": 0.9, "slew_plain_fall_vus": 0.7}
+
+
+def test_boost_missing_slew_fails():
+    with pytest.raises(wave_data.WaveError):
+        plot_boost.figures("slew_boost_rise_vus = 9.5\nslew_boost_fall_vus = 5.5\n")
