@@ -1,0 +1,82 @@
+`timescale 1ns / 1ps
+
+module tislew_model #(
+    parameter real VDD             = 3.3,
+    parameter real VMID            = VDD / 2.0,
+    parameter real SLEW_RISE       = 1.0,    // V/us, unboosted follower
+    parameter real SLEW_FALL       = 1.0,    // V/us, unboosted follower
+    parameter real BOOST_THRESHOLD = 0.3,    // V of IN-OUT gap
+    parameter real BOOST_SLOPE     = 20.0,   // V/us of extra slew per V of gap beyond it
+    parameter real BOOST_CAP       = 8.0,    // V/us, largest extra slew
+    parameter real TAU_US          = 0.1,    // small-signal settling
+    parameter real BALANCE         = 16.0,   // code of the balanced DAC
+    parameter real LSB_MV          = 1.2,
+    parameter real OFFSET_MV       = 0.0,    // untrimmed offset at the balance code
+    parameter real IQ_UA           = 22.0,
+    parameter real OPEN_RATE       = 0.015,  // V/us per mV of offset, open loop
+    parameter real LINE_R          = 5e3,    // ohm in total, five sections
+    parameter real LINE_C          = 150e-12,
+    parameter real STEP_NS         = 1.0
+) (
+    input  real        vin,
+    input  logic [4:0] code,
+    input  logic       srch,
+    input  logic       open,
+    output real        vnear,
+    output real        vfar,
+    output real        iq,
+    output logic       cmp
+);
+
+  localparam int SECTIONS = 5;
+  localparam real DT_US = STEP_NS * 1e-3;
+  localparam real DT_S  = STEP_NS * 1e-9;
+  localparam real R_SECTION = LINE_R / SECTIONS;
+  localparam real C_SECTION = LINE_C / SECTIONS;
+
+  real line[SECTIONS];
+  real offset, target, gap, slew, rate, current;
+
+  function automatic real clip(input real x, input real low, input real high);
+    return (x < low) ? low : ((x > high) ? high : x);
+  endfunction
+
+  function automatic real boost(input real g);
+    return clip(BOOST_SLOPE * (g - BOOST_THRESHOLD), 0.0, BOOST_CAP);
+  endfunction
+
+  initial begin
+    vnear = VMID;
+    for (int k = 0; k < SECTIONS; k++) line[k] = VMID;
+    vfar = VMID;
+    iq = IQ_UA;
+  end
+
+  always #(STEP_NS) begin
+    // offset against code; the search element takes half an LSB off, so the search rounds
+    offset = 1e-3 * (OFFSET_MV + (code - BALANCE) * LSB_MV - (srch ? LSB_MV / 2.0 : 0.0));
+
+    // follower: first-order settling under a slew limit that the boost raises with the gap
+    if (srch && open) begin
+      rate = clip(OPEN_RATE * 1e3 * offset, -SLEW_FALL, SLEW_RISE);
+    end else begin
+      target = (srch ? VMID : vin) + offset;
+      gap = target - vnear;
+      slew = (gap > 0.0) ? SLEW_RISE : SLEW_FALL;
+      if (!srch) slew += boost((gap > 0.0) ? gap : -gap);
+      rate = clip(gap / TAU_US, -slew, slew);
+    end
+    vnear = clip(vnear + rate * DT_US, 0.0, VDD);
+
+    // five-section line
+    for (int k = 0; k < SECTIONS; k++) begin
+      current = ((k == 0 ? vnear : line[k-1]) - line[k]) / R_SECTION;
+      if (k < SECTIONS - 1) current -= (line[k] - line[k+1]) / R_SECTION;
+      line[k] += current * DT_S / C_SECTION;
+    end
+    vfar = line[SECTIONS-1];
+
+    cmp = srch && (vnear > VMID);
+  end
+
+endmodule
