@@ -10,6 +10,7 @@ help:
 	@echo "make block BENCH=x CORNER=y  one design-time block bench (benches/blocks.toml)"
 	@echo "make channel-plot            the channel at typical, with docs/channel_tt.png"
 	@echo "make sar | sar-lint | sar-block   the search logic: build for d_cosim, lint, block bench"
+	@echo "make logic | flow            the logic's bench and reset test; the stock OpenROAD flow"
 	@echo "make sweep-drift | sweep-trim   trim DAC sweeps outside CI, recorded in doc/sweeps.md"
 	@echo "make test                    what CI runs: unit tests, then signoff run, then the pending list"
 
@@ -57,6 +58,14 @@ $(SAR_VVP): $(SAR_RTL)
 
 sar-lint:
 	verilator --lint-only -Wall $(SAR_RTL)
+
+# the logic bench and reset test (Icarus), and the stock OpenROAD flow, as the sign-off runs them
+.PHONY: logic flow
+logic:
+	benches/logic/run.sh build/logic
+
+flow:
+	flow/run.sh build/flow
 
 # block bench of the harness (five searches, targets 0 31 16 15 5)
 sar-block: sar

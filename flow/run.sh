@@ -6,7 +6,7 @@ flow=$(cd "$(dirname "$0")" && pwd)
 work=$(realpath -m "${1:-build/flow}")
 cores=${FLOW_CORES:-2}
 platform=$FLOW_HOME/platforms/ihp-sg13g2
-rm -rf "$work"
+rm -rf "$work"/{logs,objects,reports,results}
 mkdir -p "$work"
 
 make -C "$FLOW_HOME" DESIGN_CONFIG="$flow/config.mk" PROJECT_FLOW="$flow" WORK_HOME="$work" \

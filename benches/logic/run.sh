@@ -17,5 +17,5 @@ vvp -n "$out/reset.vvp" > "$out/reset.log"
 # a run that stopped before its summary prints no figure
 grep -q "^failures = [0-9]*$" "$out/bench.log" || { echo "bench.log has no failures line" >&2; exit 1; }
 grep -q "^reset_unknowns = [0-9]*$" "$out/reset.log" || { echo "reset.log has no reset_unknowns line" >&2; exit 1; }
-grep "^FAIL" "$out/bench.log" "$out/reset.log" | head -20 || true
+grep -h "^FAIL" "$out/bench.log" "$out/reset.log" | head -20 || true
 grep -hE "^(lanes|first_open_edge|open_cycles|done_edge|failures|reset_unknowns) = " "$out/bench.log" "$out/reset.log"

@@ -56,8 +56,6 @@ path at a link to the .vvp in the run folder. The .vvp must be built before any 
 
 - `make sar-lint` (verilator --lint-only -Wall): clean. `make sar`: clean (iverilog -Wall).
 - Yosys `read_slang; synth`: 27 flip-flops with asynchronous reset, no latches.
-- Icarus test bench (scratch, not in the repository): all 32 targets with CMP = (code >
-  target): every search ends on the target; reset state checked before each search.
 - Block bench `signoff sim benches/blocks.toml sar` (`make sar-block`), five searches in one
   transient (targets 0, 31, 16, 15, 5), at tt and ss_cold (VDDL 1.08 V): code = target,
   done = 1, reset_ok = 1, open_us = 12, t_done_us = 126.7, failures = 0 at both. About 1.5
@@ -65,6 +63,77 @@ path at a link to the .vvp in the run folder. The .vvp must be built before any 
 - The same bench with the logic compiled at the wrong polarity: failures = 5 (the bench
   catches it).
 - Not run: ff_hot and the crossings; the channel with the real amplifier and down-shifter.
+
+## Testbench around the model (logic bench)
+
+`benches/logic/tislew_sar_tb.sv` runs many copies of the logic side by side in one Icarus run,
+each closing its loop through `model/tislew_model.sv` (CMP from the model, code, SRCH and OPEN
+into it), and counts every failed check in `failures`. `benches/logic/run.sh` compiles and runs
+it with the reset test; it exits non-zero when a compile fails or a run ends without its
+summary line, and prints the figures.
+
+| lanes | model offset before trim | checks |
+| --- | --- | --- |
+| 32 | (16 - k) LSB, k = 0 to 31 | ends on code k |
+| 62 | each rounding edge between codes j - 1 and j, 0.1 LSB to either side | ends on the code with the smaller residual |
+| 2 | +25 mV and -25 mV, beyond the range | ends on code 0 and 31 |
+| 6 | -8.76 mV (code 23) | rst_n pulled low for 1.7 us in the synchroniser, the wait, a follower cycle, an open cycle, a resolve cycle, or after DONE; the search then runs again in full |
+| 1 | none: CMP from a 16-bit LFSR, changing between edges | every decision follows the sampled CMP; the code is held after DONE while CMP keeps changing |
+
+Every lane has a monitor (`tislew_sar_monitor.sv`) that predicts the outputs at each falling
+clock edge from the plan's sequence and the CMP sampled at the end of each open phase: 2 cycles
+of synchroniser and 40 of wait, then for each bit 4 follower cycles with the bit under trial
+set, 12 with OPEN = 1, 1 resolve cycle, and DONE after 127 cycles with SRCH = 0 and the code
+held. It also checks the reset state (SRCH = 1, OPEN = 0, DONE = 0, code 16) 1 ns after rst_n
+falls and at every cycle in reset, OPEN never without SRCH, and the number of searches that each
+lane completes. At the end each sweep lane's code is compared with the code of smallest
+residual, computed from the offset, the trimmed model output must lie within half an LSB of
+its input, and the 96 sweep lanes together must end on every code from 0 to 31. The model runs
+at 1.2 mV an LSB, balance code 16, 10 ns steps.
+
+The reset test (`tislew_sar_reset_tb.sv`) starts the logic with its clock, reset and CMP
+unknown, pulls rst_n low with the clock stopped, then runs the clock in reset with CMP still
+unknown, releases rst_n and drives CMP from an LFSR for 200 us. From 1 ns after rst_n falls it
+marks every output bit that is ever X or Z and prints their number as `reset_unknowns`.
+
+| run (commit 279aaaf, `signoff sim signoff/tislew.toml logic`) | figure |
+| --- | --- |
+| failures (logic_bench) | 0 |
+| reset_unknowns (logic_reset) | 0 |
+| first OPEN after release, OPEN length, DONE after release | 46, 12, 127 cycles |
+| run time | 57 s for the bench, under 1 s for the reset test |
+
+Checks of the bench itself, each on a patched copy of the logic (not kept): WAIT = 39 and
+`CMP_HIGH_CLEARS = 0` each gave several hundred failures; the reset test with DONE left out of
+the reset gave `reset_unknowns = 1`. The planted fault `tests/faults/sar_open_count.patch` (the
+open phase 13 cycles long, every search still on the right code) gave failures = 3300.
+
+## OpenROAD flow
+
+`flow/run.sh` takes `rtl/tislew_sar.sv` through the kit's stock OpenROAD flow ($FLOW_HOME,
+platform ihp-sg13g2, synthesis through slang) in a work folder of its own (build/flow from
+`make flow`, the run folder under signoff), and then times the routed design with OpenSTA at
+each Liberty corner alone, with the flow's extracted parasitics and a 5% derate (0.95 early,
+1.05 late). The route violations are the detailed router's last count.
+
+| setting | value |
+| --- | --- |
+| clock | 1 MHz (`flow/constraint.sdc`); inputs driven by sg13g2_buf_1, 200 ns input and output budgets, 5 fF on each output |
+| CORNERS | slow (1.08 V, 125 C) and fast (1.32 V, -40 C), both repaired by the flow |
+| HOLD_SLACK_MARGIN | 0.1 ns |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um |
+| tracks | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 (`flow/make_tracks.tcl`); layer adjustment 0.3 (`flow/fastroute.tcl`) |
+| CORE_UTILIZATION, PLACE_DENSITY | 25%, 0.60 |
+
+| run (commit 279aaaf, `signoff sim signoff/tislew.toml flow`) | figure |
+| --- | --- |
+| route violations | 0 |
+| setup slack, slow / fast | 799.174 / 799.652 ns |
+| hold slack, slow / fast | 0.296 / 0.125 ns |
+| run time | about 3 minutes on 2 cores |
+
+The setup slack is the 800 ns left of each 1 us cycle after the output budget; the hold
+figures are the flow's repaired register-to-register paths. The flow's `make lvs` is not used.
 
 ## Design failures
 
@@ -76,6 +145,14 @@ path at a link to the .vvp in the run folder. The .vvp must be built before any 
 - Control vectors named `done`, `code`: `meas ... v(DONE)` then read the vector, not the node
   (measures "out of interval"). Fix: control vectors get names of no node (c_done, c_code).
 - `>`/`<`/`&` in `let`: taken as redirections by ngspice's command parser. Fix: gt, lt, and.
+- The first logic bench did not finish in 10 minutes. Cause: 103 copies of the model at its
+  1 ns step over 460 us, about 47 million model steps at ~12 us each in Icarus. Fix: the bench
+  runs the model at 10 ns (the line's explicit steps stay stable below 15 ns with 1 kOhm and
+  30 pF sections), and the reset lanes run one search after their reset: 57 s.
+- The monitor failed the unchanged logic 1739 times, each OPEN seen one edge early. Cause: it
+  counted the first edge after the release as edge 0. Fix: the count starts at 1.
+- The flow printed every slack as 0.000 ns. Cause: `sta::worst_slack_cmd` returns seconds.
+  Fix: `sta::format_time`, in the Liberty's ns.
 
 Later addition (channel benches): the harness takes the compiled logic as an instance parameter,
 `vvp` (default `$ROOT/build/sar/tislew_sar.vvp`), so that the trim bench can load its bench-only
