@@ -6,7 +6,7 @@ module tislew_sar_tb;
   localparam real BALANCE = 16.0;
   localparam real VMID    = 1.65;
   localparam real MARGIN  = 0.1;  // LSB from a rounding edge
-  localparam real STEP_NS = 10.0;  // model step: the search reads nothing finer than a cycle
+  localparam real STEP_NS = 10.0;  // a minute's run; the line's steps hold below 15 ns
 
   // lanes: 32 codes, both sides of 31 rounding edges, two offsets beyond the range
   localparam int CENTRES = 32;
@@ -32,7 +32,7 @@ module tislew_sar_tb;
   int lane_code[SWEEP];
   int bench_failures = 0;
 
-  // clock edges off the model's 1 ns grid, so CMP never changes on an edge
+  // clock edges off the model's step grid, so CMP never changes on an edge
   initial begin
     #0.25;
     forever #500 clk = ~clk;
