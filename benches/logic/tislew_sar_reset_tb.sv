@@ -10,6 +10,7 @@ module tislew_sar_reset_tb;
   logic [7:0] unknown = '0;
   logic       watching = 1'b0;
   logic [15:0] lfsr = 16'h1d0b;
+  string      view = "rtl";
 
   tislew_sar sar (.clk, .rst_n, .cmp, .trim, .srch, .open, .done);
 
@@ -44,9 +45,11 @@ module tislew_sar_reset_tb;
   end
 
   initial begin
+    void'($value$plusargs("view=%s", view));
     #(8700 + 200000);
     $display("reset_unknowns = %0d", $countones(unknown));
-    if (unknown != '0) $display("FAIL: output bits unknown after reset: %b (trim srch open done)", unknown);
+    if (unknown != '0)
+      $display("FAIL (%s): output bits unknown after reset: %b (trim srch open done)", view, unknown);
     $finish;
   end
 

@@ -94,18 +94,26 @@ at 1.2 mV an LSB, balance code 16, 10 ns steps.
 The reset test (`tislew_sar_reset_tb.sv`) starts the logic with its clock, reset and CMP
 unknown, pulls rst_n low with the clock stopped, then runs the clock in reset with CMP still
 unknown, releases rst_n and drives CMP from an LFSR for 200 us. From 1 ns after rst_n falls it
-marks every output bit that is ever X or Z and prints their number as `reset_unknowns`.
+marks every output bit that is ever X or Z and prints their number as `reset_unknowns`. It runs
+twice: on the RTL, and on a netlist of sg13g2_stdcell cells that Yosys maps from the RTL with
+the typical Liberty, simulated with the kit's cell models. Each run prints its own line, and
+both are held to the row.
 
-| run (commit 279aaaf, `signoff sim signoff/tislew.toml logic`) | figure |
+| run (`signoff sim signoff/tislew.toml logic`, commit in the table's note) | figure |
 | --- | --- |
 | failures (logic_bench) | 0 |
-| reset_unknowns (logic_reset) | 0 |
+| reset_unknowns (logic_reset), RTL and cells | 0 and 0 |
 | first OPEN after release, OPEN length, DONE after release | 46, 12, 127 cycles |
-| run time | 57 s for the bench, under 1 s for the reset test |
+| run time | 57 s for the bench, about 1 s for synthesis and both reset runs |
+
+Figures of the run of commit CELLCOMMIT; the bench and the RTL reset test gave the same at commit
+279aaaf. The bench on the cell netlist in place of the RTL (run once by hand, not in the
+command) also gave failures = 0.
 
 Checks of the bench itself, each on a patched copy of the logic (not kept): WAIT = 39 and
 `CMP_HIGH_CLEARS = 0` each gave several hundred failures; the reset test with DONE left out of
-the reset gave `reset_unknowns = 1`. The planted fault `tests/faults/sar_open_count.patch` (the
+the reset gave `reset_unknowns = 1` on the RTL but 0 on its cells, since Yosys replaces a
+register with no reset and only 1 ever loaded by the constant 1. The planted fault `tests/faults/sar_open_count.patch` (the
 open phase 13 cycles long, every search still on the right code) gave failures = 3300.
 
 ## OpenROAD flow
