@@ -106,7 +106,7 @@ both are held to the row.
 | first OPEN after release, OPEN length, DONE after release | 46, 12, 127 cycles |
 | run time | 57 s for the bench, about 1 s for synthesis and both reset runs |
 
-Figures of the run of commit CELLCOMMIT; the bench and the RTL reset test gave the same at commit
+Figures of the run of commit 56b6c59; the bench and the RTL reset test gave the same at commit
 279aaaf. The bench on the cell netlist in place of the RTL (run once by hand, not in the
 command) also gave failures = 0.
 
