@@ -5,9 +5,12 @@ module tislew_model #(
     parameter real VMID            = VDD / 2.0,
     parameter real SLEW_RISE       = 1.0,    // V/us, unboosted follower
     parameter real SLEW_FALL       = 1.0,    // V/us, unboosted follower
-    parameter real BOOST_THRESHOLD = 0.3,    // V of IN-OUT gap
-    parameter real BOOST_SLOPE     = 20.0,   // V/us of extra slew per V of gap beyond it
-    parameter real BOOST_CAP       = 8.0,    // V/us, largest extra slew
+    parameter real THRESHOLD_RISE  = 0.3,    // V of IN-OUT gap where the boost starts
+    parameter real THRESHOLD_FALL  = 0.3,
+    parameter real BOOST_RISE      = 20.0,   // V/us of extra slew per V of gap beyond it
+    parameter real BOOST_FALL      = 20.0,
+    parameter real CAP_RISE        = 8.0,    // V/us, largest extra slew
+    parameter real CAP_FALL        = 8.0,
     parameter real TAU_US          = 0.1,    // small-signal settling
     parameter real BALANCE         = 16.0,   // code of the balanced DAC
     parameter real LSB_MV          = 1.2,
@@ -33,6 +36,9 @@ module tislew_model #(
   localparam real DT_S  = STEP_NS * 1e-9;
   localparam real R_SECTION = LINE_R / SECTIONS;
   localparam real C_SECTION = LINE_C / SECTIONS;
+  // explicit steps must stay well under one section's RC, or the line rings and diverges
+  localparam int  SUBSTEPS  = 1 + $rtoi(4.0 * DT_S / (R_SECTION * C_SECTION));
+  localparam real DT_LINE   = DT_S / SUBSTEPS;
 
   real line[SECTIONS];
   real offset, target, gap, slew, rate, current;
@@ -42,7 +48,8 @@ module tislew_model #(
   endfunction
 
   function automatic real boost(input real g);
-    return clip(BOOST_SLOPE * (g - BOOST_THRESHOLD), 0.0, BOOST_CAP);
+    return (g > 0.0) ? clip(BOOST_RISE * (g - THRESHOLD_RISE), 0.0, CAP_RISE)
+                     : clip(BOOST_FALL * (-g - THRESHOLD_FALL), 0.0, CAP_FALL);
   endfunction
 
   initial begin
@@ -63,16 +70,18 @@ module tislew_model #(
       target = (srch ? VMID : vin) + offset;
       gap = target - vnear;
       slew = (gap > 0.0) ? SLEW_RISE : SLEW_FALL;
-      if (!srch) slew += boost((gap > 0.0) ? gap : -gap);
+      if (!srch) slew += boost(gap);
       rate = clip(gap / TAU_US, -slew, slew);
     end
     vnear = clip(vnear + rate * DT_US, 0.0, VDD);
 
     // five-section line
-    for (int k = 0; k < SECTIONS; k++) begin
-      current = ((k == 0 ? vnear : line[k-1]) - line[k]) / R_SECTION;
-      if (k < SECTIONS - 1) current -= (line[k] - line[k+1]) / R_SECTION;
-      line[k] += current * DT_S / C_SECTION;
+    repeat (SUBSTEPS) begin
+      for (int k = 0; k < SECTIONS; k++) begin
+        current = ((k == 0 ? vnear : line[k-1]) - line[k]) / R_SECTION;
+        if (k < SECTIONS - 1) current -= (line[k] - line[k+1]) / R_SECTION;
+        line[k] += current * DT_LINE / C_SECTION;
+      end
     end
     vfar = line[SECTIONS-1];
 
