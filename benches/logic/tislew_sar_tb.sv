@@ -6,7 +6,7 @@ module tislew_sar_tb;
   localparam real BALANCE = 16.0;
   localparam real VMID    = 1.65;
   localparam real MARGIN  = 0.1;  // LSB from a rounding edge
-  localparam real STEP_NS = 10.0;  // a minute's run; the line's steps hold below 15 ns
+  localparam real STEP_NS = 10.0;  // about a minute's run
 
   // lanes: 32 codes, both sides of 31 rounding edges, two offsets beyond the range
   localparam int CENTRES = 32;

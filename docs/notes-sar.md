@@ -104,7 +104,7 @@ both are held to the row.
 | failures (logic_bench) | 0 |
 | reset_unknowns (logic_reset), RTL and cells | 0 and 0 |
 | first OPEN after release, OPEN length, DONE after release | 46, 12, 127 cycles |
-| run time | 57 s for the bench, about 1 s for synthesis and both reset runs |
+| run time | 87 s in all with the model of the merge (57 s with the first model) |
 
 Figures of the run of commit 56b6c59; the bench and the RTL reset test gave the same at commit
 279aaaf. The bench on the cell netlist in place of the RTL (run once by hand, not in the
@@ -155,8 +155,7 @@ figures are the flow's repaired register-to-register paths. The flow's `make lvs
 - `>`/`<`/`&` in `let`: taken as redirections by ngspice's command parser. Fix: gt, lt, and.
 - The first logic bench did not finish in 10 minutes. Cause: 103 copies of the model at its
   1 ns step over 460 us, about 47 million model steps at ~12 us each in Icarus. Fix: the bench
-  runs the model at 10 ns (the line's explicit steps stay stable below 15 ns with 1 kOhm and
-  30 pF sections), and the reset lanes run one search after their reset: 57 s.
+  runs the model at 10 ns steps, and the reset lanes run one search after their reset: 57 s with that model.
 - The monitor failed the unchanged logic 1739 times, each OPEN seen one edge early. Cause: it
   counted the first edge after the release as edge 0. Fix: the count starts at 1.
 - The flow printed every slack as 0.000 ns. Cause: `sta::worst_slack_cmd` returns seconds.
