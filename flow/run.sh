@@ -1,5 +1,5 @@
 #!/bin/bash
-# rtl/tislew_sar.sv through the stock OpenROAD flow, then OpenSTA at each Liberty corner
+# the search logic through the stock OpenROAD flow
 set -euo pipefail
 
 flow=$(cd "$(dirname "$0")" && pwd)

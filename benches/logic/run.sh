@@ -1,5 +1,5 @@
 #!/bin/bash
-# the search logic's self-checking bench, and its reset test on the RTL and on sg13g2 cells
+# search logic bench and reset test
 set -euo pipefail
 
 out=$(realpath -m "${1:-build/logic}")

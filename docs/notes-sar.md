@@ -106,15 +106,17 @@ both are held to the row.
 | first OPEN after release, OPEN length, DONE after release | 46, 12, 127 cycles |
 | run time | 87 s in all with the model of the merge (57 s with the first model) |
 
-Figures of the run of commit 56b6c59; the bench and the RTL reset test gave the same at commit
-279aaaf. The bench on the cell netlist in place of the RTL (run once by hand, not in the
-command) also gave failures = 0.
+Figures of the run of commit cf18b9c, with the model of its merge; commits 279aaaf (RTL
+only) and 56b6c59 gave the same with the first model. The bench on the cell netlist in place of
+the RTL (run once by hand at 56b6c59, not in the command) also gave failures = 0.
 
 Checks of the bench itself, each on a patched copy of the logic (not kept): WAIT = 39 and
 `CMP_HIGH_CLEARS = 0` each gave several hundred failures; the reset test with DONE left out of
 the reset gave `reset_unknowns = 1` on the RTL but 0 on its cells, since Yosys replaces a
 register with no reset and only 1 ever loaded by the constant 1. The planted fault `tests/faults/sar_open_count.patch` (the
-open phase 13 cycles long, every search still on the right code) gave failures = 3300.
+open phase 13 cycles long, every search still on the right code), applied to a copy of commit
+cf18b9c, gave failures = 3300, open_cycles = 13 and DONE after 132 cycles
+(`signoff sim signoff/tislew.toml logic` in the copy).
 
 ## OpenROAD flow
 
