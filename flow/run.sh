@@ -15,9 +15,7 @@ make -C "$FLOW_HOME" DESIGN_CONFIG="$flow/config.mk" PROJECT_FLOW="$flow" WORK_H
 results=$work/results/ihp-sg13g2/tislew_sar/base
 logs=$work/logs/ihp-sg13g2/tislew_sar/base
 
-# detailed route's last count
-violations=$(sed -n 's/.*Number of violations = \([0-9]*\).*/\1/p' "$logs/5_2_route.log" | tail -1)
-[ -n "$violations" ] || { echo "no violation count in $logs/5_2_route.log" >&2; exit 1; }
+violations=$("$flow/route_violations.sh" "$logs/5_2_route.log")
 echo "route_violations = $violations"
 
 # one corner loaded at a time, with the flow's own parasitics
