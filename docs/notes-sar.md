@@ -108,15 +108,17 @@ both are held to the row.
 
 Figures of the run of commit cf18b9c, with the model of its merge; commits 279aaaf (RTL
 only) and 56b6c59 gave the same with the first model. The bench on the cell netlist in place of
-the RTL (run once by hand at 56b6c59, not in the command) also gave failures = 0.
+the RTL (run once by hand with the first model, not in the command) also gave failures = 0.
 
 Checks of the bench itself, each on a patched copy of the logic (not kept): WAIT = 39 and
 `CMP_HIGH_CLEARS = 0` each gave several hundred failures; the reset test with DONE left out of
 the reset gave `reset_unknowns = 1` on the RTL but 0 on its cells, since Yosys replaces a
-register with no reset and only 1 ever loaded by the constant 1. The planted fault `tests/faults/sar_open_count.patch` (the
-open phase 13 cycles long, every search still on the right code), applied to a copy of commit
-cf18b9c, gave failures = 3300, open_cycles = 13 and DONE after 132 cycles
-(`signoff sim signoff/tislew.toml logic` in the copy).
+register with no reset and only 1 ever loaded by the constant 1.
+
+The planted fault `tests/faults/sar_open_count.patch` (the open phase 13 cycles long, every
+search still on the right code), applied to a copy of commit cf18b9c, gave failures = 3300,
+open_cycles = 13 and DONE after 132 cycles (`signoff sim signoff/tislew.toml logic` in the
+copy).
 
 ## OpenROAD flow
 
@@ -124,7 +126,8 @@ cf18b9c, gave failures = 3300, open_cycles = 13 and DONE after 132 cycles
 platform ihp-sg13g2, synthesis through slang) in a work folder of its own (build/flow from
 `make flow`, the run folder under signoff), and then times the routed design with OpenSTA at
 each Liberty corner alone, with the flow's extracted parasitics and a 5% derate (0.95 early,
-1.05 late). The route violations are the detailed router's last count.
+1.05 late). The route violations are the detailed router's last count in its log
+(`flow/route_violations.sh`, tested by `tests/test_flow_route_violations.py`).
 
 | setting | value |
 | --- | --- |
