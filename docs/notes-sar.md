@@ -138,12 +138,12 @@ each Liberty corner alone, with the flow's extracted parasitics and a 5% derate 
 | tracks | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 (`flow/make_tracks.tcl`); layer adjustment 0.3 (`flow/fastroute.tcl`) |
 | CORE_UTILIZATION, PLACE_DENSITY | 25%, 0.60 |
 
-| run (commit 279aaaf, `signoff sim signoff/tislew.toml flow`) | figure |
+| run (commits 279aaaf and 8eb0b08, `signoff sim signoff/tislew.toml flow`) | figure |
 | --- | --- |
 | route violations | 0 |
 | setup slack, slow / fast | 799.174 / 799.652 ns |
 | hold slack, slow / fast | 0.296 / 0.125 ns |
-| run time | about 3 minutes on 2 cores |
+| run time | about 3 minutes on 2 cores; 142 cells before filling |
 
 The setup slack is the 800 ns left of each 1 us cycle after the output budget; the hold
 figures are the flow's repaired register-to-register paths. The flow's `make lvs` is not used.
