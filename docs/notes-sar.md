@@ -143,7 +143,8 @@ each Liberty corner alone, with the flow's extracted parasitics and a 5% derate 
 | route violations | 0 |
 | setup slack, slow / fast | 799.174 / 799.652 ns |
 | hold slack, slow / fast | 0.296 / 0.125 ns |
-| run time | about 3 minutes on 2 cores; 142 cells before filling |
+| cells in the routed netlist, fill aside | 142, of which 27 flip-flops and 21 buffers |
+| run time | about 3 minutes on 2 cores |
 
 The setup slack is the 800 ns left of each 1 us cycle after the output budget; the hold
 figures are the flow's repaired register-to-register paths. The flow's `make lvs` is not used.
