@@ -11,7 +11,8 @@ mkdir -p "$out"
 yosys -q -l "$out/synth.log" -p "read_slang rtl/tislew_sar.sv; synth -top tislew_sar -flatten; \
   dfflibmap -liberty $liberty; abc -liberty $liberty; \
   hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; \
-  write_verilog -noattr $out/tislew_sar_cells.v"
+  write_verilog -noattr $out/tislew_sar_cells.v" > /dev/null \
+  || { tail -20 "$out/synth.log" >&2; exit 1; }
 
 iverilog -g2012 -Wall -s tislew_sar_tb -o "$out/bench.vvp" \
   rtl/tislew_sar.sv model/tislew_model.sv $bench/tislew_sar_monitor.sv $bench/tislew_sar_tb.sv
