@@ -138,3 +138,33 @@ layout-rules: layout
 
 layout-png: layout
 	python3 scripts/layout_png.py $(CORE_GDS) docs/layout_core.png 800 733
+
+# real-number model
+# The sweeps take the model's parameters from one model bench run at tt (model-fit); model-trim
+# also takes the spread of the untrimmed offset from the trim bench's 10 samples at tt. Results
+# are recorded in doc/model.md.
+MODEL_FIT     := build/model-fit
+MODEL_PARAMS  := $(MODEL_FIT)/spec/model/tt/model_parameters.json
+TRIM_SAMPLES  := build/model-trim-samples
+
+.PHONY: model-fit model-pattern model-load model-trim model-test
+model-fit:
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL_FIT)
+
+$(MODEL_PARAMS):
+	$(MAKE) model-fit
+
+model-pattern: $(MODEL_PARAMS)
+	python3 model/sweeps.py pattern $(MODEL_PARAMS) build/model-pattern
+
+model-load: $(MODEL_PARAMS)
+	python3 model/sweeps.py load $(MODEL_PARAMS) build/model-load
+
+$(TRIM_SAMPLES)/spec/trim: | sar-step
+	signoff sim $(CONFIG) trim --corner tt --samples 10 -j 2 --out $(TRIM_SAMPLES)
+
+model-trim: $(MODEL_PARAMS) $(TRIM_SAMPLES)/spec/trim
+	python3 model/sweeps.py trim $(MODEL_PARAMS) build/model-trim --samples $(TRIM_SAMPLES)/spec/trim
+
+model-test:
+	python3 -m pytest -q tests/test_model_bench.py
