@@ -11,6 +11,7 @@ help:
 	@echo "make channel-plot            the channel at typical, with docs/channel_tt.png"
 	@echo "make sar | sar-lint | sar-block   the search logic: build for d_cosim, lint, block bench"
 	@echo "make sweep-drift | sweep-trim   trim DAC sweeps outside CI, recorded in doc/sweeps.md"
+	@echo "make model-fit | model-pattern | model-load | model-trim   the real-number model's sweeps (doc/model.md)"
 	@echo "make test                    what CI runs: unit tests, then signoff run, then the pending list"
 
 test: sar sar-step pytest layout-rules pending signoff bench-times

@@ -111,8 +111,8 @@ def trim(parameters, folder, samples_folder):
     with open(top, "w") as handle:
         handle.write(TRIM_TOP_HEAD)
         for k, offset in enumerate(draws):
-            handle.write(TRIM_INSTANCE.format(k=k, offset=offset, lsb=parameters["LSB_MV"],
-                                              vdd=parameters["VDD"], step=TRIM_STEP_NS))
+            handle.write(TRIM_INSTANCE.format(k=k, offset=float(offset), lsb=float(parameters["LSB_MV"]),
+                                              vdd=float(parameters["VDD"]), step=TRIM_STEP_NS))
         handle.write("endmodule\n")
     binary = folder / "trim.vvp"
     sources = [ROOT / "rtl/tislew_sar.sv", ROOT / "model/tislew_model.sv", top]
@@ -124,7 +124,9 @@ def trim(parameters, folder, samples_folder):
     found = [tuple(map(float, line.split()[1:])) for line in ran.stdout.splitlines() if line.startswith("draw ")]
     if ran.returncode != 0 or len(found) != DRAWS:
         raise bench.BenchError(f"vvp: {len(found)} of {DRAWS} searches ended")
-    found = np.array(found)
+    found = np.array(sorted(found))
+    if not np.array_equal(found[:, 0], np.arange(DRAWS)):
+        raise bench.BenchError("a search reported twice or not at all")
     codes, residual = found[:, 1], found[:, 2]
     in_range = np.abs(draws - parameters["OFFSET_MV"]) < 15 * parameters["LSB_MV"]
     (folder / "trim_draws.txt").write_text("untrimmed_mv code residual_mv\n" + "".join(

@@ -121,3 +121,24 @@ def test_pattern_walk_takes_every_step_once():
     walk = sweeps.euler_circuit(16)
     steps = list(zip(walk[:-1], walk[1:]))
     assert len(steps) == 240 and len(set(steps)) == 240 and all(i != j for i, j in steps)
+
+
+def test_trim_sigma_needs_samples(tmp_path):
+    for k, offset in enumerate([-2.0, 1.0, 3.0]):
+        (tmp_path / f"s{k}").mkdir()
+        (tmp_path / f"s{k}" / "run.log").write_text(f"offset_untrimmed_signed_mv = {offset}\n")
+    with pytest.raises(bench.BenchError):
+        sweeps.trim_sigma(tmp_path)
+
+
+def test_trim_rounds_every_draw(tmp_path, monkeypatch):
+    samples = tmp_path / "samples"
+    for k, offset in enumerate([-3.0, 2.0, 0.5, -1.0, 4.0, -5.0]):
+        (samples / f"s{k}").mkdir(parents=True)
+        (samples / f"s{k}" / "run.log").write_text(f"offset_untrimmed_signed_mv = {offset}\n")
+    monkeypatch.setattr(sweeps, "DRAWS", 6)
+    parameters = {"VDD": 3.3, "LSB_MV": 1.2, "OFFSET_MV": 0.0}
+    sweeps.trim(parameters, tmp_path, samples)
+    draws = np.loadtxt(tmp_path / "trim_draws.txt", skiprows=1)
+    assert np.allclose(draws[:, 0] + (draws[:, 1] - 16) * 1.2, draws[:, 2], atol=1e-3)
+    assert np.all(np.abs(draws[:, 2]) <= 0.6 + 1e-3)

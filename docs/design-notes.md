@@ -334,3 +334,31 @@ boosted tails (design review P2). Figures: commits 08edc7e (boost) and ae985b5 (
   0.08-0.09 uA on 0.3 -> 0.8 V at ff_hot and ff_hot_lo. Suspected cause, not simulated apart:
   in a boosted step the pair that steers to one fold node takes more than that node's source
   (static plus 1.2 times the line) can give.
+
+## Real-number model
+
+Figures from the model bench (`signoff sim signoff/tislew.toml model --corner C`), extracted
+core, on the working tree of commit 4282145 unless named; detail in doc/model.md.
+
+- **The model ran with its default parameters.** First runs of the model's drive bench from
+  `model/bench.py`: the fitted values reached iverilog's `-P` as `np.float64(9.6)` (the repr of
+  a NumPy 2 scalar), which iverilog does not take as a number, and the model kept its defaults
+  with no error. Fix: the values are converted to float before they are written, and the bench
+  fails on any message from iverilog; a test passes a misspelt parameter and expects the
+  failure.
+- **A settling constant fitted to the whole near-end waveform cost 3 points of agreement.**
+  tt, the step data of the model bench's run, with the fitted boost: the constant chosen by
+  least squares on the near end over 20 us from the rising step, or over the first 1 us after each step,
+  is 0.142 us, where the near end closes its last 100 mV at about 0.02 us; settle_err_pct is
+  then 13.8% (rising). Cause: the transistors' near end leaves about 50 ns after the step and
+  later carries the line's current with a slow tail of its own, and a first-order constant
+  fitted across both slows the end of the slew. Fix: the constant is the gap over the rate
+  while the rising step closes its last 100 mV to 10 mV (0.018 us at tt): 10.4% at tt.
+- **The first-order model settles late at every corner (met, small margin at ss_cold).**
+  settle_err_pct 10.4% at tt, 14.3% at ss_cold, 8.4% at ff_hot (limit 15%), the model always
+  the later. Cause: the transistors' near end overshoots its target after the slew and so
+  drives the far end on faster; the same line fed with the transistors' near end clipped at
+  the target settles 16% and 14% later at tt (2.56 and 2.64 us against 2.21 and 2.32 us). An
+  output resistance between the model's follower and the line, tried in a scratch Python copy
+  of the equations at tt (200 Ohm to 2 kOhm), brought the near end closer but moved the far-end
+  settling by 3% at best and was not adopted.
