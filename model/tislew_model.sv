@@ -42,6 +42,7 @@ module tislew_model #(
 
   real line[SECTIONS];
   real offset, target, gap, slew, rate, current;
+  logic searching, comparing;
 
   function automatic real clip(input real x, input real low, input real high);
     return (x < low) ? low : ((x > high) ? high : x);
@@ -57,20 +58,25 @@ module tislew_model #(
     for (int k = 0; k < SECTIONS; k++) line[k] = VMID;
     vfar = VMID;
     iq = IQ_UA;
+    cmp = 1'b0;
   end
 
   always #(STEP_NS) begin
+    // an unknown mode line counts as low, so that an X before reset cannot poison the reals
+    searching = (srch === 1'b1);
+    comparing = searching && (open === 1'b1);
+
     // offset against code; the search element takes half an LSB off, so the search rounds
-    offset = 1e-3 * (OFFSET_MV + (code - BALANCE) * LSB_MV - (srch ? LSB_MV / 2.0 : 0.0));
+    offset = 1e-3 * (OFFSET_MV + (code - BALANCE) * LSB_MV - (searching ? LSB_MV / 2.0 : 0.0));
 
     // follower: first-order settling under a slew limit that the boost raises with the gap
-    if (srch && open) begin
+    if (comparing) begin
       rate = clip(OPEN_RATE * 1e3 * offset, -SLEW_FALL, SLEW_RISE);
     end else begin
-      target = (srch ? VMID : vin) + offset;
+      target = (searching ? VMID : vin) + offset;
       gap = target - vnear;
       slew = (gap > 0.0) ? SLEW_RISE : SLEW_FALL;
-      if (!srch) slew += boost(gap);
+      if (!searching) slew += boost(gap);
       rate = clip(gap / TAU_US, -slew, slew);
     end
     vnear = clip(vnear + rate * DT_US, 0.0, VDD);
@@ -85,7 +91,7 @@ module tislew_model #(
     end
     vfar = line[SECTIONS-1];
 
-    cmp = srch && (vnear > VMID);
+    cmp = searching && (vnear > VMID);
   end
 
 endmodule
