@@ -106,7 +106,7 @@ both are held to the row.
 | first OPEN after release, OPEN length, DONE after release | 46, 12, 127 cycles |
 | run time | 87 s in all with the model of the merge (57 s with the first model) |
 
-Figures of the runs of commits cf18b9c and 9b774e6, with the model of the merge; 279aaaf (RTL
+Figures of the runs of commits cf18b9c, 9b774e6 and cc2b1b2, with the models of those merges; 279aaaf (RTL
 only) and 56b6c59 gave the same with the first model. The bench on the cell netlist in place of
 the RTL (run once by hand with the first model, not in the command) also gave failures = 0.
 
