@@ -106,9 +106,10 @@ both are held to the row.
 | first OPEN after release, OPEN length, DONE after release | 46, 12, 127 cycles |
 | run time | 87 s in all with the model of the merge (57 s with the first model) |
 
-Figures of the runs of commits cf18b9c, 9b774e6 and cc2b1b2, with the models of those merges; 279aaaf (RTL
-only) and 56b6c59 gave the same with the first model. The bench on the cell netlist in place of
-the RTL (run once by hand with the first model, not in the command) also gave failures = 0.
+Figures of the runs of commits cf18b9c, 9b774e6 and cc2b1b2, with the models of those
+merges; 279aaaf (RTL only) and 56b6c59 gave the same with the first model. The bench on the
+cell netlist in place of the RTL (run once by hand with the first model, not in the command)
+also gave failures = 0.
 
 Checks of the bench itself, each on a patched copy of the logic (not kept): WAIT = 39 and
 `CMP_HIGH_CLEARS = 0` each gave several hundred failures; the reset test with DONE left out of
@@ -116,7 +117,7 @@ the reset gave `reset_unknowns = 1` on the RTL but 0 on its cells, since Yosys r
 register with no reset and only 1 ever loaded by the constant 1.
 
 The planted fault `tests/faults/sar_open_count.patch` (the open phase 13 cycles long, every
-search still on the right code), applied to a copy of commit cf18b9c, gave failures = 3300,
+search still on the right code), applied to copies of commits cf18b9c and ab11a3f, gave failures = 3300,
 open_cycles = 13 and DONE after 132 cycles (`signoff sim signoff/tislew.toml logic` in the
 copy).
 
