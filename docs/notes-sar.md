@@ -117,9 +117,9 @@ the reset gave `reset_unknowns = 1` on the RTL but 0 on its cells, since Yosys r
 register with no reset and only 1 ever loaded by the constant 1.
 
 The planted fault `tests/faults/sar_open_count.patch` (the open phase 13 cycles long, every
-search still on the right code), applied to copies of commits cf18b9c and ab11a3f, gave failures = 3300,
-open_cycles = 13 and DONE after 132 cycles (`signoff sim signoff/tislew.toml logic` in the
-copy).
+search still on the right code), applied to copies of commits cf18b9c and ab11a3f, gave
+failures = 3300, open_cycles = 13 and DONE after 132 cycles (`signoff sim
+signoff/tislew.toml logic` in each copy).
 
 ## OpenROAD flow
 
