@@ -8,8 +8,8 @@ module tislew_sar #(
     parameter bit          CMP_HIGH_CLEARS = 1'b1
 ) (
     input  logic       clk,
-    input  logic       rst_n,
-    input  logic       cmp,
+    input  logic       rst_n,   // asynchronous
+    input  logic       cmp,     // OUT > VMID, asynchronous
     output logic [4:0] trim,
     output logic       srch,
     output logic       open,
