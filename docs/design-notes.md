@@ -153,10 +153,11 @@ Detail and per-corner tables: notes-dac.md.
 - Search logic: an Icarus d_cosim instance runs once per ngspice process, so a search cannot be
   repeated with alterparam and reset. The benches run everything in one transient.
 - Logic bench (Icarus, around the model): the first run did not finish in 10 minutes (103
-  copies of the model at 1 ns steps); the model now runs at 10 ns in the bench, 57 s (87 s with the later model). Its
-  monitor first counted the edge after the release as edge 0 and failed the unchanged logic
-  1739 times; it counts from 1. The flow script first printed every slack as 0.000 ns, since
-  OpenSTA's worst_slack_cmd returns seconds; it prints ns through sta::format_time.
+  copies of the model at 1 ns steps); the model now runs at 10 ns in the bench, 57 s (87 s
+  with the later model). Its monitor first counted the edge after the release as edge 0 and
+  failed the unchanged logic 1739 times; it counts from 1. The flow script first printed every
+  slack as 0.000 ns, since OpenSTA's worst_slack_cmd returns seconds; it prints ns through
+  sta::format_time.
 
 ## Boost, second stage (schematic)
 
