@@ -106,7 +106,7 @@ both are held to the row.
 | first OPEN after release, OPEN length, DONE after release | 46, 12, 127 cycles |
 | run time | 87 s in all with the model of the merge (57 s with the first model) |
 
-Figures of the runs of commits cf18b9c, 9b774e6 and cc2b1b2, with the models of those
+Figures of the runs of commits cf18b9c, 9b774e6, cc2b1b2 and 5b22a57, with the models of those
 merges; 279aaaf (RTL only) and 56b6c59 gave the same with the first model. The bench on the
 cell netlist in place of the RTL (run once by hand with the first model, not in the command)
 also gave failures = 0.
@@ -139,7 +139,7 @@ each Liberty corner alone, with the flow's extracted parasitics and a 5% derate 
 | tracks | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 (`flow/make_tracks.tcl`); layer adjustment 0.3 (`flow/fastroute.tcl`) |
 | CORE_UTILIZATION, PLACE_DENSITY | 25%, 0.60 |
 
-| run (commits 279aaaf and 8eb0b08, `signoff sim signoff/tislew.toml flow`) | figure |
+| run (commits 279aaaf, 8eb0b08 and 5b22a57, `signoff sim signoff/tislew.toml flow`) | figure |
 | --- | --- |
 | route violations | 0 |
 | setup slack, slow / fast | 799.174 / 799.652 ns |
