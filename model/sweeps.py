@@ -95,7 +95,7 @@ def load(parameters, folder):
 
 def trim_sigma(samples_folder):
     offsets = []
-    for log in sorted(Path(samples_folder).glob("**/run.log")):
+    for log in sorted(Path(samples_folder).glob("*sample_*/run.log")):
         match = re.search(r"^offset_untrimmed_signed_mv\s*=\s*(\S+)", log.read_text(), re.M)
         if match:
             offsets.append(float(match.group(1)))

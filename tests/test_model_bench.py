@@ -125,8 +125,8 @@ def test_pattern_walk_takes_every_step_once():
 
 def test_trim_sigma_needs_samples(tmp_path):
     for k, offset in enumerate([-2.0, 1.0, 3.0]):
-        (tmp_path / f"s{k}").mkdir()
-        (tmp_path / f"s{k}" / "run.log").write_text(f"offset_untrimmed_signed_mv = {offset}\n")
+        (tmp_path / f"tt_sample_{k}").mkdir()
+        (tmp_path / f"tt_sample_{k}" / "run.log").write_text(f"offset_untrimmed_signed_mv = {offset}\n")
     with pytest.raises(bench.BenchError):
         sweeps.trim_sigma(tmp_path)
 
@@ -134,8 +134,8 @@ def test_trim_sigma_needs_samples(tmp_path):
 def test_trim_rounds_every_draw(tmp_path, monkeypatch):
     samples = tmp_path / "samples"
     for k, offset in enumerate([-3.0, 2.0, 0.5, -1.0, 4.0, -5.0]):
-        (samples / f"s{k}").mkdir(parents=True)
-        (samples / f"s{k}" / "run.log").write_text(f"offset_untrimmed_signed_mv = {offset}\n")
+        (samples / f"tt_sample_{k}").mkdir(parents=True)
+        (samples / f"tt_sample_{k}" / "run.log").write_text(f"offset_untrimmed_signed_mv = {offset}\n")
     monkeypatch.setattr(sweeps, "DRAWS", 6)
     parameters = {"VDD": 3.3, "LSB_MV": 1.2, "OFFSET_MV": 0.0}
     sweeps.trim(parameters, tmp_path, samples)
