@@ -9,8 +9,10 @@ help:
 	@echo "make sim BENCH=x CORNER=y    one sign-off bench at one corner (signoff sim)"
 	@echo "make block BENCH=x CORNER=y  one design-time block bench (benches/blocks.toml)"
 	@echo "make sar | sar-lint | sar-block   the search logic: build for d_cosim, lint, block bench"
+	@echo "make logic | flow            the logic's bench and reset test; the stock OpenROAD flow"
 	@echo "make sweep-drift | sweep-trim   trim DAC sweeps outside CI, recorded in doc/sweeps.md"
 	@echo "make datasheet-plots | datasheet-table   the datasheet's curves and results table"
+	@echo "make model-fit | model-pattern | model-load | model-trim   the real-number model's sweeps (doc/model.md)"
 	@echo "make test                    what CI runs: unit tests, then signoff run, then the pending list"
 
 test: sar sar-step pytest layout-rules pending signoff bench-times
@@ -58,7 +60,15 @@ $(SAR_VVP): $(SAR_RTL)
 sar-lint:
 	verilator --lint-only -Wall $(SAR_RTL)
 
-# five searches, targets 0 31 16 15 5
+# the logic bench and reset test (Icarus), and the stock OpenROAD flow, as the sign-off runs them
+.PHONY: logic flow
+logic:
+	benches/logic/run.sh build/logic
+
+flow:
+	flow/run.sh build/flow
+
+# block bench of the harness (five searches, targets 0 31 16 15 5)
 sar-block: sar
 	signoff sim $(BLOCKS) sar --corner $(CORNER)
 
@@ -136,3 +146,33 @@ layout-rules: layout
 
 layout-png: layout
 	python3 scripts/layout_png.py $(CORE_GDS) doc/layout_core.png 800 733
+
+# real-number model
+# The sweeps take the model's parameters from one model bench run at tt (model-fit); model-trim
+# also takes the spread of the untrimmed offset from the trim bench's 10 samples at tt. Results
+# are recorded in doc/model.md.
+MODEL_FIT     := build/model-fit
+MODEL_PARAMS  := $(MODEL_FIT)/spec/model/tt/model_parameters.json
+TRIM_SAMPLES  := build/model-trim-samples
+
+.PHONY: model-fit model-pattern model-load model-trim model-test
+model-fit:
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL_FIT)
+
+$(MODEL_PARAMS):
+	$(MAKE) model-fit
+
+model-pattern: $(MODEL_PARAMS)
+	python3 model/sweeps.py pattern $(MODEL_PARAMS) build/model-pattern
+
+model-load: $(MODEL_PARAMS)
+	python3 model/sweeps.py load $(MODEL_PARAMS) build/model-load
+
+$(TRIM_SAMPLES)/spec/trim: | sar-step
+	signoff sim $(CONFIG) trim --corner tt --samples 10 -j 2 --out $(TRIM_SAMPLES)
+
+model-trim: $(MODEL_PARAMS) $(TRIM_SAMPLES)/spec/trim
+	python3 model/sweeps.py trim $(MODEL_PARAMS) build/model-trim --samples $(TRIM_SAMPLES)/spec/trim
+
+model-test:
+	python3 -m pytest -q tests/test_model_bench.py

@@ -345,8 +345,6 @@ path at a link to the .vvp in the run folder. The .vvp must be built before any 
 
 - `make sar-lint` (verilator --lint-only -Wall): clean. `make sar`: clean (iverilog -Wall).
 - Yosys `read_slang; synth`: 27 flip-flops with asynchronous reset, no latches.
-- Icarus test bench (scratch, not in the repository): all 32 targets with CMP = (code >
-  target): every search ends on the target; reset state checked before each search.
 - Block bench `signoff sim benches/blocks.toml sar` (`make sar-block`), five searches in one
   transient (targets 0, 31, 16, 15, 5), at tt and ss_cold (VDDL 1.08 V): code = target,
   done = 1, reset_ok = 1, open_us = 12, t_done_us = 126.7, failures = 0 at both. About 1.5
@@ -354,6 +352,92 @@ path at a link to the .vvp in the run folder. The .vvp must be built before any 
 - The same bench with the logic compiled at the wrong polarity: failures = 5 (the bench
   catches it).
 - Not run: ff_hot and the crossings; the channel with the real amplifier and down-shifter.
+
+### Testbench around the model (logic bench)
+
+`benches/logic/tislew_sar_tb.sv` runs many copies of the logic side by side in one Icarus run,
+each closing its loop through `model/tislew_model.sv` (CMP from the model, code, SRCH and OPEN
+into it), and counts every failed check in `failures`. `benches/logic/run.sh` compiles and runs
+it with the reset test; it exits non-zero when a compile fails or a run ends without its
+summary line, and prints the figures.
+
+| lanes | model offset before trim | checks |
+| --- | --- | --- |
+| 32 | (16 - k) LSB, k = 0 to 31 | ends on code k |
+| 62 | each rounding edge between codes j - 1 and j, 0.1 LSB to either side | ends on the code with the smaller residual |
+| 2 | +25 mV and -25 mV, beyond the range | ends on code 0 and 31 |
+| 6 | -8.76 mV (code 23) | rst_n pulled low for 1.7 us in the synchroniser, the wait, a follower cycle, an open cycle, a resolve cycle, or after DONE; the search then runs again in full |
+| 1 | none: CMP from a 16-bit LFSR, changing between edges | every decision follows the sampled CMP; the code is held after DONE while CMP keeps changing |
+
+Every lane has a monitor (`tislew_sar_monitor.sv`) that predicts the outputs at each falling
+clock edge from the plan's sequence and the CMP sampled at the end of each open phase: 2 cycles
+of synchroniser and 40 of wait, then for each bit 4 follower cycles with the bit under trial
+set, 12 with OPEN = 1, 1 resolve cycle, and DONE after 127 cycles with SRCH = 0 and the code
+held. It also checks the reset state (SRCH = 1, OPEN = 0, DONE = 0, code 16) 1 ns after rst_n
+falls and at every cycle in reset, OPEN never without SRCH, and the number of searches that each
+lane completes. At the end each sweep lane's code is compared with the code of smallest
+residual, computed from the offset, the trimmed model output must lie within half an LSB of
+its input, and the 96 sweep lanes together must end on every code from 0 to 31. The model runs
+at 1.2 mV an LSB, balance code 16, 10 ns steps.
+
+The reset test (`tislew_sar_reset_tb.sv`) starts the logic with its clock, reset and CMP
+unknown, pulls rst_n low with the clock stopped, then runs the clock in reset with CMP still
+unknown, releases rst_n and drives CMP from an LFSR for 200 us. From 1 ns after rst_n falls it
+marks every output bit that is ever X or Z and prints their number as `reset_unknowns`. It runs
+twice: on the RTL, and on a netlist of sg13g2_stdcell cells that Yosys maps from the RTL with
+the typical Liberty, simulated with the kit's cell models. Each run prints its own line, and
+both are held to the row.
+
+| run (`signoff sim signoff/tislew.toml logic`, commit in the table's note) | figure |
+| --- | --- |
+| failures (logic_bench) | 0 |
+| reset_unknowns (logic_reset), RTL and cells | 0 and 0 |
+| first OPEN after release, OPEN length, DONE after release | 46, 12, 127 cycles |
+| run time | 87 s in all with the model of the merge (57 s with the first model) |
+
+Figures of the runs of commits cf18b9c, 9b774e6, cc2b1b2 and 5b22a57, with the models of those
+merges; 279aaaf (RTL only) and 56b6c59 gave the same with the first model. The bench on the
+cell netlist in place of the RTL (run once by hand with the first model, not in the command)
+also gave failures = 0.
+
+Checks of the bench itself, each on a patched copy of the logic (not kept): WAIT = 39 and
+`CMP_HIGH_CLEARS = 0` each gave several hundred failures; the reset test with DONE left out of
+the reset gave `reset_unknowns = 1` on the RTL but 0 on its cells, since Yosys replaces a
+register with no reset and only 1 ever loaded by the constant 1.
+
+The planted fault `tests/faults/sar_open_count.patch` (the open phase 13 cycles long, every
+search still on the right code), applied to copies of commits cf18b9c and ab11a3f, gave
+failures = 3300, open_cycles = 13 and DONE after 132 cycles (`signoff sim
+signoff/tislew.toml logic` in each copy).
+
+### OpenROAD flow
+
+`flow/run.sh` takes `rtl/tislew_sar.sv` through the kit's stock OpenROAD flow ($FLOW_HOME,
+platform ihp-sg13g2, synthesis through slang) in a work folder of its own (build/flow from
+`make flow`, the run folder under signoff), and then times the routed design with OpenSTA at
+each Liberty corner alone, with the flow's extracted parasitics and a 5% derate (0.95 early,
+1.05 late). The route violations are the detailed router's last count in its log
+(`flow/route_violations.sh`, tested by `tests/test_flow_route_violations.py`).
+
+| setting | value |
+| --- | --- |
+| clock | 1 MHz (`flow/constraint.sdc`); inputs driven by sg13g2_buf_1, 200 ns input and output budgets, 5 fF on each output |
+| CORNERS | slow (1.08 V, 125 C) and fast (1.32 V, -40 C), both repaired by the flow |
+| HOLD_SLACK_MARGIN | 0.1 ns |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um |
+| tracks | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 (`flow/make_tracks.tcl`); layer adjustment 0.3 (`flow/fastroute.tcl`) |
+| CORE_UTILIZATION, PLACE_DENSITY | 25%, 0.60 |
+
+| run (commits 279aaaf, 8eb0b08 and 5b22a57, `signoff sim signoff/tislew.toml flow`) | figure |
+| --- | --- |
+| route violations | 0 |
+| setup slack, slow / fast | 799.174 / 799.652 ns |
+| hold slack, slow / fast | 0.296 / 0.125 ns |
+| cells in the routed netlist, fill aside | 142, of which 27 flip-flops and 21 buffers |
+| run time | about 3 minutes on 2 cores |
+
+The setup slack is the 800 ns left of each 1 us cycle after the output budget; the hold
+figures are the flow's repaired register-to-register paths. The flow's `make lvs` is not used.
 
 ### Design failures
 
@@ -608,6 +692,12 @@ Detail and per-corner tables: the section on the trim DAC above.
   the preamp. Fix: 1u/2u, 1.5-2.0 mV.
 - Search logic: an Icarus d_cosim instance runs once per ngspice process, so a search cannot be
   repeated with alterparam and reset. The benches run everything in one transient.
+- Logic bench (Icarus, around the model): the first run did not finish in 10 minutes (103
+  copies of the model at 1 ns steps); the model now runs at 10 ns in the bench, 57 s (87 s
+  with the later model). Its monitor first counted the edge after the release as edge 0 and
+  failed the unchanged logic 1739 times; it counts from 1. The flow script first printed every
+  slack as 0.000 ns, since OpenSTA's worst_slack_cmd returns seconds; it prints ns through
+  sta::format_time.
 
 ## Boost, second stage (schematic)
 
@@ -807,3 +897,31 @@ boosted tails (design review P2). Figures: commits 08edc7e (boost) and ae985b5 (
 - **dc_error has no figure in the run of 7418f43.** At tt the dc bench's operating point failed
   with "timestep too small" and signoff voided the run, so the row reads "not measured"; the
   logs at ss_cold and ff_hot print figures within the limit. The cause was not looked into here.
+
+## Real-number model
+
+Figures from the model bench (`signoff sim signoff/tislew.toml model --corner C`), extracted
+core, on the working tree of commit 4282145 unless named; detail in doc/model.md.
+
+- **The model ran with its default parameters.** First runs of the model's drive bench from
+  `model/bench.py`: the fitted values reached iverilog's `-P` as `np.float64(9.6)` (the repr of
+  a NumPy 2 scalar), which iverilog does not take as a number, and the model kept its defaults
+  with no error. Fix: the values are converted to float before they are written, and the bench
+  fails on any message from iverilog; a test passes a misspelt parameter and expects the
+  failure.
+- **A settling constant fitted to the whole near-end waveform cost 3 points of agreement.**
+  tt, the step data of the model bench's run, with the fitted boost: the constant chosen by
+  least squares on the near end over 20 us from the rising step, or over the first 1 us after each step,
+  is 0.142 us, where the near end closes its last 100 mV at about 0.02 us; settle_err_pct is
+  then 13.8% (rising). Cause: the transistors' near end leaves about 50 ns after the step and
+  later carries the line's current with a slow tail of its own, and a first-order constant
+  fitted across both slows the end of the slew. Fix: the constant is the gap over the rate
+  while the rising step closes its last 100 mV to 10 mV (0.018 us at tt): 10.4% at tt.
+- **The first-order model settles late at every corner (met, small margin at ss_cold).**
+  settle_err_pct 10.4% at tt, 14.3% at ss_cold, 8.4% at ff_hot (limit 15%), the model always
+  the later. Cause: the transistors' near end overshoots its target after the slew and so
+  drives the far end on faster; the same line fed with the transistors' near end clipped at
+  the target settles 16% and 14% later at tt (2.56 and 2.64 us against 2.21 and 2.32 us). An
+  output resistance between the model's follower and the line, tried in a scratch Python copy
+  of the equations at tt (200 Ohm to 2 kOhm), brought the near end closer but moved the far-end
+  settling by 3% at best and was not adopted.
