@@ -752,6 +752,16 @@ Detail and per-corner tables: the section on the trim DAC above.
   the base amplifier overshoots 18 mV rising and 1.6 mV falling, so the overshoot is the boost
   loop's (design review P1): the boost fades only as the gap falls through its 0.3 V
   threshold, behind the detectors' slow followers. Kept: (1), for the binding slew rows.
+- **Fourth attempt on the overshoot, not kept.** step10p and ramp, schematic, on the circuits
+  of commit 7aa96a4: the detectors' follower and fold sources four times larger (XRNI 9.6u,
+  XRNK 1.6u, XFPI 3.2u, XFPK 4.8u), sensing devices as in (1). Overshoot 8.3 / 20.1 mV at tt,
+  5.2 / 0.8 mV at ss_cold, 16.1 / 1.8 mV at ff_hot (rise / fall), but still 3 swings at tt and
+  ff_hot; the ramp ripple fell on 1 us and 2 us ramps (129-187 mV, 22-53 mV) and rose on 0.5 us
+  ramps (227-308 mV), where the boost line drops by half in mid-ramp with a 0.6 V gap; and the
+  simulations ran 2 to 3 times longer (step10p 150 s against 70 s, the channel over 20 minutes
+  against 7), which points to a fast internal mode of the faster followers. Cause of the
+  overshoot, read on the 1 us ramp at tt: the boost lines stay up about 150 ns after the gap has
+  closed, the lag of the folded flipped followers' gate node D, slewed by 0.1 uA.
 
 
 ## Drawn core (layout/tislew_core.py)
