@@ -120,6 +120,9 @@ parameter of rtl/tislew_sar.sv (WAIT, FOLLOW, OPEN_CYC).
 The search takes 2 + 40 + 5 x (4 + 12 + 1) = 127 cycles, 127 us at the specified clock. A reset gives
 SRCH = 1, OPEN = 0, code 16 and DONE = 0.
 
+After DONE the clock may run on or stop: flip-flops hold the code and DONE. The trim bench keeps
+it running while it reads the offsets; the channel bench stops it after the search.
+
 Reset rule: rst_n must stay low until both VDD and VDDL are within their ranges, and the clock
 must not run above VDDL while VDDL is still rising. The 40 waiting cycles then cover the bias,
 which settles soon after the end of the supply ramp (row bias_settle). The benches ramp both
