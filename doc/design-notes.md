@@ -762,6 +762,12 @@ Detail and per-corner tables: the section on the trim DAC above.
   against 7), which points to a fast internal mode of the faster followers. Cause of the
   overshoot, read on the 1 us ramp at tt: the boost lines stay up about 150 ns after the gap has
   closed, the lag of the folded flipped followers' gate node D, slewed by 0.1 uA.
+- **Single changes to the detectors, none kept.** step10p at tt, schematic, circuits of commit
+  7aa96a4 (91.3 / 93.4 mV and 3 swings unchanged): dead zone doubled (XBRT, XBFT 6u) 90.2 /
+  93.7 mV; sense resistors 1.5 times longer 90.8 / 103 mV; fold cascodes XRNC, XFPC a fifth as
+  wide 84.2 / 93.1 mV; followers XRNF, XFPF a quarter as wide 65.8 / 61.9 mV; that with the
+  follower and fold sources doubled 96.5 / 57.4 mV, 2 swings. Only the faster followers of the
+  fourth attempt reach the budget.
 
 
 ## Drawn core (layout/tislew_core.py)
