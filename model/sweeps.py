@@ -86,11 +86,17 @@ def load(parameters, folder):
             trace = bench.run_model(run, stimulus, folder, "load", sample_ns=2.0)
             rise, fall = np.abs(errors_after_steps(trace, stimulus))
             t, _, _, vfar = trace
-            settle = [bench.settling_time(t, vfar, (start + k * 10e3) * 1e-9, (start + (k + 1) * 10e3) * 1e-9)
-                      for k in (0, 1)]
+            settle = [settled_us(t, vfar, (start + k * 10e3) * 1e-9, (start + (k + 1) * 10e3) * 1e-9) for k in (0, 1)]
             lines.append(f"{resistance / 1e3:g} | {capacitance * 1e12:g} | {rise * 1e3:.4f} | {fall * 1e3:.4f} | "
-                         f"{settle[0] * 1e6:.3f} | {settle[1] * 1e6:.3f}")
+                         f"{settle[0]} | {settle[1]}")
     return lines
+
+
+def settled_us(t, v, t_step, t_end):
+    try:
+        return f"{bench.settling_time(t, v, t_step, t_end) * 1e6:.3f}"
+    except bench.BenchError:
+        return f"over {(t_end - t_step) * 1e6 - 0.5:g}"
 
 
 def trim_sigma(samples_folder):

@@ -95,8 +95,9 @@ other blocks schematic, no mismatch.
 RESULTS
 
 The model settles later than the transistors at every corner. After the slew the transistors'
-near end overshoots the target by 30 to 50 mV for about a microsecond, which pushes the far
-end onward; the first-order model does not overshoot. Fed to the same line with its
+near end overshoots the target by 46 to 48 mV on the rising step and 15 to 54 mV on the falling
+one, for about a microsecond, which pushes the far end onward; the first-order model does not
+overshoot. Fed to the same line with its
 overshoot clipped at the target, the transistors' near end at tt settles the far end in
 2.56 us rising and 2.64 us falling, against 2.21 and 2.32 us as simulated.
 
