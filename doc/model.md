@@ -41,7 +41,8 @@ The boost term is dropped in search, where the channel turns its boost off. In t
 (srch and open) the near end runs away from where it stands at OPEN_RATE times the offset, in
 the offset's direction, clipped at the rails, and cmp is vnear > VMID. The near end drives five
 RC sections of LINE_R / 5 and LINE_C / 5, integrated in substeps of at most a quarter of one
-section's RC. iq is IQ_UA.
+section's RC. iq is IQ_UA. An unknown srch or open counts as low, so that the reals stay
+defined before the search logic's reset.
 
 ## Parameters
 
@@ -57,7 +58,7 @@ section's RC. iq is IQ_UA.
 | LSB_MV | mV | 1.2 | half the offset difference of codes 17 and 15 |
 | OFFSET_MV | mV | 0 | offset at code 16 (no mismatch in the bench) |
 | IQ_UA | uA | 22 | supply current of the idle channel at code 16 |
-| OPEN_RATE | V/us per mV | 0.015 | not fitted: the plan's open-loop estimate; only its sign acts on cmp |
+| OPEN_RATE | V/us per mV | 0.015 | not fitted: an estimate of gm / Cc of the open loop; only the sign of the offset acts on cmp |
 | LINE_R, LINE_C | Ohm, F | 5 kOhm, 150 pF | the line |
 | STEP_NS | ns | 1 | time step |
 
@@ -89,10 +90,28 @@ Icarus warns, and when a step does not settle. It takes about 4 minutes of one c
 
 ## Results
 
-Runs of `signoff sim signoff/tislew.toml model --corner C` on commit COMMIT, extracted core,
-other blocks schematic, no mismatch.
+Runs of `signoff sim signoff/tislew.toml model --corner C` on commit 650731d, extracted core,
+other blocks schematic, no mismatch (tt is `make model-fit`, into build/model-fit). Settling
+times are of the far end, to within 5 mV; slews are of the near end, 20-80% of the step.
 
-RESULTS
+| figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| settle_err_pct (row model_agree, at most 15) | 10.43 | 14.26 | 8.36 |
+| far-end settling, rising, transistors / model (us) | 2.206 / 2.436 | 2.202 / 2.472 | 2.316 / 2.478 |
+| far-end settling, falling, transistors / model (us) | 2.318 / 2.522 | 2.174 / 2.484 | 2.296 / 2.488 |
+| slew rising, transistors / model_slew_rise (V/us) | 9.66 / 9.73 | 7.68 / 7.66 | 9.56 / 8.18 |
+| slew falling, transistors / model_slew_fall (V/us) | 5.54 / 5.54 | 7.21 / 7.20 | 6.78 / 6.79 |
+| unboosted slew rising / falling (V/us) | 0.908 / 0.683 | 0.675 / 0.490 | 1.287 / 0.997 |
+| TAU_US (us) | 0.018 | 0.016 | 0.109 |
+| model_lsb_mv | 1.209 | 1.297 | 1.204 |
+| OFFSET_MV | 0.046 | 0.041 | 0.101 |
+| model_iq_ua | 22.45 | 17.37 | 29.82 |
+
+The rising step's boost is at its cap across the fitted window at every corner (CAP_RISE 8.75,
+7.01 and 8.27 V/us); the falling one's grows with the gap at tt and ff_hot (BOOST_FALL 4.58 and
+5.43 V/us per V) and is at its cap at ss_cold (6.72 V/us). At ff_hot the approach is slower
+(TAU_US 0.109 us), which limits the model's rising slew to 8.18 V/us against the transistors'
+9.56. Each corner takes about 4 minutes of one core, most of it the step deck.
 
 The model settles later than the transistors at every corner. After the slew the transistors'
 near end overshoots the target by 46 to 48 mV on the rising step and 15 to 54 mV on the falling
@@ -103,11 +122,57 @@ overshoot clipped at the target, the transistors' near end at tt settles the far
 
 ## Sweeps
 
-Each sweep runs once, outside CI, from the parameters of the model bench run RUN at tt
-(`make model-fit`, into build/model-fit). Results and each file's table are in the sweep's
-folder under build/.
+Each sweep ran once, outside CI: model-pattern on commit 650731d, model-load and model-trim on
+commit 41192ec, which changed only how the load sweep prints a step that does not settle. All
+take the parameters of the tt run above (build/model-fit/spec/model/tt/model_parameters.json).
+Far-end errors are |far end - IN| 5 us after a step and include the fitted offset at code 16
+(0.046 mV).
 
-SWEEPS
+| target | what it runs | result |
+| --- | --- | --- |
+| `make model-pattern` | 16 levels evenly from 0.1 V to 3.2 V, every one of the 240 steps between them once (a closed walk), 10 us a level | largest error 0.053 mV (3.2 V -> 0.1 V), mean 0.046 mV, no step above 2 mV; 42 s |
+| `make model-load` | the 0.3 V <-> 2.7 V step on lines of 2, 5, 10 and 20 kOhm and 100, 150, 200 and 300 pF | table below; 12 s |
+| `make model-trim` | 1000 draws of the untrimmed offset (seed 7), the search logic `rtl/tislew_sar.sv` around one model each in Icarus, offset read in normal mode after DONE | largest residual 0.604 mV, every draw within LSB/2 (0.605 mV), none above 1 mV, codes 13-20; 7 min |
+
+model-trim draws from a normal distribution about the fitted offset with the sigma of the
+untrimmed offsets (`offset_untrimmed_signed_mv`) of the trim bench's 10 mismatch samples at tt,
+`signoff sim signoff/tislew.toml trim --corner tt --samples 10`, run on commit b0ef5be (the same
+circuits) into build/model-trim-samples: 1.457 mV. No draw lies beyond the DAC's 15 LSB. The
+transistors' own largest residual on those samples was 0.305 mV.
+
+Far-end error against the line (model-load). The near end of the model is an ideal source, so
+lines of equal RC product give equal results; the slew and settling constant are those fitted
+on 5 kOhm and 150 pF.
+
+| line RC (us) | lines (kOhm x pF) | error rising / falling (mV) | settling rising / falling (us) |
+| --- | --- | --- | --- |
+| 0.2 | 2 x 100 | 0.046 / 0.046 | 0.72 / 0.91 |
+| 0.3 | 2 x 150 | 0.046 / 0.046 | 1.03 / 1.17 |
+| 0.4 | 2 x 200 | 0.046 / 0.046 | 1.34 / 1.45 |
+| 0.5 | 5 x 100 | 0.046 / 0.046 | 1.65 / 1.75 |
+| 0.6 | 2 x 300 | 0.046 / 0.046 | 1.96 / 2.06 |
+| 0.75 | 5 x 150 | 0.042 / 0.051 | 2.44 / 2.52 |
+| 1.0 | 5 x 200, 10 x 100 | 0.081 / 0.195 | 3.22 / 3.30 |
+| 1.5 | 5 x 300, 10 x 150 | 3.76 / 4.24 | 4.80 / 4.87 |
+| 2.0 | 10 x 200, 20 x 100 | 20.5 / 22.0 | 6.35 / 6.42 |
+| 3.0 | 10 x 300, 20 x 150 | 109 / 114 | 8.62 / 8.65 |
+| 4.0 | 20 x 200 | 250 / 258 | 9.35 / 9.36 |
+| 6.0 | 20 x 300 | 565 / 569 | not settled within the 10 us level |
+
+The 2 mV far-end error of the specification is met 5 us after the step up to a line RC of
+1 us and missed from 1.5 us on.
+
+The first run of model-load stopped on the 20 kOhm, 300 pF line, whose far end does not settle
+within its 10 us level; the sweep now prints such a step as not settled.
+
+## Planted fault
+
+`tests/faults/bias_resistor_width.patch` draws the bias resistor of tislew_bias at twice its
+width, so it has half its squares. The `[[fault]]` entry bias_resistor_width expects the row iq
+to fail. On a patched copy of commit 4282145 the quiescent bench at tt gave 58.41 uA (limit
+35 uA, extracted core), and the model bench at tt fitted model_iq_ua 58.41 uA with
+settle_err_pct 1.35 (the clean channel: 22.45 uA). The fault was not run through
+`signoff run --only faults`, which first simulates every row on a clean copy.
 
 ## Limitations
 

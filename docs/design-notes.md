@@ -338,18 +338,18 @@ boosted tails (design review P2). Figures: commits 08edc7e (boost) and ae985b5 (
 ## Real-number model
 
 Figures from the model bench (`signoff sim signoff/tislew.toml model --corner C`), extracted
-core, on the working tree of commit 4282145 unless named; detail in doc/model.md.
+core, commit 650731d unless named; detail in doc/model.md.
 
-- **The model ran with its default parameters.** First runs of the model's drive bench from
-  `model/bench.py`: the fitted values reached iverilog's `-P` as `np.float64(9.6)` (the repr of
+- **The model ran with its default parameters.** Working tree before commit 4282145, first
+  runs of the model's drive bench from `model/bench.py`: the fitted values reached iverilog's `-P` as `np.float64(9.6)` (the repr of
   a NumPy 2 scalar), which iverilog does not take as a number, and the model kept its defaults
   with no error. Fix: the values are converted to float before they are written, and the bench
   fails on any message from iverilog; a test passes a misspelt parameter and expects the
   failure.
 - **A settling constant fitted to the whole near-end waveform cost 3 points of agreement.**
-  tt, the step data of the model bench's run, with the fitted boost: the constant chosen by
-  least squares on the near end over 20 us from the rising step, or over the first 1 us after each step,
-  is 0.142 us, where the near end closes its last 100 mV at about 0.02 us; settle_err_pct is
+  tt, the step data of the model bench's run (commit 650731d), with the fitted boost: the
+  constant chosen by least squares on the near end over 20 us from the rising step, or over
+  the first 1 us after each step, is 0.142 us, where the near end closes its last 100 mV at about 0.02 us; settle_err_pct is
   then 13.8% (rising). Cause: the transistors' near end leaves about 50 ns after the step and
   later carries the line's current with a slow tail of its own, and a first-order constant
   fitted across both slows the end of the slew. Fix: the constant is the gap over the rate
@@ -362,3 +362,12 @@ core, on the working tree of commit 4282145 unless named; detail in doc/model.md
   output resistance between the model's follower and the line, tried in a scratch Python copy
   of the equations at tt (200 Ohm to 2 kOhm), brought the near end closer but moved the far-end
   settling by 3% at best and was not adopted.
+- **The load sweep stopped on the slowest line.** `make model-load`, commit 650731d: the far
+  end of the 20 kOhm, 300 pF line does not settle within 5 mV inside its 10 us level, and the
+  settling measure failed the sweep. Fix: the sweep prints such a step as not settled, and its
+  5 us error (565 mV) stands in the table.
+- **The trim sweep's sigma took in runs without mismatch.** `signoff sim ... trim --samples 10`
+  also runs the two supply-order cases of the trim bench (no mismatch, offset about 0.02 mV),
+  and the sweep's first form read every run folder under the bench (found before the sweep
+  ran). Fix: only the folders of mismatch samples are read
+  (sigma 1.457 mV from 10 samples).
