@@ -20,7 +20,7 @@ and cap_cmim. The search logic is SystemVerilog, run inside ngspice through d_co
   VMID -10k--|--+----->| current switch,  |       | floating AB bias,|  +--> FB (tied to OUT at the pad)
              |  |      | folded cascode,  |       | Cc + rppd to     |  |
              |  |      | 5-bit steered    |       | GP and GN        |  |
-             |  |      | DAC, TGs         |<- BN, BP ------+         |  |
+             |  |      | DAC, TGs         |<- BN BPR BPF --+         |  |
              |  |      +------------------+                |         |  |
              +--|----->| B3 tislew_boost  |----------------+<--------|--+ OUT
                 |      | IN-OUT gap on    |
@@ -73,8 +73,9 @@ runs every bench of the configuration at the corners of the locked limits, with 
 mismatch samples, and holds each figure to the specification. Only a last line
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`. It also needs ngspice with d_cosim (Icarus `ivlng`), Icarus Verilog,
-Verilator, Magic and Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with
-pytest, matplotlib and klayout (`.ci/run` installs the last three).
+Verilator, Yosys with slang, OpenROAD and its flow scripts under `$FLOW_HOME`, Magic and Netgen,
+KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with pytest, matplotlib, numpy and
+klayout (`.ci/run` installs the last four).
 
 ## Files
 
@@ -84,7 +85,10 @@ pytest, matplotlib and klayout (`.ci/run` installs the last three).
 | `layout/tislew_core.py` | the drawn core, placed from the kit's PCells by klayout.db |
 | `benches/` | sign-off decks, the fixture, the search logic's harness; `benches/blocks/` the block benches |
 | `rtl/tislew_sar.sv` | the search logic |
+| `benches/logic/` | the search logic's self-checking bench around the model, and its reset test |
+| `flow/` | the search logic through the kit's stock OpenROAD flow |
+| `model/` | the real-number model, its command bench and its sweeps |
 | `scripts/` | layout rules, layout picture, the datasheet's curves and results table |
 | `signoff/` | the configurations, the locked limits (copies) and the pending list |
 | `tests/` | tests of the scripts; `tests/faults/` the planted faults |
-| `doc/` | datasheet, design notes, design review, sweeps |
+| `doc/` | datasheet, design notes, design review, sweeps, the model's records |

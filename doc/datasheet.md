@@ -22,7 +22,7 @@ itself as its comparator.
   VMID -10k--|--+----->| current switch,  |       | floating AB bias,|  +--> FB (tied to OUT at the pad)
              |  |      | folded cascode,  |       | Cc + rppd to     |  |
              |  |      | 5-bit steered    |       | GP and GN        |  |
-             |  |      | DAC, TGs         |<- BN, BP ------+         |  |
+             |  |      | DAC, TGs         |<- BN BPR BPF --+         |  |
              |  |      +------------------+                |         |  |
              +--|----->| B3 tislew_boost  |----------------+<--------|--+ OUT
                 |      | IN-OUT gap on    |
