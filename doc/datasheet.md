@@ -253,19 +253,25 @@ middle, the output pair at the right (OUT) edge, and the Miller capacitors betwe
 ## Sweeps outside CI
 
 doc/sweeps.md records every sweep run outside CI, failures too, and doc/model.md the records that
-use the real-number model. In short, all on the schematic:
+use the real-number model. In short (the block and trim sweeps on the schematic, the model's from its fit at tt):
 
 | sweep | result |
 | --- | --- |
 | drift, 100 mismatch samples at tt | all met trim_drift, worst 0.635 mV at 85 C; drift 0.0039 mV per code of distance from code 16 |
 | trim, seeds beyond CI's | 27 of 30 samples at tt ran, all met the offset row, worst 0.603 mV; the 30 samples at ss_cold were not run |
+| model: every step between 16 gray levels, 240 steps | largest far-end error 5 us after a step 0.053 mV |
+| model: line load 100-300 pF, 2-20 kOhm | far-end error within 2 mV up to a line RC of 1 us; 3.8 mV at 5 kOhm x 300 pF, 565 mV at 20 kOhm x 300 pF |
+| model: offset after trim, 1,000 draws | largest 0.604 mV, every draw within LSB/2 |
 | crossings of process, supply, temperature and passives | every block bench ran through; bias, trim DAC, loop and both level shifters met their figures everywhere; the core bench missed the Miller-current ratio and the fold cascode currents (see Open items) |
 
 ## Open items
 
 The missed rows in the table above are the project's own rows on the boost: boost_delay,
-ramp_ripple and the overshoot rows into 10 pF. The overshoot is the boost's own loop, and three
-attempts on it are recorded in doc/design-notes.md. The stretch rows on quiescent current and on
+ramp_ripple and the overshoot rows into 10 pF. All three come from the boost's turn-off lag
+(about 150 ns after the gap closes, read on a 1 us ramp at tt); four attempts on it and five
+single changes are recorded in doc/design-notes.md. The fourth attempt met both overshoot limits
+but kept three swings, raised the ripple of 0.5 us ramps and ran the simulations 2-3 times
+slower, so it was not kept. The stretch rows on quiescent current and on
 slew at ss_cold are missed. During a boosted step the Miller current falls under 70% of the
 boosted tails at ff_hot, and the fold cascodes empty for tens to hundreds of nanoseconds.
 signoff/pending lists every open item.
