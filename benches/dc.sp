@@ -26,6 +26,9 @@ XCB2 cb2 cmp2 vddl 0 sg13g2_buf_1
 * raise the dc iteration limits: at tt the extracted core needs more than 50 newton steps from
 * 2.82 V to 2.83 V, and from a cold start at 2.83 V only the transient fallback converges
 .options itl1=500 itl2=500
+* raise the shunt to 10 TOhm here: at the shared 10 GOhm each node on IN's net draws about
+* 0.3 nA, which is most of the input current that this bench reports
+.options rshunt=1e13
 .control
 set num_threads=1
 op

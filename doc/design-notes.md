@@ -676,6 +676,13 @@ Detail and per-corner tables: the section on the trim DAC above.
 - **`reset` re-reads the deck's temperature.** `option temp=-20` before a `reset` was lost, so
   the first drift runs searched at 27 C. Fix: set the temperature after each reset; the bench
   prints VBN at both temperatures (0.74 V cold, 0.68 V hot at tt) to show it took.
+- **IN drew 4.2-4.6 nA at DC (design review R6, plan 1 nA).** dc bench, schematic, run B;
+  9.28 nA at tt on the extracted core. Cause: the shared option rshunt=1e10 puts 10 GOhm from
+  every node to ground, about 0.3 nA a node at 3.2 V, and IN's net holds several nodes (more
+  once extracted). Longer or removed VMID switches changed nothing. Fix: the dc bench sets
+  rshunt=1e13 for itself. Extracted core: in_na 0.099 / 0.0084 / 0.032 nA and err_mv 0.011 /
+  0.011 / 0.198 mV at tt / ss_cold / ff_hot (0.068 mV at tt before: the shunt also loaded the
+  summing stage's high-impedance node); the tt run takes 4.6 minutes against 2.6.
 
 ## Bias (B1), level shifters (B5), search logic: failures met
 
