@@ -26,19 +26,19 @@ XFPR XFP YFP VSS rppd w=0.5u l=86u
 * rising line
 XDSD DS  DS  VDD VDD sg13_hv_pmos w=4u l=0.5u
 XDSM BSR DS  VDD VDD sg13_hv_pmos w=4u l=0.5u
-XBRD BSR BSR VSS VSS sg13_hv_nmos w=2u l=0.5u
+XBRD BSR BSR VSS VSS sg13_hv_nmos w=4u l=1u           ; l=1u: at 0.5u dibl raised the copy near the threshold
 XBRT BSR VBN VSS VSS sg13_hv_nmos w=3u l=4u          ; dead zone, the first 0.75 uA
 XBRO BSR SRCH VSS VSS sg13_hv_nmos w=1u l=0.45u      ; held off in search
 XBPRD BPR BPR VDD VDD sg13_hv_pmos w=10u l=1u
-XBRM BPR BSR brl VSS sg13_hv_nmos w=2u l=0.5u
+XBRM BPR BSR brl VSS sg13_hv_nmos w=4u l=1u
 XBRL brl VBN VSS VSS sg13_hv_nmos w=96u l=4u ng=8   ; cap 48 units, 24 uA at tt
 
 * falling line
-XBFD BSF BSF VSS VSS sg13_hv_nmos w=2u l=0.5u
+XBFD BSF BSF VSS VSS sg13_hv_nmos w=4u l=1u
 XBFT BSF VBN VSS VSS sg13_hv_nmos w=3u l=4u
 XBFO BSF SRCH VSS VSS sg13_hv_nmos w=1u l=0.45u
 XBPFD BPF BPF VDD VDD sg13_hv_pmos w=10u l=1u
-XBFM BPF BSF bfl VSS sg13_hv_nmos w=4u l=0.5u
+XBFM BPF BSF bfl VSS sg13_hv_nmos w=8u l=1u           ; 2:1
 XBFL bfl VBN VSS VSS sg13_hv_nmos w=96u l=4u ng=8
 
 * nmos line

@@ -61,18 +61,18 @@ XSFNR FBR  sfn  VSS VSS sg13_hv_nmos w=12u l=1u
 * The boost copies into the fold are 1.2:1 against the tails' 1:1, because the fold copy works at
 * ~0.3 V of VSD and channel-length modulation leaves a 1:1 copy short of the tail. More costs
 * slew, since the surplus flows into GP against the tails' pull.
-XMPL  FTL VBP VDD VDD sg13_hv_pmos w=24u l=4u        ; 2 uA: the nmos tail and 0.5 uA of cascode
-XMPR  FTR VBP VDD VDD sg13_hv_pmos w=24u l=4u
+XMPL  FTL VBP VDD VDD sg13_hv_pmos w=42u l=4u        ; 3.5 uA: both tails and 0.5 uA of cascode
+XMPR  FTR VBP VDD VDD sg13_hv_pmos w=42u l=4u
 XMPLR FTL BPR VDD VDD sg13_hv_pmos w=12u l=1u  ; 1.2:1 with the rising line's diode
 XMPRR FTR BPR VDD VDD sg13_hv_pmos w=12u l=1u
 XMPLF FTL BPF VDD VDD sg13_hv_pmos w=24u l=1u ng=2  ; 2.4:1 with the falling line's
 XMPRF FTR BPF VDD VDD sg13_hv_pmos w=24u l=1u ng=2
 XMCPL YL  VCP FTL VDD sg13_hv_pmos w=40u l=1u ng=4   ; top sources saturated at a boosted ~40 uA
 XMCPR GP  VCP FTR VDD sg13_hv_pmos w=40u l=1u ng=4
-XMCNL YL  VCN FBL VSS sg13_hv_nmos w=20u l=1u ng=2
-XMCNR GN  VCN FBR VSS sg13_hv_nmos w=20u l=1u ng=2
-XMNL  FBL YL  VSS VSS sg13_hv_nmos w=8u l=4u         ; bottom mirror, ~2 uA at unit density
-XMNR  FBR YL  VSS VSS sg13_hv_nmos w=8u l=4u
+XMCNL YL  VCN FBL VSS sg13_hv_nmos w=40u l=1u ng=4   ; wide: little vds at ~45 uA with GN near VSS
+XMCNR GN  VCN FBR VSS sg13_hv_nmos w=40u l=1u ng=4
+XMNL  FBL YL  VSS VSS sg13_hv_nmos w=36u l=4u        ; bottom mirror, wide for a boosted ~25 uA at low vds
+XMNR  FBR YL  VSS VSS sg13_hv_nmos w=36u l=4u
 XMNLB FBL BN  VSS VSS sg13_hv_nmos w=6u l=1u  ; 1.2:1 with BN's diode
 XMNRB FBR BN  VSS VSS sg13_hv_nmos w=6u l=1u
 

@@ -12,11 +12,13 @@ XABP GP VABP GN VDD sg13_hv_pmos w=9u l=2u
 XABN GN VABN GP VSS sg13_hv_nmos w=3u l=2u
 
 * class-AB bias stacks, 0.4 uA each
+* The floating pair carries the right fold branch at rest (XMPR less half the nmos tail), so
+* resize these replicas whenever the fold sources change, or the output pair leaves 10 uA.
 XQN1 VABN VBP VDD  VDD sg13_hv_pmos w=4.8u  l=4u      ; 0.8 unit
-XQN2 VABN VABN qn  VSS sg13_hv_nmos w=2u l=2u         ; replica of XABN
+XQN2 VABN VABN qn  VSS sg13_hv_nmos w=0.87u l=2u      ; replica of XABN at 1.4 uA, 1/3.4 of its width
 XQN3 qn   qn   VSS VSS sg13_hv_nmos w=0.96u l=0.45u   ; output nmos at 1/25
 XQP1 VABP VBN VSS  VSS sg13_hv_nmos w=1.6u  l=4u      ; 0.8 unit
-XQP2 VABP VABP qp  VDD sg13_hv_pmos w=6u    l=2u      ; replica of XABP
+XQP2 VABP VABP qp  VDD sg13_hv_pmos w=2.6u  l=2u      ; replica of XABP at 1.4 uA, 1/3.4 of its width
 XQP3 qp   qp   VDD VDD sg13_hv_pmos w=3.2u  l=0.45u   ; output pmos at 1/25
 
 * miller compensation with nulling resistors
