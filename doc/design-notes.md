@@ -957,3 +957,95 @@ core, commit 650731d unless named; detail in doc/model.md.
   and the sweep's first form read every run folder under the bench (found before the sweep
   ran). Fix: only the folders of mismatch samples are read
   (sigma 1.457 mV from 10 samples).
+
+## Boost gain bound and fold currents (design review P1, P2, R1)
+
+Changes of commit 30f16f2, found by printing every fold branch current on the core block bench's
+steps (a scratch copy of benches/blocks/core.sp, tt and ff_hot, 2 ns steps):
+
+| device | before | after | reason |
+| --- | --- | --- | --- |
+| XBRD, XBRM (rising line mirror) | 2u/0.5u | 4u/1u | g_b peak at the threshold |
+| XBFD / XBFM (falling line mirror, 2:1) | 2u/0.5u, 4u/0.5u | 4u/1u, 8u/1u | g_b peak at the threshold |
+| XMPL, XMPR (static fold sources) | 24u/4u, 2 uA | 42u/4u, 3.5 uA | right nmos cascode cut off in falling steps |
+| XMCNL, XMCNR (nmos fold cascodes) | 20u/1u | 40u/1u | Miller current at ff_hot, rising |
+| XMNL, XMNR (bottom mirror) | 8u/4u | 36u/4u | Miller current at ff_hot, rising |
+| XQN2, XQP2 (class-AB replicas, tislew_output.sp) | 2u/2u, 6u/2u | 0.87u/2u, 2.6u/2u | output quiescent and phase margin after the fold change |
+
+- **g_b peaked just above the threshold (design review P1).** Boost block bench, the slope of
+  the tail copies against the gap: the largest slope sat within 0.05 V of the threshold
+  (45.1 uS at tt, 53.3 uS at ff_hot, falling) and fell to about half of it at a 1 V gap. Cause:
+  the line mirrors XBRM and XBFM, at L = 0.5 um, copy from a diode at about 0.6 V into BPR or
+  BPF at about 2.6 V; drain-induced barrier lowering in weak inversion made the copy 1.9 times
+  the diode's current at the knee and 1.3 times at 4 uA. Sense resistors 1.5 times longer
+  (XRNR, XFPR 130 um) cut the peak by only 15% and the current at large gaps by 18%, so they
+  were not kept. Fix: the four line devices at L = 1 um, same W/L: the peak goes, the current
+  at a 1 V gap stays within 13% (rising) and 3% (falling) of its old value.
+- **The right nmos fold cascode cut off for up to 0.8 us after a falling step (R1).** Core
+  bench, tt, 2.7 -> 0.3 V: XMCNR under 50 nA from 14 to 794 ns. Cause: in a falling step the
+  nmos pair takes I_n from the left fold source, the bottom mirror copies what is left
+  (S - I_n) to the right, and the right must sink the pmos pair's I_p; with a static S of 2 uA
+  against 1.5 + 1.5 uA of tails, S - I_n - I_p is -1 uA plus 0.4 of the falling line, so the
+  cascode is off whenever the falling boost is under 2.5 uA, at both ends of every boosted
+  step and (by the same sum, not simulated apart) in any fully steered step below the
+  threshold. Fix: static fold sources of 3.5 uA,
+  more than both tails. The cut now lasts 14 to 125 ns (see Open below).
+- **The fold change lowered the phase margin to 46 deg.** loop, ff_hot, 10 pF, with the fold
+  sources changed and the class-AB stacks as they were: pm_10p 45.9 deg (48.9 at tt), and the
+  quiescent current fell from 22.35 to 17.7 uA at tt. Cause: at rest the floating class-AB pair carries the right fold branch
+  (XMPR less half the nmos tail), 2.75 uA in place of 1.25 uA, while its replicas in the bias
+  stacks still sat at 0.4 uA, so GN and GP moved towards the rails and the output pair left
+  its 10 uA. Fix: the replicas XQN2 and XQP2 at 1/3.4 of the floating devices' widths.
+- **The Miller current at ff_hot stayed at 0.57-0.66 of the boosted tails (P2).** Core bench,
+  ff_hot, 0.3 -> 2.7 V into the line. Cause: GN falls to 0.15 V in a rising step, which leaves
+  XMCNR and the right bottom devices in triode (FBR at 0.11 V), so the right bottom sinks
+  31 uA where S + I_p is 47 uA. Fix: the nmos cascodes twice as wide and the bottom mirror at
+  36u/4u: 0.704. A 48u/4u mirror gave 0.714 but lost about 2 deg of margin at tt and ff_hot
+  and left the loop bench's operating point unsolved at ss_cold ("trouble with node in1"); bottom boost copies at
+  2.4:1 left the falling slew at 2.75 V/us at ff_hot. Neither was kept.
+
+Open (not in the summing stage):
+
+- **The pmos pair dumps its own node charge into the fold.** Core bench, tt, line: within
+  30 ns of the rising IN edge M3 carries up to 31 uA more than its tails (SP rises from 0.94
+  to 1.20 V, pulled by M4's gate), and in the falling step M4 carries 33 uA more (SP falls
+  from 2.96 to 1.98 V). No fold sink takes that, so XMCNL is under 50 nA from 9 to 37 ns
+  (rising) and XMCNR from 14 to 125 ns (falling; FBR rises to 1.6 V and takes ~100 ns to
+  return). The bottom boost copies, one mirror behind the pmos tail's, add to the falling cut.
+  XMCPR is under 50 nA for 6 ns at tt where the current switch hands the pmos tail to the nmos
+  pair, since the hand-over copy into the fold sources (XSWNF, XSFPD, XSFPL, XSFPR) is one
+  mirror behind the copy into SN.
+- **ff_hot_lo, falling: P2 0.473 (0.411 before).** The top fold sources have 0.1-0.2 V of VSD
+  at VDD = 3.0 V (VCP 1.84 V, FTR 2.90 V), so XMPRF gives 25-30 uA where XMPLF gives 46-50 uA.
+  Cascodes XMCPL, XMCPR twice as wide gave 0.486 and were not kept.
+- The overshoot into 10 pF did not fall with g_b at tt and ss_cold: the boost's turn-off lag,
+  not its loop gain, sets it there.
+
+Figures, schematic, commit 30f16f2 against ef62731 (before), each from `signoff sim
+signoff/tislew.toml BENCH` or `signoff sim benches/blocks.toml boost core` with `--corner
+tt,ss_cold,ff_hot --schematic` on an export of that commit. The pairs' gm is the loop bench's
+UGB into 10 pF times 2 pi times 2 Cc, Cc 1.5 pF at tt, 1.65 pF at ss_cold and 1.35 pF at ff_hot
+(cap_cmim wcs / bcs).
+
+| figure (bench) | tt before / after | ss_cold before / after | ff_hot before / after |
+| --- | --- | --- | --- |
+| largest g_b into both tails, rising, uS (boost) | 41.4 / 22.2 | 34.4 / 19.4 | 46.2 / 24.9 |
+| largest g_b into both tails, falling, uS (boost) | 45.1 / 29.8 | 34.8 / 26.3 | 53.3 / 33.2 |
+| pairs' gm, uS (loop, UGB into 10 pF) | 35.0 / 34.6 | 32.7 / 32.3 | 38.0 / 37.5 |
+| largest g_b over gm | 1.29 / 0.86 | 1.06 / 0.81 | 1.40 / 0.89 |
+| lowest P2 ratio of the twelve steps (core) | 0.718 / 0.845 | 0.750 / 0.763 | 0.573 / 0.704 |
+| XMCNR under 50 nA after 2.7 -> 0.3 V, line (core, diag copy) | 14-794 / 14-125 ns | not run | 48-643 / 52-123 ns |
+| slew rising / falling, V/us (channel) | 9.67, 5.35 / 10.21, 5.29 | 7.63, 7.13 / 7.93, 8.00 | 9.61, 6.03 / 11.06, 5.61 |
+| far-end error rising / falling, mV (channel) | 0.020, 0.010 / 0.028, 0.022 | 0.008, 0.011 / 0.014, 0.017 | 0.132, 0.041 / 0.129, 0.100 |
+| boost_delay, ns (channel) | 158.1 / 159.9 | 207.8 / 209.5 | 119.1 / 120.2 |
+| pm_line / pm_10p, deg (loop) | 68.4, 66.4 / 66.7, 64.2 | 67.4, 68.0 / 65.5, 65.5 | 68.7, 63.6 / 67.1, 61.6 |
+| iq, uA (quiescent) | 22.35 / 24.60 | 17.29 / 18.83 | 29.70 / 33.14 |
+| err_mv (dc) | void / 0.017 | 0.010 / 0.006 | 0.203 / 0.170 |
+| overshoot rising / falling, mV, swings (step10p) | 91.3, 93.4, 3 / 110.8, 113.8, 3 | 83.5, 121.0, 3 / 92.4, 117.4, 4 | 73.1, 107.5, 3 / 31.6, 3.7, 2 |
+| worst ramp ripple, mV, of 8 ramps (ramp) | 296 / 344 | 350 / 338 | 300 / 330 |
+
+The dc bench's tt run before the change printed 0.011 mV but was voided ("Transient op failed,
+timestep too small" on its operating point). At the crossings (core bench, after the change)
+the lowest P2 ratio is 0.669 at ss_hot (0.614 before), 0.473 at ff_hot_lo (0.411) and 0.720 at
+ss_rcbcs (0.695); the other crossings and the fold cascodes at them were not run again. The
+quiescent current at ff_hot keeps 1.9 uA of margin to 35 uA.
