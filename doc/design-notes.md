@@ -1047,5 +1047,9 @@ UGB into 10 pF times 2 pi times 2 Cc, Cc 1.5 pF at tt, 1.65 pF at ss_cold and 1.
 The dc bench's tt run before the change printed 0.011 mV but was voided ("Transient op failed,
 timestep too small" on its operating point). At the crossings (core bench, after the change)
 the lowest P2 ratio is 0.669 at ss_hot (0.614 before), 0.473 at ff_hot_lo (0.411) and 0.720 at
-ss_rcbcs (0.695); the other crossings and the fold cascodes at them were not run again. The
+ss_rcbcs (0.695), and 0.831 / 0.744 / 0.757 / 0.833 at ff_cold_hi / sf_cold / fs_cold /
+ff_rcwcs. At ff_rcwcs the falling slew into the line fell from 5.03 to 4.66 V/us (core bench),
+the least of any crossing, since the slow rppd there lowers the falling line; the channel was
+not run at the crossings. XMCNL and XMCNR still dip under 50 nA at every crossing, as at the
+three corners. The
 quiescent current at ff_hot keeps 1.9 uA of margin to 35 uA.
