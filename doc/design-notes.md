@@ -957,3 +957,64 @@ core, commit 650731d unless named; detail in doc/model.md.
   and the sweep's first form read every run folder under the bench (found before the sweep
   ran). Fix: only the folders of mismatch samples are read
   (sigma 1.457 mV from 10 samples).
+
+## Input stage gm over the input range (design review R4)
+
+The current switch hands the NMOS tail, boost included, to the PMOS pair at 1.4:1 (XSWPM 28u
+against the diode XSWPD 20u). The copy of that hand-over into the bottom fold sinks (XSWPF) is
+1.2:1, each fold node's share (1 + 1.4)/2 of it, so the sinks keep their 1.2 margin over the
+current that the hand-over adds to a fold node. The PMOS tail's hand-over to the NMOS pair stays
+1:1. With IN at mid-supply the switch carries a few pA, so quiescent current, loop gain and LSB
+are unchanged.
+
+- **gm 15-18% low at 0.3 V with a 1:1 hand-over (design review R4).** dc bench, commit ef62731:
+  gm_ratio_lo 1.171 / 1.157 / 1.184 at tt / ss_cold / ff_hot. Operating points at tt (a
+  plain-ngspice copy of the dc deck, op at IN = VMID = 0.1 V to VDD - 0.1 V) show that the
+  hand-over is complete: at 0.3 V the NMOS tail XMTN keeps 1.560 of its 1.596 uA with 0.33 V of
+  VDS, and XSWPM delivers 1.601 uA. The shortfall is the PMOS pair's gm/Id, 19.9 /V at 1.56 uA a
+  device against 22.2 /V at 0.76 uA (mid-supply), while the NMOS pair at mid-supply reaches
+  24.5 /V. gm is then 31.1 uS at 0.3 V against 19.5 + 16.8 = 36.3 uS at mid-supply. Fix: the
+  1.4:1 hand-over, which gives 1.88 uA a PMOS device and 36.1 uS at 0.3 V (gm/Id 19.2 /V); the
+  same deck reads the four-code shift within 1.3% of mid-supply at eight inputs from 0.1 V to
+  VDD - 0.1 V.
+- **The dc bench's operating point failed at tt on the baseline.** dc bench, tt, commit
+  ef62731: "timestep too small, trouble with node vm2" at IN = 2.84 V of the sweep, so err_mv
+  and gm_ratio_hi printed no figure (gm_ratio_lo 1.171 was printed before the stop). The same
+  deck with the configuration's rshunt of 10 GOhm in place of the bench's 10 TOhm ran through
+  (err_mv 0.011 mV, gm_ratio_hi 1.012). With the 1.4:1 hand-over the bench as committed ran at
+  tt; the bench was not changed.
+
+Figures before (commit ef62731) and after (commit 49f6a42), schematic, no mismatch, from
+`signoff sim signoff/tislew.toml BENCH --corner C --schematic`. Cells give tt / ss_cold /
+ff_hot. The sf_cold and fs_cold rows come from plain-ngspice copies of the dc deck
+with those corners' models (fs_cold with the configuration's 10 GOhm shunt, since the sweep
+stopped at 2.73-2.74 V with the bench's 10 TOhm; on ef62731 it stopped with both).
+
+| bench | figure | before | after |
+| --- | --- | --- | --- |
+| dc | gm_ratio_lo | 1.171 / 1.157 / 1.184 | 1.006 / 0.995 / 1.019 |
+| dc | gm_ratio_hi | 1.012 (10 GOhm copy) / 1.034 / 0.999 | 1.009 / 1.034 / 0.999 |
+| dc | err_mv | 0.011 (10 GOhm copy) / 0.010 / 0.203 | 0.011 / 0.010 / 0.203 |
+| dc | lsb_mid_mv | 1.155 / 1.253 / 1.142 | 1.155 / 1.253 / 1.142 |
+| dc, sf_cold | gm_ratio_lo / gm_ratio_hi | 1.152 / 1.038 | 0.992 / 1.039 |
+| dc, fs_cold | gm_ratio_lo / gm_ratio_hi | 1.175 / not reached | 1.012 / 1.015 |
+| trimdac | range_up_mv | 18.32 / 19.80 / 18.17 | 18.32 / 19.80 / 18.17 |
+| trimdac | range_down_mv | 19.59 / 21.20 / 19.42 | 19.59 / 21.20 / 19.41 |
+| quiescent | iq_ua | 22.35 / 17.29 / 29.70 | 22.35 / 17.29 / 29.71 |
+| loop | pm_line_deg | 68.4 / 67.4 / 68.7 | 68.4 / 67.4 / 68.7 |
+| loop | pm_10p_deg | 66.4 / 68.0 / 63.6 | 66.4 / 68.0 / 63.6 |
+| channel | slew_rise_vus | 9.67 / 7.63 / 9.61 | 9.68 / 7.62 / 9.61 |
+| channel | slew_fall_vus | 5.35 / 7.13 / 6.03 | 5.46 / 7.28 / 6.13 |
+| channel | err_rise_mv | 0.020 / 0.008 / 0.132 | 0.019 / 0.008 / 0.132 |
+| channel | err_fall_mv | 0.010 / 0.011 / 0.041 | 0.005 / 0.005 / 0.028 |
+| channel | err_max_mv | 0.020 / 0.015 / 0.213 | 0.020 / 0.012 / 0.213 |
+| step10p | overshoot_rise_mv | 91.3 / 83.5 / 73.1 | 91.4 / 83.5 / 73.1 |
+| step10p | overshoot_fall_mv | 93.4 / 121.0 / 107.5 | 106.9 / 117.1 / 91.9 |
+| step10p | swings | 3 / 3 / 3 | 4 / 4 / 3 |
+| ramp | ripple_mv, worst of 8 ramps | 296.3 / 350.2 / 300.1 | 321.0 / 352.5 / 262.8 |
+| ramp | err_mv, worst of 8 ramps | 0.024 / 0.014 / 0.136 | 0.024 / 0.014 / 0.136 |
+
+The 10 pF falling step ends near 0.3 V, where the PMOS pair now carries
+1.4 times the NMOS tail and its boost: its overshoot rose 13.5 mV at tt and fell 4 mV at ss_cold
+and 16 mV at ff_hot, against a limit of 30 mV that the boost's own rows already miss at every
+corner.
