@@ -986,8 +986,8 @@ are unchanged.
 
 Figures before (commit ef62731) and after (commit 49f6a42), schematic, no mismatch, from
 `signoff sim signoff/tislew.toml BENCH --corner C --schematic`. Cells give tt / ss_cold /
-ff_hot. The sf_cold and fs_cold rows come from plain-ngspice copies of the dc deck
-with those corners' models (fs_cold with the configuration's 10 GOhm shunt, since the sweep
+ff_hot. The rows at the crossings come from plain-ngspice copies of the dc deck with those
+corners' models and conditions (fs_cold with the configuration's 10 GOhm shunt, since the sweep
 stopped at 2.73-2.74 V with the bench's 10 TOhm; on ef62731 it stopped with both).
 
 | bench | figure | before | after |
@@ -998,6 +998,8 @@ stopped at 2.73-2.74 V with the bench's 10 TOhm; on ef62731 it stopped with both
 | dc | lsb_mid_mv | 1.155 / 1.253 / 1.142 | 1.155 / 1.253 / 1.142 |
 | dc, sf_cold | gm_ratio_lo / gm_ratio_hi | 1.152 / 1.038 | 0.992 / 1.039 |
 | dc, fs_cold | gm_ratio_lo / gm_ratio_hi | 1.175 / not reached | 1.012 / 1.015 |
+| dc, ss_hot / ff_hot_lo / ff_cold_hi | gm_ratio_lo | not run | 1.008 / 1.017 / 1.006 |
+| dc, ss_hot / ff_hot_lo / ff_cold_hi | gm_ratio_hi | not run | 0.994 / 1.009 / 1.034 |
 | trimdac | range_up_mv | 18.32 / 19.80 / 18.17 | 18.32 / 19.80 / 18.17 |
 | trimdac | range_down_mv | 19.59 / 21.20 / 19.42 | 19.59 / 21.20 / 19.41 |
 | quiescent | iq_ua | 22.35 / 17.29 / 29.70 | 22.35 / 17.29 / 29.71 |
@@ -1008,6 +1010,7 @@ stopped at 2.73-2.74 V with the bench's 10 TOhm; on ef62731 it stopped with both
 | channel | err_rise_mv | 0.020 / 0.008 / 0.132 | 0.019 / 0.008 / 0.132 |
 | channel | err_fall_mv | 0.010 / 0.011 / 0.041 | 0.005 / 0.005 / 0.028 |
 | channel | err_max_mv | 0.020 / 0.015 / 0.213 | 0.020 / 0.012 / 0.213 |
+| startup | settle_us | not run | 0 / 0 / 0 |
 | step10p | overshoot_rise_mv | 91.3 / 83.5 / 73.1 | 91.4 / 83.5 / 73.1 |
 | step10p | overshoot_fall_mv | 93.4 / 121.0 / 107.5 | 106.9 / 117.1 / 91.9 |
 | step10p | swings | 3 / 3 / 3 | 4 / 4 / 3 |
@@ -1018,3 +1021,11 @@ The 10 pF falling step ends near 0.3 V, where the PMOS pair now carries
 1.4 times the NMOS tail and its boost: its overshoot rose 13.5 mV at tt and fell 4 mV at ss_cold
 and 16 mV at ff_hot, against a limit of 30 mV that the boost's own rows already miss at every
 corner.
+
+The core block bench (`signoff sim benches/blocks.toml core --corner C --schematic`, the same two
+commits, into the line) shows the hand-over on the 0.5 V steps at the bottom rail. On
+0.3 -> 0.8 V the slew rose from 1.47 / 0.77 / 2.36 to 1.75 / 0.91 / 2.78 V/us and P2 from
+0.87 / 0.89 / 0.82 to 1.04 / 1.07 / 0.97 (the hand-over's surplus, which I_tail + 2 I_boost does
+not count, as at the top rail). On 0.8 -> 0.3 V P2 moved from 0.718 / 0.750 / 0.663 to
+0.715 / 0.744 / 0.659, and on 2.7 -> 0.3 V the slew rose from 5.46 / 7.13 / 6.12 to
+5.61 / 7.30 / 6.23 V/us.
