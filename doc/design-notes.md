@@ -976,7 +976,7 @@ are unchanged.
   24.5 /V. gm is then 31.1 uS at 0.3 V against 19.5 + 16.8 = 36.3 uS at mid-supply. Fix: the
   1.4:1 hand-over, which gives 1.88 uA a PMOS device and 36.1 uS at 0.3 V (gm/Id 19.2 /V); the
   same deck reads the four-code shift within 1.3% of mid-supply at eight inputs from 0.1 V to
-  VDD - 0.1 V.
+  VDD - 0.1 V, and the dc sweep within 3.2% over its whole range.
 - **The dc bench's operating point failed at tt on the baseline.** dc bench, tt, commit
   ef62731: "timestep too small, trouble with node vm2" at IN = 2.84 V of the sweep, so err_mv
   and gm_ratio_hi printed no figure (gm_ratio_lo 1.171 was printed before the stop). The same
@@ -986,9 +986,12 @@ are unchanged.
 
 Figures before (commit ef62731) and after (commit 49f6a42), schematic, no mismatch, from
 `signoff sim signoff/tislew.toml BENCH --corner C --schematic`. Cells give tt / ss_cold /
-ff_hot. The rows at the crossings come from plain-ngspice copies of the dc deck with those
-corners' models and conditions (fs_cold with the configuration's 10 GOhm shunt, since the sweep
-stopped at 2.73-2.74 V with the bench's 10 TOhm; on ef62731 it stopped with both).
+ff_hot. The rows at the crossings and the whole-sweep row come from plain-ngspice copies of
+the dc deck with each corner's models, supply and temperature. The whole-sweep row gives the
+smallest and largest four-code shift from 0.1 V to VDD - 0.1 V over the shift at mid-supply
+(gm at mid-supply over gm at IN). After the change fs_cold ran with the configuration's 10 GOhm
+shunt, because with the bench's 10 TOhm its sweep stopped at 2.43 V ("trouble with node in1");
+before the change it ran with 10 TOhm.
 
 | bench | figure | before | after |
 | --- | --- | --- | --- |
@@ -996,10 +999,13 @@ stopped at 2.73-2.74 V with the bench's 10 TOhm; on ef62731 it stopped with both
 | dc | gm_ratio_hi | 1.012 (10 GOhm copy) / 1.034 / 0.999 | 1.009 / 1.034 / 0.999 |
 | dc | err_mv | 0.011 (10 GOhm copy) / 0.010 / 0.203 | 0.011 / 0.010 / 0.203 |
 | dc | lsb_mid_mv | 1.155 / 1.253 / 1.142 | 1.155 / 1.253 / 1.142 |
-| dc, sf_cold | gm_ratio_lo / gm_ratio_hi | 1.152 / 1.038 | 0.992 / 1.039 |
-| dc, fs_cold | gm_ratio_lo / gm_ratio_hi | 1.175 / not reached | 1.012 / 1.015 |
-| dc, ss_hot / ff_hot_lo / ff_cold_hi | gm_ratio_lo | not run | 1.008 / 1.017 / 1.006 |
-| dc, ss_hot / ff_hot_lo / ff_cold_hi | gm_ratio_hi | not run | 0.994 / 1.009 / 1.034 |
+| dc | whole sweep | not run | 0.970-1.032 / 0.963-1.069 / 0.972-1.021 |
+| dc, sf_cold / fs_cold | gm_ratio_lo | 1.148 / 1.170 | 0.989 / 1.008 |
+| dc, sf_cold / fs_cold | gm_ratio_hi | 1.054 / 1.028 | 1.054 / 1.030 |
+| dc, sf_cold / fs_cold | whole sweep | 0.988-1.152 / 0.986-1.173 | 0.956-1.084 / 0.968-1.064 |
+| dc, ss_hot / ff_hot_lo / ff_cold_hi | gm_ratio_lo | not run | 1.004 / 1.013 / 1.009 |
+| dc, ss_hot / ff_hot_lo / ff_cold_hi | gm_ratio_hi | not run | 1.006 / 1.021 / 1.019 |
+| dc, ss_hot / ff_hot_lo / ff_cold_hi | whole sweep | not run | 0.971-1.025 / 0.971-1.037 / 0.966-1.044 |
 | trimdac | range_up_mv | 18.32 / 19.80 / 18.17 | 18.32 / 19.80 / 18.17 |
 | trimdac | range_down_mv | 19.59 / 21.20 / 19.42 | 19.59 / 21.20 / 19.41 |
 | quiescent | iq_ua | 22.35 / 17.29 / 29.70 | 22.35 / 17.29 / 29.71 |
