@@ -1053,3 +1053,67 @@ the least of any crossing, since the slow rppd there lowers the falling line; th
 not run at the crossings. XMCNL and XMCNR still dip under 50 nA at every crossing, as at the
 three corners. The
 quiescent current at ff_hot keeps 1.9 uA of margin to 35 uA.
+
+## Miller current at the low-supply crossings (design review P2, R1)
+
+No circuit change is kept here: every change inside the cascode bias and the summing stage
+that raised the falling step's ratio also raised the undershoot into 10 pF, and none reached
+0.7 at ff_hot_lo. The circuits stay as in commit 445577f.
+
+Cause, read in scratch copies of the core bench's deck (plain ngspice, kit models, the line
+channel's fold currents averaged over 20-80% of 2.7 -> 0.3 V at ff_hot_lo). In a falling step
+the right top fold source feeds GP while M2 is off, and the floating pmos XABP of
+tislew_output.sp carries about 22 uA from GP to GN. GP then sits at VABP plus the Vsg of XABP,
+2.84 V at VDD = 3.0 V, so XMPR, XMPRF and the cascode XMCPR share 0.16 V (XMCPR 0.06 V) and
+pass 34 uA, while the left source gives 54 uA. The Miller current is the right top source less
+the right nmos cascode's current, 34 - 10 = 24 uA of 50 (0.473). ss_hot (0.669) is the same
+case with GP at 2.77 V. The ff_hot rise (0.704) is its mirror image: XABN holds GN at 0.17 V,
+which leaves the right bottom devices and XMCNR 0.17 V. VCP sets only how that drop is shared.
+
+Attempts at ff_hot_lo, falling step into the line (0.473 before):
+
+| change | P2 | how it was run |
+| --- | --- | --- |
+| VCP 0.3 V lower (ideal source) | 0.409 | scratch deck |
+| VCP 0.1 / 0.2 V higher (ideal source) | 0.498 / 0.543 | scratch deck |
+| XMCPL, XMCPR twice as wide; that with VCP 0.2 V higher | 0.486 / 0.550 | scratch deck |
+| XMPLF, XMPRF at 3.6:1 (36u, ng=3); that with the cascodes twice as wide | 0.192 / 0.207 | scratch deck |
+| XMPRF drained into GP past XMCPR | 0.581 | core bench, every corner of benches/blocks.toml |
+| half of XMPRF into GP, half into FTR | 0.550 | core bench, ss_hot and ff_hot_lo |
+
+- **VCP is not the limit.** A lower VCP gives the left source more VSD, and its surplus
+  returns through XMCNR against the Miller current. A higher VCP gains 0.03-0.07 but takes
+  0.1-0.2 V from vcp_margin (0.204 V at ss_cold). A wider fold copy sends the surplus round
+  through XABP and GP rises further; the step stalls at 1.9 V/us.
+- **XMPRF drained into GP was not kept.** It raised the falling step at every corner (table
+  below), but without its cascode the lagging falling boost at the end of a step goes into
+  GP, where before M2 took it from FTR as the pair turned over. The undershoot into 10 pF grew
+  at tt, ss_cold and ff_hot (step10p): 113.8 / 117.4 / 3.7 mV before, 173.0 / 164.0 / 51.7 mV
+  with all of XMPRF in GP, 157.5 / 152.8 / 35.3 mV with half. Loop, quiescent, dc and ramp were
+  unchanged by it within 0.1 deg, 0.01 uA, 0.001 mV and 1 mV; the channel was not run on it.
+
+Finding in tislew_output.sp (not changed here): the floating pair XABP, XABN and their replicas
+XQP2, XQN2 three times wider (27u, 9u, 7.8u, 2.61u, same ratios) lowered GP in the fall and
+raised GN in the rise. Core bench, in a copy of the worktree: lowest P2 0.854 / 0.764 / 0.825
+at tt / ss_cold / ff_hot, 0.749 at ss_hot and 0.610 at ff_hot_lo. With XMPRF also drained into
+GP, the ff_hot_lo fall gave 0.749 in the scratch deck. Neither was run on step10p, loop,
+quiescent or the channel.
+
+Core bench, schematic, before (445577f) and with XMPRF drained into GP (not kept): lowest P2
+of the twelve steps (its step), and the least current of each fold cascode over every step in
+uA (pl, pr, nl, nr).
+
+| corner | P2 before | P2, XMPRF into GP | cascodes before | cascodes, XMPRF into GP |
+| --- | --- | --- | --- | --- |
+| tt | 0.845 (rise, 10 pF) | 0.845 (rise, 10 pF); fall 0.876 -> 0.923 | 1.72, 1.0e-4, 8e-13, 8e-10 | 1.72, 2.9e-5, 1e-11, 8e-11 |
+| ss_cold | 0.763 (fall, 10 pF) | 0.853 (rise, 10 pF) | 1.31, 7.1e-5, 2e-14, 8e-13 | 1.31, 2.0e-5, 2e-14, 1e-12 |
+| ff_hot | 0.704 (rise, line) | 0.704 (rise, line); fall 0.808 -> 0.876 | 2.39, 0.927, 9e-9, 2.1e-7 | 2.39, 0.873, 3e-8, 1.4e-7 |
+| ss_hot | 0.669 (fall, line) | 0.810 (fall, line) | | |
+| ff_hot_lo | 0.473 (fall, line) | 0.581 (fall, line) | | |
+
+At the other crossings, with XMPRF into GP: ff_cold_hi 0.831, sf_cold 0.846, fs_cold 0.842,
+ss_rcbcs 0.841, ff_rcwcs 0.833, each on a rising step; the falling slew into the line at
+ff_rcwcs was 4.73 V/us (4.66 before). Runs: build/fold/base_core_3, base_core_x1 (before),
+new_core, new_step10p, new_loop, new_quiescent, new_dc, new_ramp, split_core, split_step10p
+and xab3_core. The bias bench (every corner of benches/blocks.toml, commit 445577f) keeps
+vcn_margin 0.224-0.301 V and vcp_margin 0.204-0.315 V, least at ss_cold.
