@@ -1089,15 +1089,19 @@ Attempts at ff_hot_lo, falling step into the line (0.473 before):
   below), but without its cascode the lagging falling boost at the end of a step goes into
   GP, where before M2 took it from FTR as the pair turned over. The undershoot into 10 pF grew
   at tt, ss_cold and ff_hot (step10p): 113.8 / 117.4 / 3.7 mV before, 173.0 / 164.0 / 51.7 mV
-  with all of XMPRF in GP, 157.5 / 152.8 / 35.3 mV with half. Loop, quiescent, dc and ramp were
-  unchanged by it within 0.1 deg, 0.01 uA, 0.001 mV and 1 mV; the channel was not run on it.
+  with all of XMPRF in GP, 157.5 / 152.8 / 35.3 mV with half. Loop, quiescent, dc and ramp
+  moved by at most 0.1 deg, 0.01 uA, 0.001 mV and 1.1 mV against the figures of commit 30f16f2
+  (same circuits as 445577f); the channel was not run on it.
 
 Finding in tislew_output.sp (not changed here): the floating pair XABP, XABN and their replicas
 XQP2, XQN2 three times wider (27u, 9u, 7.8u, 2.61u, same ratios) lowered GP in the fall and
-raised GN in the rise. Core bench, in a copy of the worktree: lowest P2 0.854 / 0.764 / 0.825
-at tt / ss_cold / ff_hot, 0.749 at ss_hot and 0.610 at ff_hot_lo. With XMPRF also drained into
-GP, the ff_hot_lo fall gave 0.749 in the scratch deck. Neither was run on step10p, loop,
-quiescent or the channel.
+raised GN in the rise. Core bench, lowest P2 0.854 / 0.764 / 0.825 at tt / ss_cold / ff_hot,
+0.749 at ss_hot and 0.610 at ff_hot_lo. With XMPRF also drained into GP, the lowest P2 was
+0.854 / 0.852 / 0.825 / 0.863 / 0.752 at tt / ss_cold / ff_hot / ss_hot / ff_hot_lo, pm_line
+67.1 / 66.3 / 67.3 deg, pm_10p 64.9 / 66.6 / 61.8 deg and iq 25.76 / 20.00 / 34.17 uA, but the
+step10p overshoot rose to 87.0 / 74.6 / 90.2 mV rising and 180.0 / 163.4 / 132.2 mV falling,
+with 5 / 5 / 4 swings. Both were run with the two files changed in the worktree and restored
+after; the channel, dc and ramp were not run on them.
 
 Core bench, schematic, before (445577f) and with XMPRF drained into GP (not kept): lowest P2
 of the twelve steps (its step), and the least current of each fold cascode over every step in
@@ -1115,5 +1119,5 @@ At the other crossings, with XMPRF into GP: ff_cold_hi 0.831, sf_cold 0.846, fs_
 ss_rcbcs 0.841, ff_rcwcs 0.833, each on a rising step; the falling slew into the line at
 ff_rcwcs was 4.73 V/us (4.66 before). Runs: build/fold/base_core_3, base_core_x1 (before),
 new_core, new_step10p, new_loop, new_quiescent, new_dc, new_ramp, split_core, split_step10p
-and xab3_core. The bias bench (every corner of benches/blocks.toml, commit 445577f) keeps
+xab3_core, and comb_* for the last pair. The bias bench (every corner of benches/blocks.toml, commit 445577f) keeps
 vcn_margin 0.224-0.301 V and vcp_margin 0.204-0.315 V, least at ss_cold.
