@@ -1056,9 +1056,9 @@ quiescent current at ff_hot keeps 1.9 uA of margin to 35 uA.
 
 ## Miller current at the low-supply crossings (design review P2, R1)
 
-No circuit change is kept here: every change inside the cascode bias and the summing stage
-that raised the falling step's ratio also raised the undershoot into 10 pF, and none reached
-0.7 at ff_hot_lo. The circuits stay as in commit 445577f.
+No circuit change is kept here. No change inside the cascode bias and the summing stage
+reached 0.7 at ff_hot_lo, and the one that gained most (the falling fold copy drained into GP)
+also raised the undershoot into 10 pF. The circuits stay as in commit 445577f.
 
 Cause, read in scratch copies of the core bench's deck (plain ngspice, kit models, the line
 channel's fold currents averaged over 20-80% of 2.7 -> 0.3 V at ff_hot_lo). In a falling step
@@ -1118,6 +1118,6 @@ uA (pl, pr, nl, nr).
 At the other crossings, with XMPRF into GP: ff_cold_hi 0.831, sf_cold 0.846, fs_cold 0.842,
 ss_rcbcs 0.841, ff_rcwcs 0.833, each on a rising step; the falling slew into the line at
 ff_rcwcs was 4.73 V/us (4.66 before). Runs: build/fold/base_core_3, base_core_x1 (before),
-new_core, new_step10p, new_loop, new_quiescent, new_dc, new_ramp, split_core, split_step10p
-xab3_core, and comb_* for the last pair. The bias bench (every corner of benches/blocks.toml, commit 445577f) keeps
-vcn_margin 0.224-0.301 V and vcp_margin 0.204-0.315 V, least at ss_cold.
+new_core, new_step10p, new_loop, new_quiescent, new_dc, new_ramp, split_core, split_step10p,
+xab3_core, and comb_* for the last pair. The bias bench (every corner of benches/blocks.toml,
+commit 445577f) keeps vcn_margin 0.224-0.301 V and vcp_margin 0.204-0.315 V, least at ss_cold.
