@@ -683,6 +683,19 @@ Detail and per-corner tables: the section on the trim DAC above.
   rshunt=1e13 for itself. Extracted core: in_na 0.099 / 0.0084 / 0.032 nA and err_mv 0.011 /
   0.011 / 0.198 mV at tt / ss_cold / ff_hot (0.068 mV at tt before: the shunt also loaded the
   summing stage's high-impedance node); the tt run takes 4.6 minutes against 2.6.
+- **The dc sweep at 10 TOhm stopped near VDD.** dc bench, schematic, tt, commit ef62731: the
+  sweep ended at IN = 2.84 V on "timestep too small" (node vm2), so dc_error had no tt figure;
+  the extracted core ran through only by ngspice's transient fallback. Cause: the 10 TOhm
+  shunt leaves the summing stage's high-impedance nodes nearly floating where the current
+  switch turns over. Fix: the sweep keeps the shared 10 GOhm, and IN's current is read at
+  10 TOhm in three operating points after it (0.3 V, mid-supply, VDD - 0.3 V).
+- **...and the 10 mV sweep stopped at ss_cold after the 1.4:1 hand-over.** dc bench, extracted
+  core, ss_cold, commit 1d5310e: "trouble with node in1" at IN = 2.41 V, with gmin and source
+  stepping failing from the previous point. The same deck ran through with 5 mV steps and
+  swept downwards (same figures within 0.5 uV), and a slow transient ramp stopped near 0.54 V.
+  Fix: 5 mV steps. Extracted core, circuits of commit f313b05: err_mv 0.065 / 0.055 / 0.197 mV,
+  gm_ratio_lo 1.004 / 0.993 / 1.016, in_na 0.0087 / 0.0078 / 0.023 nA at tt / ss_cold /
+  ff_hot (`signoff sim signoff/tislew.toml dc`, 4 minutes for the three in parallel).
 
 ## Bias (B1), level shifters (B5), search logic: failures met
 
