@@ -85,7 +85,7 @@ $(SAR_STEP_VVP): $(SAR_RTL) $(SAR_STEP_SV)
 	iverilog -g2012 -Wall -s tislew_sar_step -o $@ $(SAR_RTL) $(SAR_STEP_SV)
 
 # datasheet
-# The pattern, settling and offset curves and the results table read a sign-off run's folder;
+# the pattern, settling and offset curves and the results table read a sign-off run's folder;
 # the boosted step and the loop gain run their own decks at tt on this commit.
 SIGNOFF_RUN ?= build/signoff/tislew
 RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
@@ -148,7 +148,7 @@ layout-png: layout
 	python3 scripts/layout_png.py $(CORE_GDS) doc/layout_core.png 800 733
 
 # real-number model
-# The sweeps take the model's parameters from one model bench run at tt (model-fit); model-trim
+# the sweeps take the model's parameters from one model bench run at tt (model-fit); model-trim
 # also takes the spread of the untrimmed offset from the trim bench's 10 samples at tt. Results
 # are recorded in doc/model.md.
 MODEL_FIT     := build/model-fit

@@ -25,7 +25,7 @@ XMN4 VCP VBN VSS VSS sg13_hv_nmos w=1.6u l=4u     ; 0.8 unit nmos
 XMP4 VCP VCP VDD VDD sg13_hv_pmos w=1.2u l=10u    ; weak diode: VBP - 0.36 V, >= 0.2 V of Vsd on a cascoded unit
 
 * start-up
-* The capacitor carries S up with the supply ramp while the core is off, and MS1 then forces
+* the capacitor carries S up with the supply ramp while the core is off, and MS1 then forces
 * current through MP2 and MN1. MS3 empties S once VBN rises, so nothing flows after the start;
 * a core that collapses with VDD held up restarts only after VDD falls.
 XC S VDD cap_cmim w=10u l=10u                     ; ~150 fF, top plate at S: beats MS3's leakage up to 100 ms ramps

@@ -1,7 +1,7 @@
 * tislew_boost: B3, the input-output time-difference boost
 .subckt tislew_boost VDD VSS IN OUT BN BPR BPF VBP VBN SRCH SRCHB
 
-* Each detector copies OUT into a low-impedance node Y and senses IN on the gate of A, whose
+* each detector copies OUT into a low-impedance node Y and senses IN on the gate of A, whose
 * source meets Y through R, so its current grows with the gap and at most as 1/R. There is one
 * detector a direction: one of each type for each direction left the operating point unsolvable.
 

@@ -31,7 +31,7 @@ XMTN SN VBN VSS VSS sg13_hv_nmos w=6u l=4u           ; tail 1.5 uA, 3 units
 XMTNB SN BN VSS VSS sg13_hv_nmos w=5u l=1u           ; boost, 1:1 with BN's diode
 
 * pmos input pair
-* The pair sits in its own NWell tied to SP, so no body effect lowers its gm near VDD.
+* the pair sits in its own NWell tied to SP, so no body effect lowers its gm near VDD.
 XM3 FBL INN SP SP sg13_hv_pmos w=80u l=2u ng=8       ; weak inversion with both tails at 0.3 V
 XM4 FBR INP SP SP sg13_hv_pmos w=80u l=2u ng=8
 XMTP SP VBP VDD VDD sg13_hv_pmos w=18u l=4u          ; tail 1.5 uA, 3 units
@@ -39,14 +39,14 @@ XMTPR SP BPR VDD VDD sg13_hv_pmos w=10u l=1u
 XMTPF SP BPF VDD VDD sg13_hv_pmos w=10u l=1u
 
 * current switch
-* The pair that runs out of headroom hands its tail, boost included, to the other pair.
+* the pair that runs out of headroom hands its tail, boost included, to the other pair.
 XSWN  swd  VCN  SN  VSS sg13_hv_nmos w=10u l=1u      ; ~20 uA boosted tail; off by > 0.4 V at mid-supply
 XSWPD swd  swd  VDD VDD sg13_hv_pmos w=20u l=1u
 XSWPM SP   swd  VDD VDD sg13_hv_pmos w=28u l=1u      ; 1.4:1, the pmos pair at twice its tail has lower gm/Id
 XSWP  swu  VCP  SP  VDD sg13_hv_pmos w=20u l=1u
 XSWND swu  swu  VSS VSS sg13_hv_nmos w=10u l=1u
 XSWNM SN   swu  VSS VSS sg13_hv_nmos w=10u l=1u
-* The handed-over tail is copied into the fold sources too: near VDD the nmos pair carries both
+* the handed-over tail is copied into the fold sources too: near VDD the nmos pair carries both
 * tails and both boosts, and sources sized for one tail let the fold collapse and OUT latch at VDD.
 XSWNF sfp  swu  VSS VSS sg13_hv_nmos w=10u l=1u
 XSFPD sfp  sfp  VDD VDD sg13_hv_pmos w=20u l=1u
@@ -58,7 +58,7 @@ XSFNL FBL  sfn  VSS VSS sg13_hv_nmos w=12u l=1u
 XSFNR FBR  sfn  VSS VSS sg13_hv_nmos w=12u l=1u
 
 * folded-cascode summing stage
-* The boost copies into the fold are 1.2:1 against the tails' 1:1, because the fold copy works at
+* the boost copies into the fold are 1.2:1 against the tails' 1:1, because the fold copy works at
 * ~0.3 V of VSD and channel-length modulation leaves a 1:1 copy short of the tail. More costs
 * slew, since the surplus flows into GP against the tails' pull.
 XMPL  FTL VBP VDD VDD sg13_hv_pmos w=42u l=4u        ; 3.5 uA: both tails and 0.5 uA of cascode
@@ -77,7 +77,7 @@ XMNLB FBL BN  VSS VSS sg13_hv_nmos w=6u l=1u  ; 1.2:1 with BN's diode
 XMNRB FBR BN  VSS VSS sg13_hv_nmos w=6u l=1u
 
 * trim dac reference
-* Gm is PTAT, so a PTAT unit would give a PTAT step. The master mixes in a part that falls with
+* gm is PTAT, so a PTAT unit would give a PTAT step. The master mixes in a part that falls with
 * temperature, so that the step tracks the offset's own drift; the mix is set on the drift bench.
 XDMS dref VBN VSS VSS sg13_hv_nmos w=0.43u l=4u      ; ptat part, small: it loads VBN
 XDS0 dst  VBP VDD VDD sg13_hv_pmos w=0.3u l=4u      ; ~25 nA into the stack
@@ -150,7 +150,7 @@ XSB4 FBR T4B d4 VSS sg13_hv_nmos w=1u l=0.45u
 XUF  df dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 XSF  FBR VDD df VSS sg13_hv_nmos w=1u l=0.45u     ; always on, the same drop as a steering switch
 * search element
-* One more unit on FBR, half an LSB, only while SRCH is asserted, so that the search rounds.
+* one more unit on FBR, half an LSB, only while SRCH is asserted, so that the search rounds.
 XUH  dh dref VDD VDD sg13_hv_pmos w=0.3u l=20u
 XSHB FBR SRCH  dh VSS sg13_hv_nmos w=1u l=0.45u
 XSHD VSS SRCHB dh VSS sg13_hv_nmos w=1u l=0.45u  ; dumped to VSS in normal mode

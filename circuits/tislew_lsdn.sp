@@ -8,7 +8,7 @@ XN1 D1 INP S VSS sg13_hv_nmos w=20u l=2u            ; weak inversion at 1 uA, 1.
 XN2 O1 INN S VSS sg13_hv_nmos w=20u l=2u
 XP3 D1 D1 VDD VDD sg13_hv_pmos w=4u l=8u            ; mirror load, long for matching and gain
 XP4 O1 D1 VDD VDD sg13_hv_pmos w=4u l=8u
-* The clamp holds O1 at VDD while EN is low; a clamp to VSS drew 67 uA through XP3 and the pair.
+* the clamp holds O1 at VDD while EN is low; a clamp to VSS drew 67 uA through XP3 and the pair.
 XPD O1 EN VDD VDD sg13_hv_pmos w=0.5u l=0.4u
 
 * common source

@@ -10,7 +10,7 @@ XNA YB A  VSS VSS sg13_hv_nmos w=2u l=0.45u         ; 77 uA at 1.08 V of gate, s
 XNB Y  AB VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * limiters
-* Each pull-up carries at most 2 I_U from VBP, so the pull-downs win by bias, not by Vth, at
+* each pull-up carries at most 2 I_U from VBP, so the pull-downs win by bias, not by Vth, at
 * every corner and crossing.
 XLY SY VBP VDD VDD sg13_hv_pmos w=12u l=4u          ; two units
 XLB SB VBP VDD VDD sg13_hv_pmos w=12u l=4u
@@ -20,7 +20,7 @@ XPY Y  YB SY VDD sg13_hv_pmos w=1u l=0.4u           ; switch only, the limiter s
 XPB YB Y  SB VDD sg13_hv_pmos w=1u l=0.4u
 
 * power-up at Y = 0
-* While VDDL is absent both pull-downs are off. XCPU lifts YB with the VDD ramp, which starves
+* while VDDL is absent both pull-downs are off. XCPU lifts YB with the VDD ramp, which starves
 * XPY, and XNW then holds Y low; without XCPU the latch came up at Y = 1 at ls_sf, deciding on
 * sub-threshold currents before XNW conducted.
 XCPU VDD YB cap_cmim w=5.8u l=5.8u                  ; ~50 fF, the heaviest YB load

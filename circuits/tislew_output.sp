@@ -6,13 +6,13 @@ XMOP OUT GP VDD VDD sg13_hv_pmos w=80u l=0.45u ng=8   ; 0.73 mA in triode at 2.7
 XMON OUT GN VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4   ; 1.5 mA of sink at 3.0 V
 
 * floating class-AB control
-* In a boosted step one of these carries the fold's surplus from GP to GN (tens of uA), so they
+* in a boosted step one of these carries the fold's surplus from GP to GN (tens of uA), so they
 * are wide at low density: at 1u the nmos held GP up and the rising step stalled.
 XABP GP VABP GN VDD sg13_hv_pmos w=9u l=2u
 XABN GN VABN GP VSS sg13_hv_nmos w=3u l=2u
 
 * class-AB bias stacks, 0.4 uA each
-* The floating pair carries the right fold branch at rest (XMPR less half the nmos tail), so
+* the floating pair carries the right fold branch at rest (XMPR less half the nmos tail), so
 * resize these replicas whenever the fold sources change, or the output pair leaves 10 uA.
 XQN1 VABN VBP VDD  VDD sg13_hv_pmos w=4.8u  l=4u      ; 0.8 unit
 XQN2 VABN VABN qn  VSS sg13_hv_nmos w=0.87u l=2u      ; replica of XABN at 1.4 uA, 1/3.4 of its width

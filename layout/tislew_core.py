@@ -14,7 +14,7 @@ SCHEMATIC = os.path.join(ROOT, "circuits/tislew_core.sp")
 TOP = "tislew_core"
 
 # floorplan
-# Rows from bottom (VSS rail) to top (VDD rail); each row is a list of segments, left to right,
+# rows from bottom (VSS rail) to top (VDD rail); each row is a list of segments, left to right,
 # and a segment that starts with ">" lies against the right (OUT) edge. A segment holds instance
 # names, common-centroid groups ("cc", pattern, devices..., "guard"), the DAC array and a column
 # of long devices (by name pattern) and the Miller capacitors; "*XIN.nmos" places the devices of

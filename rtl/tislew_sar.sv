@@ -41,7 +41,7 @@ module tislew_sar #(
   logic [     1:0] run_q;
   logic            run;
 
-  // Every other flip-flop waits for run, so a release of rst_n close to an edge can upset only
+  // every other flip-flop waits for run, so a release of rst_n close to an edge can upset only
   // this synchroniser.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) run_q <= 2'b00;
