@@ -31,7 +31,9 @@ Runs named in the table:
        1-2 V/us.
      - major
      - Boost mirrored into the tails and into the fold sources of both sides. Second stage:
-       the fold sources follow what their pair carries (R11, P2).
+       the fold sources follow what their pair carries (R11, P2), and the static fold sources
+       carry both tails (3.5 uA). The nmos fold cascodes still drop under 50 nA for 9-125 ns
+       after the large steps, by the pmos pair's own node charge; listed (boost-into-cc).
      - Channel slew rows at every corner (run B: 7.6-9.7 V/us rising, 5.3-7.1 V/us falling);
        core block bench prints the cascode currents and the Miller current (``doc/sweeps.md``).
    * - R2
@@ -51,10 +53,11 @@ Runs named in the table:
    * - R4
      - Near the rails one input pair carries gm alone.
      - minor
-     - Current switch hands the idle tail over. gm at 0.3 V is still 1.16-1.18 times lower than
-       at mid-supply (plan: within 15%); the rows it feeds are met.
-     - dc bench ``gm_ratio_lo`` (run B: 1.171 / 1.158 / 1.185); listed in ``signoff/pending``
-       (gm-flat).
+     - Current switch hands the idle tail over, the nmos tail to the pmos pair at 1.4:1, since
+       the pmos pair at twice its current leaves weak inversion.
+     - dc bench ``gm_ratio_lo`` and ``gm_ratio_hi``, extracted core, commit f313b05: 1.004 /
+       0.993 / 1.016 and 1.013 / 1.037 / 1.002 at tt / ss_cold / ff_hot; within 6% at the
+       crossings (schematic, design notes).
    * - R5
      - Phase margin with 10 pF near 50 degrees.
      - major
@@ -64,7 +67,7 @@ Runs named in the table:
      - Detectors on IN load the 10 kOhm source; threshold unbounded.
      - major
      - Detectors sense IN and OUT on gates only; threshold against a bias current (0.3 V at
-       tt). IN draws 0.10 / 0.008 / 0.032 nA at DC at tt / ss_cold / ff_hot (plan: 1 nA); the
+       tt). IN draws 0.009 / 0.008 / 0.023 nA at DC at tt / ss_cold / ff_hot (plan: 1 nA); the
        4.2-4.6 nA of run B was the simulator's 10 GOhm shunt on IN's nodes.
      - dc bench ``in_na`` (extracted core, ``make sim BENCH=dc`` at each corner, design
        notes); boost block bench (``doc/sweeps.md``).
@@ -147,18 +150,24 @@ Runs named in the table:
      - Offset before trim and the single-pair offsets are printed by no bench.
      - minor
      - The trim bench prints them (balance code, mid-supply, 0.3 V and VDD - 0.3 V).
-     - Recorded as goals of the sign-off run (run C).
+     - Stretch rows with no bound in the sign-off run (run C): offset_untrimmed,
+       offset_single_lo, offset_single_hi.
    * - P1
      - The boost's own loop is not bounded; ramps and light loads ring.
      - major
-     - g_b at most the pairs' gm (34 uS at tt against about 35 uS). Ringing remains (R14).
-     - boost block bench (g_b); ramp and step10p rows, listed.
+     - g_b at most the pairs' gm: line mirrors at L = 1 um, which removed the peak at the
+       threshold. Largest g_b over gm 0.86 / 0.81 / 0.89 at tt / ss_cold / ff_hot and
+       0.77-0.96 at the crossings. Ringing remains (R14).
+     - boost and loop block benches, schematic (commit 30f16f2 at the corners, 36fb38d at the
+       crossings); ramp and step10p rows, listed.
    * - P2
      - dV(GP)/dt measures the wrong node.
      - minor
      - Compare the Miller current Cc d(OUT - GP)/dt + Cc d(OUT - GN)/dt with
        I_tail + 2 I_boost.
-     - core block bench at three corners (``doc/sweeps.md``).
+     - core block bench: lowest ratio 0.845 / 0.763 / 0.704 at tt / ss_cold / ff_hot (plan
+       0.7); 0.669 at ss_hot and 0.473 at ff_hot_lo, where the floating class-AB pair lifts
+       GP and starves the right top fold stack; listed (boost-into-cc).
    * - P3
      - A half-unit does not balance the DAC on a code.
      - minor
