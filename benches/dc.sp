@@ -26,11 +26,14 @@ XCB2 cb2 cmp2 vddl 0 sg13g2_buf_1
 * raise the dc iteration limits: at tt the extracted core needs more than 50 newton steps from
 * 2.82 V to 2.83 V, and from a cold start at 2.83 V only the transient fallback converges
 .options itl1=500 itl2=500
+* raise the shunt to 10 TOhm here: at the shared 10 GOhm each node on IN's net draws about
+* 0.3 nA, which is most of the input current that this bench reports
+.options rshunt=1e13
 .control
 set num_threads=1
 op
 let vmax = v(vdd)-0.1
-dc vin 0.1 $&vmax 0.005
+dc vin 0.1 $&vmax 0.01
 let vlo = 0.3
 let vhi = v(vdd)[0]-0.3
 let vmid = v(vdd)[0]/2
@@ -44,22 +47,13 @@ meas dc dhi find d at=$&vhi
 let ratio_lo = dlo/dmid
 let ratio_hi = dhi/dmid
 let lsb_mid_mv = dmid/4*1e3
+let iin = abs(i(vin))
+meas dc iinmax max iin
+let in_na = iinmax*1e9
 echo "err_mv = $&err_mv"
 echo "lsb_mid_mv = $&lsb_mid_mv"
 echo "gm_ratio_lo = $&ratio_lo"
 echo "gm_ratio_hi = $&ratio_hi"
-* input current at 10 TOhm of shunt, since at the shared 10 GOhm each node on IN's net draws
-* about 0.3 nA, most of what is measured; the sweep above keeps 10 GOhm to converge near VDD
-option rshunt=1e13
-set in_max = 0
-foreach vi 0.3 $&vmid $&vhi
-  alter vin dc = $vi
-  op
-  let iin = abs(i(vin))*1e9
-  if iin > $in_max
-    set in_max = $&iin
-  end
-end
-echo "in_na = $in_max"
+echo "in_na = $&in_na"
 .endc
 .end
