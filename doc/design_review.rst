@@ -53,11 +53,11 @@ Runs named in the table:
    * - R4
      - Near the rails one input pair carries gm alone.
      - minor
-     - Current switch hands the idle tail over, the nmos tail to the pmos pair at 1.4:1, since
-       the pmos pair at twice its current leaves weak inversion.
-     - dc bench ``gm_ratio_lo`` and ``gm_ratio_hi``, extracted core, commit f313b05: 1.004 /
-       0.993 / 1.016 and 1.013 / 1.037 / 1.002 at tt / ss_cold / ff_hot; within 6% at the
-       crossings (schematic, design notes).
+     - Current switch hands the idle tail over. gm at 0.3 V is still 1.16-1.18 times lower than
+       at mid-supply (plan: within 15%); a 1.4:1 hand-over met it but made the simulator stop
+       where the switch turns over and was not kept (design notes); the rows it feeds are met.
+     - dc bench ``gm_ratio_lo`` (sign-off run, extracted core); listed in ``signoff/pending``
+       (gm-flat).
    * - R5
      - Phase margin with 10 pF near 50 degrees.
      - major
@@ -67,7 +67,7 @@ Runs named in the table:
      - Detectors on IN load the 10 kOhm source; threshold unbounded.
      - major
      - Detectors sense IN and OUT on gates only; threshold against a bias current (0.3 V at
-       tt). IN draws 0.009 / 0.008 / 0.023 nA at DC at tt / ss_cold / ff_hot (plan: 1 nA); the
+       tt). IN draws 0.10 / 0.008 / 0.032 nA at DC at tt / ss_cold / ff_hot (plan: 1 nA); the
        4.2-4.6 nA of run B was the simulator's 10 GOhm shunt on IN's nodes.
      - dc bench ``in_na`` (extracted core, ``make sim BENCH=dc`` at each corner, design
        notes); boost block bench (``doc/sweeps.md``).
@@ -165,7 +165,7 @@ Runs named in the table:
      - minor
      - Compare the Miller current Cc d(OUT - GP)/dt + Cc d(OUT - GN)/dt with
        I_tail + 2 I_boost.
-     - core block bench: lowest ratio 0.845 / 0.763 / 0.704 at tt / ss_cold / ff_hot (plan
+     - core block bench: lowest ratio 0.848 / 0.769 / 0.704 at tt / ss_cold / ff_hot (plan
        0.7); 0.669 at ss_hot and 0.473 at ff_hot_lo, where the floating class-AB pair lifts
        GP and starves the right top fold stack; listed (boost-into-cc).
    * - P3

@@ -269,9 +269,9 @@ use the real-number model. In short (the block and trim sweeps on the schematic,
 The missed rows in the table above are the project's own rows on the boost: boost_delay,
 ramp_ripple and the overshoot rows into 10 pF. All three come from the boost's turn-off lag
 (about 150 ns after the gap closes, read on a 1 us ramp at tt); four attempts on it and five
-single changes are recorded in doc/design-notes.md. The fourth attempt met both overshoot limits
-but kept three swings, raised the ripple of 0.5 us ramps and ran the simulations 2-3 times
-slower, so it was not kept. The stretch rows on quiescent current and on
-slew at ss_cold are missed. During a boosted step the Miller current falls under 70% of the
-boosted tails at ff_hot, and the fold cascodes empty for tens to hundreds of nanoseconds.
-signoff/pending lists every open item.
+single changes are recorded in doc/design-notes.md. The stretch rows on quiescent current and on
+slew at ss_cold are missed. The boost's slope stays under the pairs' gm at every corner and
+crossing, and the Miller current during a boosted step is at least 70% of the boosted tails at
+tt, ss_cold and ff_hot, but not at the low-supply crossings ss_hot and ff_hot_lo, and the fold
+cascodes empty for tens of nanoseconds after the large steps. gm at 0.3 V input is 1.16-1.18
+times lower than at mid-supply. signoff/pending lists every open item.

@@ -683,19 +683,16 @@ Detail and per-corner tables: the section on the trim DAC above.
   rshunt=1e13 for itself. Extracted core: in_na 0.099 / 0.0084 / 0.032 nA and err_mv 0.011 /
   0.011 / 0.198 mV at tt / ss_cold / ff_hot (0.068 mV at tt before: the shunt also loaded the
   summing stage's high-impedance node); the tt run takes 4.6 minutes against 2.6.
-- **The dc sweep at 10 TOhm stopped near VDD.** dc bench, schematic, tt, commit ef62731: the
-  sweep ended at IN = 2.84 V on "timestep too small" (node vm2), so dc_error had no tt figure;
-  the extracted core ran through only by ngspice's transient fallback. Cause: the 10 TOhm
-  shunt leaves the summing stage's high-impedance nodes nearly floating where the current
-  switch turns over. Fix: the sweep keeps the shared 10 GOhm, and IN's current is read at
-  10 TOhm in three operating points after it (0.3 V, mid-supply, VDD - 0.3 V).
-- **...and the 10 mV sweep stopped at ss_cold after the 1.4:1 hand-over.** dc bench, extracted
-  core, ss_cold, commit 1d5310e: "trouble with node in1" at IN = 2.41 V, with gmin and source
-  stepping failing from the previous point. The same deck ran through with 5 mV steps and
-  swept downwards (same figures within 0.5 uV), and a slow transient ramp stopped near 0.54 V.
-  Fix: 5 mV steps. Extracted core, circuits of commit f313b05: err_mv 0.065 / 0.055 / 0.197 mV,
-  gm_ratio_lo 1.004 / 0.993 / 1.016, in_na 0.0087 / 0.0078 / 0.023 nA at tt / ss_cold /
-  ff_hot (`signoff sim signoff/tislew.toml dc`, 4 minutes for the three in parallel).
+- **The dc sweep stops near the current switch's turn-over on the schematic (open).** dc bench,
+  schematic, tt, commit ef62731: the sweep ended at IN = 2.84 V on "timestep too small" (node
+  vm2), so dc_error had no tt figure; the extracted core ran through at every corner, at tt
+  only by ngspice's transient fallback (sign-off run of commit 36fb38d: err_mv 0.016 / 0.0055 /
+  0.167 mV). Tried with the 1.4:1 hand-over of the input stage (see "Input stage gm over the
+  input range"): the sweep at the shared 10 GOhm with IN's current read in three operating
+  points, 5 mV steps, two downward sweeps from mid-supply and from VDD - 0.1 V, and a 50 ms
+  transient ramp. Each ran at some corners and stopped at another (ss_cold near 2.4 V, tt near
+  0.45 V on the ramp, "trouble with node in1"). With the 1:1 hand-over back, the bench is the
+  one of commit ef62731, which ran through on the extracted core.
 
 ## Bias (B1), level shifters (B5), search logic: failures met
 
@@ -1069,12 +1066,12 @@ quiescent current at ff_hot keeps 1.9 uA of margin to 35 uA.
 
 ## Input stage gm over the input range (design review R4)
 
-The current switch hands the NMOS tail, boost included, to the PMOS pair at 1.4:1 (XSWPM 28u
-against the diode XSWPD 20u). The copy of that hand-over into the bottom fold sinks (XSWPF) is
-1.2:1, each fold node's share (1 + 1.4)/2 of it, so the sinks keep their 1.2 margin over the
-current that the hand-over adds to a fold node. The PMOS tail's hand-over to the NMOS pair stays
-1:1. With IN at mid-supply the switch carries a few pA, so quiescent current, loop gain and LSB
-are unchanged.
+A hand-over of the NMOS tail, boost included, to the PMOS pair at 1.4:1 (XSWPM 28u against the
+diode XSWPD 20u, with its copy into the bottom fold sinks XSWPF at 1.2:1) brought gm at 0.3 V
+within 2% of mid-supply at every corner and crossing, with every binding row met on the
+schematic. It was not kept: with it the simulator stopped where the switch turns over (the
+entries below and the dc bench's entry under "Benches"), and the circuit is back at 1:1, with
+gm-flat pending. The figures below are of the 1.4:1 attempt.
 
 - **gm 15-18% low at 0.3 V with a 1:1 hand-over (design review R4).** dc bench, commit ef62731:
   gm_ratio_lo 1.171 / 1.157 / 1.184 at tt / ss_cold / ff_hot. Operating points at tt (a
@@ -1082,7 +1079,7 @@ are unchanged.
   hand-over is complete: at 0.3 V the NMOS tail XMTN keeps 1.560 of its 1.596 uA with 0.33 V of
   VDS, and XSWPM delivers 1.601 uA. The shortfall is the PMOS pair's gm/Id, 19.9 /V at 1.56 uA a
   device against 22.2 /V at 0.76 uA (mid-supply), while the NMOS pair at mid-supply reaches
-  24.5 /V. gm is then 31.1 uS at 0.3 V against 19.5 + 16.8 = 36.3 uS at mid-supply. Fix: the
+  24.5 /V. gm is then 31.1 uS at 0.3 V against 19.5 + 16.8 = 36.3 uS at mid-supply. Tried: the
   1.4:1 hand-over, which gives 1.88 uA a PMOS device and 36.1 uS at 0.3 V (gm/Id 19.2 /V); the
   same deck reads the four-code shift within 1.3% of mid-supply at eight inputs from 0.1 V to
   VDD - 0.1 V, and the dc sweep within 3.2% over its whole range.
@@ -1092,6 +1089,17 @@ are unchanged.
   deck with the configuration's rshunt of 10 GOhm in place of the bench's 10 TOhm ran through
   (err_mv 0.011 mV, gm_ratio_hi 1.012). With the 1.4:1 hand-over the bench as committed ran at
   tt; the bench was not changed.
+- **The simulator stopped where the switch turns over with the fold copy at 1.2:1.** Commit
+  addea25, extracted core: the boost-step deck of the datasheet (scripts/boost_step.sp, tt)
+  stopped at 42.6 us, on the rise of the unboosted channel ("timestep too small, trouble with
+  node in2"); the dc sweep at ss_cold in 10 mV steps stopped at IN = 2.41 V, and a 50 ms
+  transient ramp of the same dc deck at 0.54 V. The same decks with XSWPF at 1:1 (XSWPM kept at
+  1.4:1) ran through, as did XSWPM at 1.2:1 with XSWPF at 1.1:1; the dc figures did not move
+  (gm_ratio_lo 0.9927 at ss_cold). Suspected, not isolated: the copy closes a path from SN through
+  XSWN, XSWPF and the fold sinks back through the amplifier to SN, strongest where XSWN begins
+  to conduct. On the schematic with XSWPF at 1:1, though, the dc
+  sweep at ss_cold stopped at 2.405 V, and a slow transient ramp at tt at
+  0.45 V, so neither ratio was kept.
 
 Figures before (commit ef62731) and after (commit 49f6a42), schematic, no mismatch, from
 `signoff sim signoff/tislew.toml BENCH --corner C --schematic`. Cells give tt / ss_cold /

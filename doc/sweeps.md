@@ -102,31 +102,32 @@ steps to 0.3 V, XMCPR on 0.3 -> 2.7 V, each for tens to hundreds of nanoseconds 
 ### Circuits as landed
 
 `make sweep-crossings JOBS=2` on commit addea25 (the fold sources carrying both tails, line
-mirrors at L = 1 um, the 1.4:1 hand-over), 2026-12-25, schematic, no mismatch: all 46 runs ended
-and printed their figures. Bias, trimdac, lsup and lsdn figures equal those of the first run
-within their last digit. The core and loop figures changed; g_b is read on the boost block bench
-and set against the pairs' gm, taken as the loop bench's UGB into 10 pF times 2 pi x 2 Cc (Cc
-1.5 pF, +/-10% at the cap corners). The three corners come from
-`signoff sim benches/blocks.toml core boost loop --corner tt,ss_cold,ff_hot` on the same commit.
+mirrors at L = 1 um, and a 1.4:1 hand-over of the input stage that was later taken back),
+2026-12-25, schematic, no mismatch: all 46 runs ended and printed their figures. Bias, trimdac,
+lsup and lsdn figures equal those of the first run within their last digit. The core bench was
+run again on commit 8628b0f, the circuits as landed (1:1 hand-over), at the three corners and
+the seven crossings (`signoff sim benches/blocks.toml core --corner ... --schematic`); the core
+columns below are from that run. g_b is read on the boost block bench and set against the
+pairs' gm, taken as the loop bench's UGB into 10 pF times 2 pi x 2 Cc (Cc 1.5 pF, +/-10% at the
+cap corners); both benches work at mid-supply, where the hand-over carries no current, so their
+figures from commits 36fb38d (crossings) and addea25 (corners) hold for the landed circuits.
 
 | corner | lowest P2 (step) | cascodes under 50 nA | g_b / gm | PM line / 10 pF (deg) | slew 0.3 <-> 2.7 V, line (V/us) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.847 (rise) | XMCNL, XMCNR, XMCPR | 29.8 / 34.6 uS | 66.7 / 64.2 | 10.23 / 5.58 |
-| ss_cold | 0.779 (fall) | XMCNL, XMCNR, XMCPR | 26.3 / 32.3 uS | 65.5 / 65.4 | 7.93 / 8.13 |
-| ff_hot | 0.704 (rise) | XMCNL, XMCNR | 33.2 / 37.5 uS | 67.1 / 61.5 | 11.12 / 6.01 |
-| ss_hot | 0.680 (fall) | XMCNL, XMCNR, XMCPR | 23.2 / 29.2 uS | 64.9 / 66.7 | 8.14 / 7.60 |
-| ff_hot_lo | 0.484 (fall) | XMCNL, XMCNR, XMCPR | 29.3 / 36.4 uS | 66.4 / 60.4 | 10.89 / 8.50 |
-| ff_cold_hi | 0.832 (rise) | XMCNL, XMCNR | 40.0 / 41.6 uS | 67.3 / 60.6 | 12.90 / 7.04 |
-| sf_cold | 0.755 (fall) | XMCNL, XMCNR, XMCPR | 30.0 / 36.0 uS | 66.2 / 62.4 | 9.79 / 10.02 |
-| fs_cold | 0.767 (fall) | XMCNL, XMCNR, XMCPR | 29.3 / 35.6 uS | 66.2 / 62.7 | 9.89 / 9.79 |
-| ss_rcbcs | 0.735 (fall) | XMCNL, XMCNR, XMCPR | 29.4 / 37.9 uS | 66.6 / 60.2 | 11.81 / 11.83 |
-| ff_rcwcs | 0.833 (rise) | XMCNL, XMCNR | 30.6 / 31.9 uS | 66.6 / 67.3 | 8.75 / 4.80 |
+| tt | 0.848 (rise) | XMCNL, XMCNR, XMCPR | 29.8 / 34.6 uS | 66.7 / 64.2 | 10.23 / 5.37 |
+| ss_cold | 0.769 (fall) | XMCNL, XMCNR, XMCPR | 26.3 / 32.3 uS | 65.5 / 65.4 | 7.93 / 7.99 |
+| ff_hot | 0.704 (rise) | XMCNL, XMCNR | 33.2 / 37.5 uS | 67.1 / 61.5 | 11.12 / 5.77 |
+| ss_hot | 0.669 (fall) | XMCNL, XMCNR, XMCPR | 23.2 / 29.2 uS | 64.9 / 66.7 | 8.15 / 7.43 |
+| ff_hot_lo | 0.473 (fall) | XMCNL, XMCNR, XMCPR | 29.3 / 36.4 uS | 66.4 / 60.4 | 10.89 / 8.28 |
+| ff_cold_hi | 0.833 (rise) | XMCNL, XMCNR | 40.0 / 41.6 uS | 67.3 / 60.6 | 12.91 / 6.82 |
+| sf_cold | 0.746 (fall) | XMCNL, XMCNR, XMCPR | 30.0 / 36.0 uS | 66.2 / 62.4 | 9.80 / 9.84 |
+| fs_cold | 0.762 (fall) | XMCNL, XMCNR, XMCPR | 29.3 / 35.6 uS | 66.2 / 62.7 | 9.89 / 9.69 |
+| ss_rcbcs | 0.724 (fall) | XMCNL, XMCNR, XMCPR | 29.4 / 37.9 uS | 66.6 / 60.2 | 11.81 / 11.58 |
+| ff_rcwcs | 0.834 (rise) | XMCNL, XMCNR | 30.6 / 31.9 uS | 66.6 / 67.3 | 8.75 / 4.66 |
 
 P2 is missed at ss_hot and ff_hot_lo, and the fold cascodes still drop under 50 nA everywhere
 (design notes, sections "Boost gain bound and fold currents" and "Miller current at the
-low-supply crossings"). g_b stays under the pairs' gm at every corner and crossing. The g_b
-figures of the crossings are from commit 36fb38d, whose boost and loop circuits equal addea25's
-at mid-supply.
+low-supply crossings"). g_b stays under the pairs' gm at every corner and crossing.
 
 ## P2: Miller current against the boosted tails
 
