@@ -67,10 +67,9 @@ Runs named in the table:
      - Detectors on IN load the 10 kOhm source; threshold unbounded.
      - major
      - Detectors sense IN and OUT on gates only; threshold against a bias current (0.3 V at
-       tt). IN draws 0.10 / 0.008 / 0.032 nA at DC at tt / ss_cold / ff_hot (plan: 1 nA); the
+       tt). IN draws 0.009 / 0.008 / 0.032 nA at DC at tt / ss_cold / ff_hot (plan: 1 nA); the
        4.2-4.6 nA of run B was the simulator's 10 GOhm shunt on IN's nodes.
-     - dc bench ``in_na`` (extracted core, ``make sim BENCH=dc`` at each corner, design
-       notes); boost block bench (``doc/sweeps.md``).
+     - dc bench ``in_na`` (run C, extracted core); boost block bench (``doc/sweeps.md``).
    * - R7
      - A latching down-shifter freezes CMP across the search.
      - major

@@ -2,7 +2,7 @@
 
 tislew is one output channel of a large LCD panel's source driver on IHP SG13G2. It is a 3.3 V
 rail-to-rail class-AB follower that drives a panel data line (five RC sections, 150 pF and
-5 kOhm in total) at about 22 uA of quiescent current. Its input tails are boosted only while the
+5 kOhm in total) at about 25 uA of quiescent current. Its input tails are boosted only while the
 output lags the input. A few devices watch the gap between IN and OUT on their gates and add tail
 current while it exceeds about 0.3 V, so the channel slews fast without a clock or an enable.
 At start-up a 5-bit successive-approximation search trims the input offset, using the amplifier
@@ -139,82 +139,83 @@ VDD held up does not restart until VDD falls.
 ## Results
 
 <!-- results table: scripts/datasheet_table.py writes below -->
-From the sign-off run of commit 7418f43 (its spec/table.md and spec/values.csv). A corner with more than one run (mismatch samples, or the cases a row lists) gives its worst, with the count in brackets.
+From the sign-off run of commit 8628b0f (its spec/table.md and spec/values.csv). A corner with more than one run (mismatch samples, or the cases a row lists) gives its worst, with the count in brackets.
 
 | row | limit | unit | tt | ss_cold | ff_hot | view | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| iq | at most 35 | uA | 22.45 |  |  | extracted core | met |
-| slew_rise | at least 4 | V/us | 9.651 | 7.68 | 9.562 | extracted core | met |
-| slew_fall | at least 4 | V/us | 5.672 | 7.207 | 6.745 | extracted core | met |
-| track_rise | at most 2 | mV | 0.07153 | 0.05792 | 0.1846 | extracted core | met |
-| track_fall | at most 2 | mV | 0.07014 | 0.0651 | 0.1026 | extracted core | met |
-| offset | at most 1 | mV | 0.3051 (10) | 0.4442 (10) | 0.3528 (10) | extracted core | met |
-| pm_line | at least 55 | deg | 66.06 | 65.26 | 66.3 | extracted core | met |
-| pm_10p | at least 55 | deg | 62.2 | 64.12 | 59.07 | extracted core | met |
-| dc_error | at most 3 | mV |  |  |  |  | not measured |
+| iq | at most 35 | uA | 24.87 |  |  | extracted core | met |
+| slew_rise | at least 4 | V/us | 10.08 | 7.869 | 10.95 | extracted core | met |
+| slew_fall | at least 4 | V/us | 5.436 | 8.04 | 6.664 | extracted core | met |
+| track_rise | at most 2 | mV | 0.0719 | 0.05458 | 0.1746 | extracted core | met |
+| track_fall | at most 2 | mV | 0.07709 | 0.06382 | 0.1587 | extracted core | met |
+| offset | at most 1 | mV | 0.5319 (10) | 0.5654 (10) | 0.6103 (10) | extracted core | met |
+| pm_line | at least 55 | deg | 65.51 | 64.32 | 65.82 | extracted core | met |
+| pm_10p | at least 55 | deg | 61.83 | 63.25 | 58.94 | extracted core | met |
+| dc_error | at most 3 | mV | 0.01645 | 0.005486 | 0.1666 | extracted core | met |
 | bias_settle | at most 20 | us | 0 | 0 | 0 | extracted core | met |
-| trim_range_up | at least 15 | mV | 18.32 | 19.8 | 18.17 | extracted core | met |
-| trim_range_down | at least 15 | mV | 19.59 | 21.19 | 19.41 | extracted core | met |
-| function_tt | at most 2 | mV | 0.0725 |  |  | extracted core | met |
-| function | at most 2 | mV | 0.0725 | 0.06601 | 0.2638 | extracted core | met |
-| model_agree | at most 15 | % |  |  |  |  | not measured |
-| logic_bench | at most 0 |  |  |  |  |  | not measured |
-| logic_reset | at most 0 |  |  |  |  |  | not measured |
-| flow_route | at most 0 |  |  |  |  |  | not measured |
-| flow_setup_slow | at least 0 | ns |  |  |  |  | not measured |
-| flow_hold_slow | at least 0 | ns |  |  |  |  | not measured |
-| flow_setup_fast | at least 0 | ns |  |  |  |  | not measured |
-| flow_hold_fast | at least 0 | ns |  |  |  |  | not measured |
-| iq_stretch | at most 20 | uA | 22.45 |  |  | extracted core | missed (stretch) |
-| slew_rise_stretch | at least 8 | V/us |  | 7.68 |  | extracted core | missed (stretch) |
-| slew_fall_stretch | at least 8 | V/us |  | 7.207 |  | extracted core | missed (stretch) |
-| trim_drift | at most 1 | mV | 0.7303 (30) |  |  | extracted core | met |
-| supply_order | at most 1 | mV | 0.06965 (2) |  |  | extracted core | met |
-| boost_delay | at most 50 | ns | 164.8 | 214.1 | 128.9 | extracted core | missed |
-| ramp_ripple | at most 30 | mV | 233.3 (8) | 277.8 (8) | 199.2 (8) | extracted core | missed |
+| trim_range_up | at least 15 | mV | 18.32 | 19.79 | 18.17 | extracted core | met |
+| trim_range_down | at least 15 | mV | 19.58 | 21.18 | 19.41 | extracted core | met |
+| function_tt | at most 2 | mV | 0.07709 |  |  | extracted core | met |
+| function | at most 2 | mV | 0.07709 | 0.06712 | 0.2232 | extracted core | met |
+| model_agree | at most 15 | % | 11.16 | 13.86 | 12.5 | model against extracted | met |
+| logic_bench | at most 0 |  | 0 |  |  | RTL in Icarus | met |
+| logic_reset | at most 0 |  | 0 |  |  | RTL in Icarus | met |
+| flow_route | at most 0 |  | 0 |  |  | routed gates | met |
+| flow_setup_slow | at least 0 | ns | 799.2 |  |  | routed gates | met |
+| flow_hold_slow | at least 0 | ns | 0.296 |  |  | routed gates | met |
+| flow_setup_fast | at least 0 | ns | 799.7 |  |  | routed gates | met |
+| flow_hold_fast | at least 0 | ns | 0.125 |  |  | routed gates | met |
+| iq_stretch | at most 20 | uA | 24.87 |  |  | extracted core | missed (stretch) |
+| slew_rise_stretch | at least 8 | V/us |  | 7.869 |  | extracted core | missed (stretch) |
+| slew_fall_stretch | at least 8 | V/us |  | 8.04 |  | extracted core | met (stretch) |
+| trim_drift | at most 1 | mV | 0.6892 (30) |  |  | extracted core | met |
+| supply_order | at most 1 | mV | 0.06911 (2) |  |  | extracted core | met |
+| boost_delay | at most 50 | ns | 163.2 | 213.1 | 123.9 | extracted core | missed |
+| ramp_ripple | at most 30 | mV | 212.2 (8) | 299.9 (8) | 214.3 (8) | extracted core | missed |
 | ramp_boost_count | at most 1 | turn-ons | 1 (8) | 1 (8) | 1 (8) | extracted core | met |
-| ramp_error | at most 2 | mV | 0.07624 (8) | 0.0635 (8) | 0.1896 (8) | extracted core | met |
-| overshoot_rise | at most 30 | mV | 94.59 | 97.72 | 80.64 | extracted core | missed |
-| overshoot_fall | at most 30 | mV | 91.81 | 119 | 118.1 | extracted core | missed |
-| overshoot_swings | at most 1 | swings | 5 | 5 | 3 | extracted core | missed |
+| ramp_error | at most 2 | mV | 0.07762 (8) | 0.06527 (8) | 0.1807 (8) | extracted core | met |
+| overshoot_rise | at most 30 | mV | 120 | 105.4 | 72.22 | extracted core | missed |
+| overshoot_fall | at most 30 | mV | 110.4 | 162.9 | 29.1 | extracted core | missed |
+| overshoot_swings | at most 1 | swings | 6 | 5 | 5 | extracted core | missed |
+| offset_untrimmed | no limit | mV | 3.249 (10) | 3.238 (10) | 3.165 (10) | extracted core | measured (stretch) |
+| offset_single_lo | no limit | mV | 5.883 (10) | 5.701 (10) | 5.96 (10) | extracted core | measured (stretch) |
+| offset_single_hi | no limit | mV | 5.889 (10) | 5.905 (10) | 5.768 (10) | extracted core | measured (stretch) |
 <!-- end of the results table -->
 
 The view says what each run simulated: "extracted core" is Magic's netlist of the drawn
-tislew_core with the bias, the level shifters and the logic's buffers as schematics. The rows
-model_agree, logic_bench, logic_reset and flow_* come from benches that the run above did not
-have. In that run dc_error was not measured: at tt the dc bench's operating point failed with
-"timestep too small", which voids the run, so the row has no figure. The bench's logs at the other
-two corners print 0.062 mV (ss_cold) and 0.237 mV (ff_hot) against the 3 mV limit.
+tislew_core with the bias, the level shifters and the logic's buffers as schematics; "model
+against extracted" compares the real-number model with that channel; the logic rows simulate
+the RTL and the flow rows the routed gates of the stock OpenROAD flow.
 
-The drawn core is judged on its own by signoff/tislew_core.toml. Its run on commit 95a7a90 ended
-in SIGNOFF PASS with these results:
+The drawn core is judged on its own by signoff/tislew_core.toml. Its run in the same CI run of
+commit 8628b0f ended in SIGNOFF PASS with these results:
 
 | check | limit | tt | ss_cold | ff_hot | view |
 | --- | --- | --- | --- | --- | --- |
 | DRC (the kit's KLayout deck) | no error | no error | | | layout |
 | LVS | match | match | | | layout |
-| core_pm_10p, phase margin as a follower into 10 pF | at least 55 deg | 62.3 | 64.2 | 59.2 | extracted |
+| core_pm_10p, phase margin as a follower into 10 pF | at least 55 deg | 61.9 | 63.4 | 59.0 | extracted |
 
 ## Reported figures
 
 These are printed by the trim bench on 10 mismatch samples at each corner and judged against no
 limit (stretch rows offset_untrimmed, offset_single_lo, offset_single_hi). Each is the signed
 OUT - IN at code 16, before the search: at mid-supply, at 0.3 V where the PMOS pair works alone,
-and at VDD - 0.3 V where the NMOS pair works alone. Sign-off run of commit 7418f43, extracted
+and at VDD - 0.3 V where the NMOS pair works alone. Sign-off run of commit 8628b0f, extracted
 core.
 
 | figure | tt | ss_cold | ff_hot | unit |
 | --- | --- | --- | --- | --- |
-| offset before trim, mid-supply | -2.06 to 3.65 | -2.06 to 3.65 | -2.00 to 3.65 | mV |
-| single-pair offset at 0.3 V | -5.40 to 7.41 | -5.12 to 7.22 | -5.60 to 7.55 | mV |
-| single-pair offset at VDD - 0.3 V | -2.42 to 7.60 | -2.38 to 7.67 | -2.27 to 7.63 | mV |
+| offset before trim, mid-supply | -3.25 to 1.71 | -3.24 to 1.72 | -3.16 to 1.75 | mV |
+| single-pair offset at 0.3 V | -5.88 to 3.38 | -5.70 to 3.33 | -5.96 to 3.46 | mV |
+| single-pair offset at VDD - 0.3 V | -5.89 to 4.47 | -5.91 to 4.50 | -5.77 to 4.59 | mV |
 
 The same samples after the search are in the offset row above and in the curve below.
 
 ## Curves
 
 Each curve names its run in its title. The pattern, settling and offset curves are read from the
-sign-off run of commit 7418f43. The boosted step and the loop gain were simulated for this
+sign-off run of commit 8628b0f. The boosted step and the loop gain were simulated for this
 datasheet at tt. `make datasheet-plots` draws them all again, from the run folder given as
 SIGNOFF_RUN (build/signoff/tislew by default).
 
@@ -247,7 +248,7 @@ Loop gain of the follower, measured by a probe in the feedback wire, with the li
 
 ![layout of tislew_core](layout_core.png)
 
-The drawn core, 203.7 um x 176.7 um. The input pairs are placed in common centroid in the
+The drawn core, 223.0 um x 173.7 um. The input pairs are placed in common centroid in the
 middle, the output pair at the right (OUT) edge, and the Miller capacitors between them.
 
 ## Sweeps outside CI
@@ -262,7 +263,7 @@ use the real-number model. In short (the block and trim sweeps on the schematic,
 | model: every step between 16 gray levels, 240 steps | largest far-end error 5 us after a step 0.053 mV |
 | model: line load 100-300 pF, 2-20 kOhm | far-end error within 2 mV up to a line RC of 1 us; 3.8 mV at 5 kOhm x 300 pF, 565 mV at 20 kOhm x 300 pF |
 | model: offset after trim, 1,000 draws | largest 0.604 mV, every draw within LSB/2 |
-| crossings of process, supply, temperature and passives | every block bench ran through; bias, trim DAC, loop and both level shifters met their figures everywhere; the core bench missed the Miller-current ratio and the fold cascode currents (see Open items) |
+| crossings of process, supply, temperature and passives | every block bench ran through; bias, trim DAC, loop and both level shifters met their figures everywhere; the core bench missed the Miller-current ratio at ss_hot and ff_hot_lo and the fold cascode currents everywhere (see Open items) |
 
 ## Open items
 

@@ -683,6 +683,11 @@ Detail and per-corner tables: the section on the trim DAC above.
   rshunt=1e13 for itself. Extracted core: in_na 0.099 / 0.0084 / 0.032 nA and err_mv 0.011 /
   0.011 / 0.198 mV at tt / ss_cold / ff_hot (0.068 mV at tt before: the shunt also loaded the
   summing stage's high-impedance node); the tt run takes 4.6 minutes against 2.6.
+- **Two planted faults stopped applying.** Clean-clone CI of commit ef62731: the faults check
+  failed on bias_startup_gate and bias_resistor_width ("1 out of 1 hunk FAILED"). Cause: the
+  style pass had rewritten the bias netlist's comments, which the patches held as context.
+  Fix: both patch bodies regenerated against the netlist, their comment lines kept; the CI run
+  of commit 8628b0f passed the faults check, 3 of 3.
 - **The dc sweep stops near the current switch's turn-over on the schematic (open).** dc bench,
   schematic, tt, commit ef62731: the sweep ended at IN = 2.84 V on "timestep too small" (node
   vm2), so dc_error had no tt figure; the extracted core ran through at every corner, at tt
