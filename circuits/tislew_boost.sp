@@ -13,6 +13,7 @@ XRNK DRN VBN VSS VSS sg13_hv_nmos w=0.4u l=4u        ; 0.1 uA against it
 XRNS YRN DRN VSS VSS sg13_hv_nmos w=4u l=0.5u        ; absorbs what flows in R
 XRNA DS IN XRN VSS sg13_hv_nmos w=2u l=2u            ; 1/40 of F's W/L: a few nA at no gap
 XRNR XRN YRN VSS rppd w=0.5u l=86u
+XRNL DRN DRN VSS VSS sg13_hv_nmos w=0.45u l=10u      ; clamp: XRNS ~18 uA at most, D off the rail
 
 * falling detector, pmos
 XFPF PFP OUT YFP VDD sg13_hv_pmos w=80u l=1u ng=8
@@ -22,6 +23,7 @@ XFPK DFP VBP VDD VDD sg13_hv_pmos w=1.2u l=4u
 XFPS YFP DFP VDD VDD sg13_hv_pmos w=8u l=0.5u
 XFPA BSF IN XFP VDD sg13_hv_pmos w=4u l=2u
 XFPR XFP YFP VSS rppd w=0.5u l=86u
+XFPL DFP DFP VDD VDD sg13_hv_pmos w=0.45u l=3u       ; clamp: XFPS ~10 uA at most
 
 * rising line
 XDSD DS  DS  VDD VDD sg13_hv_pmos w=4u l=0.5u
@@ -35,7 +37,7 @@ XBRL brl VBN VSS VSS sg13_hv_nmos w=96u l=4u ng=8   ; cap 48 units, 24 uA at tt
 
 * falling line
 XBFD BSF BSF VSS VSS sg13_hv_nmos w=4u l=1u
-XBFT BSF VBN VSS VSS sg13_hv_nmos w=3u l=4u
+XBFT BSF VBN VSS VSS sg13_hv_nmos w=0.75u l=4u       ; dead zone, 0.19 uA: 0.75 uA lagged 2 us ramps
 XBFO BSF SRCH VSS VSS sg13_hv_nmos w=1u l=0.45u
 XBPFD BPF BPF VDD VDD sg13_hv_pmos w=10u l=1u
 XBFM BPF BSF bfl VSS sg13_hv_nmos w=8u l=1u           ; 2:1
