@@ -790,6 +790,106 @@ Detail and per-corner tables: the section on the trim DAC above.
   wide 84.2 / 93.1 mV; followers XRNF, XFPF a quarter as wide 65.8 / 61.9 mV; that with the
   follower and fold sources doubled 96.5 / 57.4 mV, 2 swings. Only the faster followers of the
   fourth attempt reach the budget.
+- **Fifth attempt: each detector's D clamped off the rail (kept, commit acb17bc).** Cause, read
+  in a scratch copy of the step10p deck at tt with D, Y, PRN, PFP and the line currents saved:
+  at rest at OUT = 0.3 V the rising follower F cannot conduct, so the fold drives DRN to VDD and
+  YRN to VSS; A then runs at its largest current through the whole step, and DRN has to come
+  down 2.5 V at 0.1 uA before F takes Y back, about 80 ns after OUT has reached IN. The falling
+  detector does the same from DFP at VSS when OUT rests at VDD - 0.3 V, and its line stayed up
+  for 600 ns after OUT had reached 0.3 V. Fix: a long diode on each D (XRNL to VSS, XFPL to
+  VDD) that takes the fold's 0.1 uA where XRNS and XFPS carry about 18 and 10 uA at tt, so D
+  waits near the level it needs. The lines now follow the gap through the step (proportional,
+  within design review P1) and are off when OUT arrives; the clamps also cap the lines' largest
+  current. XBFT went from 3u to 0.75u (falling dead zone 0.19 uA, see below). Figures below,
+  schematic, commit e85c0fe (before) against acb17bc (after), from `signoff sim` of
+  signoff/tislew.toml or benches/blocks.toml; g_b over gm as in "Boost gain bound and fold
+  currents" (the loop bench's UGB did not move). SRCH=1 still holds both lines at about 1 nA
+  over the whole sweep at the three corners (a scratch copy of the boost bench with SRCH at
+  VDD). The nmos fold cascodes XMCNL and XMCNR still fall to under 1 pA in the full steps,
+  before and after. The full falling step's P2 ratio fell at tt and ff_hot although its Miller
+  current rose (15.8 to 19.3 uA at tt, 15.3 to 19.2 uA at ff_hot): the drive it is divided by,
+  the tails and twice the lines, rose more (18.0 to 23.1 uA, 18.9 to 26.6 uA), since the lines
+  are now higher through the middle of the step, and the fold passes less of the extra (open).
+  Not run: any bench at the crossings, the extracted core.
+
+| figure (bench) | tt before / after | ss_cold before / after | ff_hot before / after |
+| --- | --- | --- | --- |
+| overshoot rising, falling, mV; swings (step10p) | 110.8, 113.8; 3 / 10.9, 2.0; 1 | 92.4, 117.4; 4 / 6.7, 1.3; 1 | 31.6, 3.7; 2 / 20.4, 4.6; 2 |
+| worst ramp ripple, mV; ramps over 30 mV of 8 (ramp) | 343.7; 6 / 46.0; 3 | 338.1; 6 / 81.0; 5 | 330.1; 5 / 47.9; 5 |
+| largest boost_count; largest err_mv (ramp) | 1; 0.033 / 1; 0.032 | 1; 0.019 / 1; 0.020 | 1; 0.134 / 1; 0.133 |
+| slew rising, falling, V/us (channel) | 10.21, 5.29 / 6.13, 6.42 | 7.93, 8.00 / 4.95, 5.39 | 11.06, 5.61 / 7.29, 6.91 |
+| delay_max_ns (channel) | 159.9 / 165.7 | 209.5 / 209.7 | 120.2 / 127.9 |
+| err_max_mv (channel) | 0.029 / 0.028 | 0.020 / 0.025 | 0.177 / 0.177 |
+| pm_line, pm_10p, deg (loop) | 66.74, 64.19 / 66.74, 64.19 | 65.48, 65.45 / 65.48, 65.45 | 67.15, 61.55 / 67.15, 61.55 |
+| iq_ua (quiescent) | 24.600 / 24.602 | 18.825 / 18.826 | 33.141 / 33.142 |
+| largest g_b rising, falling, uS (boost) | 22.2, 29.8 / 21.9, 23.3 | 19.4, 26.3 / 19.1, 20.5 | 24.9, 33.2 / 24.5, 26.1 |
+| largest g_b over the pairs' gm | 0.86 / 0.67 | 0.82 / 0.64 | 0.89 / 0.70 |
+| largest line rising, falling, uA (boost) | 18.5, 20.6 / 13.0, 13.2 | 14.0, 15.6 / 9.7, 9.1 | 24.1, 27.3 / 17.1, 19.5 |
+| falling threshold at IN mid, V (boost) | 0.370 / 0.233 | 0.321 / 0.206 | 0.436 / 0.268 |
+| lowest P2 ratio of the twelve steps (core) | 0.848 / 0.836 | 0.769 / 0.844 | 0.704 / 0.724 |
+| P2 ratio, full falling step into the line (core) | 0.876 / 0.836 | 0.769 / 0.844 | 0.808 / 0.724 |
+| lowest XMCPR current, uA (core) | 0.0001 / 0.12 | 0.00008 / 0.0005 | 1.01 / 0.92 |
+
+| ramp ripple, mV, before / after | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| line, 0.5 us | 67.8 / 39.4 | 63.1 / 81.0 | 53.2 / 40.7 |
+| line, 1 us | 287.5 / 25.4 | 112.1 / 62.6 | 316.9 / 35.2 |
+| line, 2 us | 173.3 / 25.5 | 338.1 / 46.4 | 17.9 / 32.6 |
+| line, 5 us | 8.8 / 9.0 | 15.9 / 14.1 | 6.8 / 6.6 |
+| 10 pF, 0.5 us | 64.8 / 30.6 | 66.5 / 75.8 | 53.4 / 37.6 |
+| 10 pF, 1 us | 343.7 / 22.3 | 189.8 / 60.8 | 330.1 / 47.9 |
+| 10 pF, 2 us | 148.3 / 46.0 | 321.3 / 28.9 | 35.3 / 21.2 |
+| 10 pF, 5 us | 7.6 / 7.7 | 11.7 / 12.4 | 4.8 / 4.8 |
+
+- **Adaptive follower bias (the lead's proposal), not kept.** A pmos copy of BPR into PRN
+  (XRNE) and a second copy through an nmos diode mirrored out of DRN (XRNG, XRNH, XRNJ), each
+  1/8 of the line, mirrored from BPF on the falling side. Boost bench, tt: the lines stopped at
+  4.6 uA rising and 3.4 uA falling. Cause: once XRNC carries the extra, PRN sits 0.11 V under
+  VDD, XRNE leaves saturation (0.55 uA against 0.63 uA in XRNJ) and F is cut off, which caps
+  the line. A source copy 1.5 and 2 times the sink copy raised the caps to 9.3-15.6 uA but
+  the largest g_b to 26-49 uS (F's surplus feeds A). At 1/24 with a 1.5 times source copy the
+  caps were 15.3 / 20.6 uA and step10p at tt read 9.7 / 1.7 mV, 1 swing, but only because both
+  lines went off at a 2 V gap: once F left its clip, D fell at I_K + k I_line past its level, Y
+  ran up to IN less A's Vgs, and OUT finished the step unboosted.
+- **A pull-down of D driven from PRN, not kept.** Two forms, each mirrored on the falling
+  side: a pmos on PRN, fed from a VBP source of 12 times XRNI's W/L, into a diode mirrored
+  onto D (no current at rest); and a diode clamp on PRN with a quarter copy of its current onto
+  D. Both released both lines at a 2 V gap in step10p at tt, as above: the pull-down took D
+  from the rail past its level, and in the first form PRN, which had dropped to Y, took
+  ~300 ns to recharge at 0.2 uA through F's drain capacitance, which held the pull-down on.
+- **Clamp sizes.** XRNL 0.45u/14u with XFPL 0.45u/7u: the rising detector tracked, the falling
+  one released at a 1.5 V gap (XFPS held at ~31 uA against ~11 uA in A, so F took the surplus,
+  PFP ran up to 1.7 V and DFP overshot). XFPL 0.45u/3u with XRNL 0.45u/10u: both track.
+  XRNL 0.45u/20u dipped PRN and released early once (scratch step into the line at tt: rising
+  slew 5.38 V/us against 6.12); 0.45u/14u gave 6.15 V/us at tt and 4.99 against 4.96 V/us at
+  ss_cold, so the slope, not the cap, sets the rising slew.
+- **Falling dead zone.** On the 2 us ramps into the line at tt the falling boost started only
+  at a 0.4 V gap, after OUT had lagged at the unboosted ~1 V/us, and the kink gave 50.2 mV.
+  XBFT 1.5u and 0.75u: 29.6 and 26.3 mV (scratch runs, least-squares fit of the saved waves);
+  kept 0.75u, which also lowers the largest falling g_b (table).
+- **Rising dead zone, not kept.** XBRT 1.5u and 1u: the 2 us ramp into 10 pF at tt fell from
+  46.2 to 14.7 and 19.9 mV (scratch fit), but step10p at tt rose to 14.2 and 16.0 mV rising with 2
+  swings: the line stays up to a smaller gap.
+- **Shorter sense resistors, not kept.** XRNR, XFPR at 66 um: rising and falling slew 6.93 and
+  7.11 V/us at tt (scratch step into the line), step10p at tt 11.9 / 2.1 mV with 2 swings. At
+  76 um: step10p 11.3 / 2.1 mV, 1 swing, slew at ss_cold 5.25 / 5.63 V/us against 4.96 / 5.40,
+  and 6% less ripple on the 0.5 us ramp at ss_cold; not taken for that.
+- **OUT coupled into A's source, not kept.** 0.2 pF of cap_cmim from OUT to XRN and to XFP, to
+  cut the boost while OUT moves fast: step10p at tt 10.4 / 2.4 mV with 2 swings, 2 us ramp into
+  10 pF 45.6 / 41.8 mV rising / falling (scratch).
+- **The swings at ff_hot are the base amplifier's (open).** With both lines held off (scratch:
+  XBRO and XBFO gated by VDD) step10p reads 8.1 / 1.5 mV with 1 swing at tt and 14.3 / 2.8 mV
+  with 2 at ff_hot, where the rising overshoot rings back to -1.6 mV. With the boost the ff_hot
+  ring is -2.4 mV; the boost turns off at a 0.24 V gap and OUT carries on at ~3 V/us unboosted.
+- **Ramps of 0.5 us and 1 us (open).** At 4.8 V/us a line that follows the gap with g_b under
+  the pairs' gm needs a gap of 0.8-0.9 V at tt (line ~6 uA), so OUT's 25-75% window runs past
+  the end of IN's ramp and OUT's slope changes inside it; at ss_cold the slope and the caps are
+  lower, and these ramps are worse than before there.
+- **Rising slew and delay.** The lines no longer sit at their cap until D catches up, so the
+  rising slew fell (table); the binding 4 V/us holds with 24% margin at ss_cold, and the
+  rising stretch row, met at tt before, is missed. boost_delay did not move: its worst step is
+  VDD - 0.3 -> VDD - 0.8 V at every corner, before and after, so the detectors' lag is not its
+  cause.
 
 
 ## Drawn core (layout/tislew_core.py)
