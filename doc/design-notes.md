@@ -810,7 +810,10 @@ Detail and per-corner tables: the section on the trim DAC above.
   current rose (15.8 to 19.3 uA at tt, 15.3 to 19.2 uA at ff_hot): the drive it is divided by,
   the tails and twice the lines, rose more (18.0 to 23.1 uA, 18.9 to 26.6 uA), since the lines
   are now higher through the middle of the step, and the fold passes less of the extra (open).
-  Not run: any bench at the crossings, the extracted core.
+  At the crossings (core bench) the lowest P2 ratio rose from 0.669 to 0.825 at ss_hot and from
+  0.473 to 0.688 at ff_hot_lo, and XMCPR's lowest current from 0.0008 to 0.024 uA and from
+  0.0003 to 0.009 uA. Not run: the channel, ramp, step10p, loop and quiescent benches at the
+  crossings (signoff/tislew.toml has no crossing corners), and the extracted core.
 
 | figure (bench) | tt before / after | ss_cold before / after | ff_hot before / after |
 | --- | --- | --- | --- |
