@@ -800,8 +800,10 @@ Detail and per-corner tables: the section on the trim DAC above.
   VDD) that takes the fold's 0.1 uA where XRNS and XFPS carry about 18 and 10 uA at tt, so D
   waits near the level it needs. The lines now follow the gap through the step (proportional,
   within design review P1) and are off when OUT arrives; the clamps also cap the lines' largest
-  current. XBFT went from 3u to 0.75u (falling dead zone 0.19 uA, see below). Figures below,
-  schematic, commit e85c0fe (before) against acb17bc (after), from `signoff sim` of
+  current. The clamps close no loop of their own, and the decks keep their pace (step10p at tt
+  54 s before, 58 s after, one run a core; the 1 us ramp into the line 24 and 23 s). XBFT went
+  from 3u to 0.75u (falling dead zone 0.19 uA, see below). Figures below, schematic, commit
+  e85c0fe (before) against acb17bc (after), from `signoff sim` of
   signoff/tislew.toml or benches/blocks.toml; g_b over gm as in "Boost gain bound and fold
   currents" (the loop bench's UGB did not move). SRCH=1 still holds both lines at about 1 nA
   over the whole sweep at the three corners (a scratch copy of the boost bench with SRCH at
