@@ -873,8 +873,8 @@ Detail and per-corner tables: the section on the trim DAC above.
   XBFT 1.5u and 0.75u: 29.6 and 26.3 mV (scratch runs, least-squares fit of the saved waves);
   kept 0.75u, which also lowers the largest falling g_b (table).
 - **Rising dead zone, not kept.** XBRT 1.5u and 1u: the 2 us ramp into 10 pF at tt fell from
-  46.2 to 14.7 and 19.9 mV (scratch fit), but step10p at tt rose to 14.2 and 16.0 mV rising with 2
-  swings: the line stays up to a smaller gap.
+  46.2 to 14.7 and 19.9 mV (scratch fit), but step10p at tt rose to 14.2 and 16.0 mV rising
+  with 2 swings: the line stays up to a smaller gap.
 - **Shorter sense resistors, not kept.** XRNR, XFPR at 66 um: rising and falling slew 6.93 and
   7.11 V/us at tt (scratch step into the line), step10p at tt 11.9 / 2.1 mV with 2 swings. At
   76 um: step10p 11.3 / 2.1 mV, 1 swing, slew at ss_cold 5.25 / 5.63 V/us against 4.96 / 5.40,
@@ -889,10 +889,11 @@ Detail and per-corner tables: the section on the trim DAC above.
 - **Ramps of 0.5 us and 1 us (open).** At 4.8 V/us a line that follows the gap with g_b under
   the pairs' gm needs a gap of 0.8-0.9 V at tt (line ~6 uA), so OUT's 25-75% window runs past
   the end of IN's ramp and OUT's slope changes inside it; at ss_cold the slope and the caps are
-  lower, and these ramps are worse than before there.
-- **Rising slew and delay.** The lines no longer sit at their cap until D catches up, so the
-  rising slew fell (table); the binding 4 V/us holds with 24% margin at ss_cold, and the
-  rising stretch row, met at tt before, is missed. boost_delay did not move: its worst step is
+  lower, and the 0.5 us ramps are worse than before there.
+- **Slew and delay.** The lines no longer sit at their cap until D catches up, so the slew
+  fell both ways at ss_cold and rising at tt and ff_hot (table); the binding 4 V/us holds with
+  24% margin at ss_cold, and the stretch rows met before (rising at tt and ff_hot, falling at
+  ss_cold) are missed. boost_delay did not move: its worst step is
   VDD - 0.3 -> VDD - 0.8 V at every corner, before and after, so the detectors' lag is not its
   cause.
 
