@@ -880,7 +880,7 @@ Detail and per-corner tables: the section on the trim DAC above.
   76 um: step10p 11.3 / 2.1 mV, 1 swing, slew at ss_cold 5.25 / 5.63 V/us against 4.96 / 5.40,
   and 6% less ripple on the 0.5 us ramp at ss_cold; not taken for that.
 - **A second rising sense path for large gaps, not kept.** A device beside XRNA with a diode
-  in its source and 90 um of rppd to YRN, adding current only beyond a ~1 V gap: rising slew
+  in its source and 172 um of rppd (twice R) to YRN, adding current beyond a ~1 V gap: rising slew
   6.32 V/us at tt and 5.07 V/us at ss_cold (scratch step into the line), too little for a new
   branch.
 - **OUT coupled into A's source, not kept.** 0.2 pF of cap_cmim from OUT to XRN and to XFP, to
