@@ -1225,3 +1225,90 @@ ff_rcwcs was 4.73 V/us (4.66 before). Runs: build/fold/base_core_3, base_core_x1
 new_core, new_step10p, new_loop, new_quiescent, new_dc, new_ramp, split_core, split_step10p,
 xab3_core, and comb_* for the last pair. The bias bench (every corner of benches/blocks.toml,
 commit 445577f) keeps vcn_margin 0.224-0.301 V and vcp_margin 0.204-0.315 V, least at ss_cold.
+
+### Floating pair at lower density (third pass, not kept)
+
+No circuit change is kept in this pass either: the one that met P2 at every corner and crossing
+raised the overshoot into 10 pF at ff_hot. The circuits stay as in commit e85c0fe (the netlists
+of 30f16f2). Every figure below is on the schematic, from scratch copies of the tree on commit
+e85c0fe with tislew_output.sp (and, where named, tislew_input.sp) changed; runs in
+build/fold3/runs.
+
+- **Floating pair nine times less dense (not kept).** XABP 27u/0.67u and XABN 9u/0.67u in place
+  of 9u/2u and 3u/2u: nine times the W/L on the same gate area. In the falling step at
+  ff_hot_lo GP then sits at 2.68-2.69 V in place of 2.84-2.87 V, and the right top fold stack
+  has 0.32 V. With the replicas at 1/3.4 of the floating devices' widths (7.9u/0.67u,
+  2.65u/0.67u) the output pair at rest at tt rose from 11.55 to 13.10 uA (quiescent deck with
+  the output pair's current probed): at 0.67 um and ~2 V of VDS the floating devices carry more
+  than their diode replicas. At 1/3.0 it was 12.33 uA, at 1/2.65 (XQP2 10.2u/0.67u, XQN2
+  3.4u/0.67u) 11.59 uA; that is the candidate of the tables below.
+- **Its overshoot into 10 pF rose at ff_hot.** step10p: it fell at tt and ss_cold and rose at
+  ff_hot (table). Cause, probed in the step10p deck at ff_hot: the landed stage is starved there
+  as at the low supply (GP 3.42-3.46 V in the fall, GN 0.16 V in the rise), so its steps arrive
+  slowly, the rise just as the boost line turns off; after the fall OUT stays at 0.36-0.37 V
+  while the falling line is still up (60.4-60.5 us) and settles from above once it turns off.
+  Fed, the stage slews faster into 10 pF (16 against 10.5 V/us falling), arrives about 90 ns
+  (rise) and 120 ns (fall) sooner with the boost line still up, and swings through. It waits
+  on the boost's turn-off lag.
+- **No variant kept ff_hot's overshoot.** Variants of the pair, the fold's falling copy and the
+  nulling resistors, screened on the core bench at ff_hot_lo and on step10p at ff_hot (table).
+  Even the falling fold copy alone at 2.0:1 (XMPLF, XMPRF 20u/1u ng=2), which leaves the
+  output stage as it is, raised the undershoot at ff_hot from 3.7 to 66.0 mV.
+
+| variant (tislew_output.sp unless named) | lowest P2, ff_hot_lo | step10p ff_hot: rise, fall mV, swings |
+| --- | --- | --- |
+| landed: XABP 9u/2u, XABN 3u/2u, XQP2 2.6u/2u, XQN2 0.87u/2u | 0.473 | 31.6, 3.7, 2 |
+| XABP 18u/1u, XABN 6u/1u, replicas at 1/3.4 | 0.671 | not run |
+| XABP 22u/0.8u, XABN 7.5u/0.8u, replicas 8.3u, 2.8u | 0.690 | 83.6, 51.5, 5 |
+| XABP 27u/0.67u, XABN 9u/0.67u, replicas at 1/3.4 | 0.715 | not run |
+| the same, replicas at 1/2.65 (candidate) | 0.709 | 81.0, 61.8, 5 |
+| XABP 36u/0.5u, XABN 12u/0.5u, replicas at 1/3.4 | 0.729 | not run |
+| XABP 27u/0.67u alone (XQP2 10.2u/0.67u) | 0.708 | 37.3, 110.9, 3 |
+| XABP 27u/0.67u, XABN 6u/1u (XQN2 2.0u/1u) | not run | 82.9, 64.9, 4 |
+| XABP 27u/0.67u, XABN 12u/0.5u (XQN2 4.5u/0.5u) | not run | 75.6, 58.8, 5 |
+| candidate, XRZP and XRZN 12u long (~3.1 kOhm) | not run | 70.2, 51.9, 5 |
+| candidate, XRZP and XRZN 5u long (~1.3 kOhm) | not run | 89.9, 69.6, 5 |
+| candidate, XMPLF and XMPRF at 2.0:1 (tislew_input.sp) | not run | 81.0, 95.5, 6 |
+| XMPLF and XMPRF at 2.0:1 alone (tislew_input.sp) | 0.553 | 31.6, 66.0, 3 |
+| XABP 18u/1u, XABN 6u/1u, replicas at 1/3.4, with XMPLF and XMPRF at 2.0:1 | 0.711 | 84.4, 83.8, 4 |
+
+The candidate against the landed circuits, commit e85c0fe. Core bench: lowest P2 of the twelve
+steps (its step) and the least current of each fold cascode over every step (pl, pr, nl, nr, uA).
+
+| corner | P2 landed | P2 candidate | cascodes landed | cascodes candidate |
+| --- | --- | --- | --- | --- |
+| tt | 0.845 (rise, 10 pF) | 0.861 (rise, 10 pF) | 1.7, 1.0e-4, 8e-13, 9e-10 | 1.7, 1.1e-4, 1e-10, 2e-10 |
+| ss_cold | 0.763 (fall, 10 pF) | 0.767 (fall, 10 pF) | 1.3, 7.1e-5, 2e-14, 8e-13 | 1.3, 7.6e-5, 2e-14, 1e-12 |
+| ff_hot | 0.704 (rise, line) | 0.847 (rise, 10 pF) | 2.4, 0.93, 9e-9, 2.1e-7 | 2.4, 0.95, 1.3e-7, 9e-8 |
+| ss_hot | 0.669 (fall, line) | 0.771 (fall, 10 pF) | 1.8, 8.0e-4, 2e-9, 8e-8 | 1.8, 8.0e-4, 2e-10, 8e-8 |
+| ff_hot_lo | 0.473 (fall, line) | 0.709 (fall, 10 pF) | 2.3, 1.5e-4, 2e-8, 7.6e-6 | 2.3, 6.0e-6, 1.6e-7, 3.1e-7 |
+| ff_cold_hi | 0.831 (rise, 10 pF) | 0.852 (rise, 10 pF) | 1.7, 0.61, 1e-12, 2e-11 | 1.7, 0.62, 2e-12, 2e-11 |
+| sf_cold | 0.744 (fall, 10 pF) | 0.758 (fall, 10 pF) | 1.5, 2.0e-5, 5e-14, 4e-12 | 1.5, 2.4e-5, 6e-14, 1e-12 |
+| fs_cold | 0.757 (fall, 10 pF) | 0.764 (fall, 10 pF) | 1.5, 1.5e-5, 6e-13, 1e-10 | 1.5, 1.6e-5, 3e-13, 8e-11 |
+
+The nmos fold cascodes still drop under 50 nA at every corner: the pmos pair's node charge
+(Open, above) is not touched by the change. Sign-off benches, cells tt / ss_cold / ff_hot:
+
+| bench | figure | landed | candidate |
+| --- | --- | --- | --- |
+| loop | pm_line_deg | 66.7 / 65.5 / 67.1 | 66.4 / 65.0 / 66.8 |
+| loop | pm_10p_deg | 64.2 / 65.5 / 61.6 | 63.8 / 64.9 / 61.2 |
+| quiescent | iq_ua | 24.60 / 18.83 / 33.14 | 24.64 / 18.74 / 33.20 |
+| quiescent, probed | output pair at rest, uA | 11.55 / not run / 16.15 | 11.59 / not run / not run |
+| step10p | overshoot_rise_mv | 110.8 / 92.4 / 31.6 | 60.0 / 53.8 / 81.0 |
+| step10p | overshoot_fall_mv | 113.8 / 117.4 / 3.7 | 82.4 / 77.3 / 61.8 |
+| step10p | swings | 3 / 4 / 2 | 6 / 5 / 5 |
+| dc | err_mv | not run / 0.006 / 0.170 | not run / 0.007 / 0.252 |
+| channel | slew_rise_vus | 10.21 / 7.93 / 11.06 | 10.40 / 7.96 / 13.45 |
+| channel | slew_fall_vus | 5.29 / 8.00 / 5.61 | 5.07 / 8.01 / 5.95 |
+| channel | err_max_mv | 0.029 / 0.020 / 0.177 | 0.038 / 0.019 / 0.263 |
+| channel | delay_max_ns | 159.9 / 209.5 / 120.2 | 156.5 / 202.2 / 118.7 |
+| ramp | ripple_mv, worst of 8 ramps | 343.7 / not run / not run | 369.1 / not run / not run |
+| ramp | err_mv, worst of 8 ramps | 0.033 / not run / not run | 0.042 / not run / not run |
+
+The falling slew into the line at tt fell (5.37 to 5.18 V/us on the core bench, 5.29 to
+5.07 V/us on the channel) while its P2 rose (0.876 to 0.892): at tt that step is held by the
+boost line's own relaxation (the drive swings between about 10 and 45 uA within the step), not by
+the Miller current. The dc bench was not run at tt (it may stop there on the schematic; see
+"Benches"); startup and the trim benches were not run on the candidate, nor step10p at the
+crossings (the sign-off configuration holds tt, ss_cold and ff_hot only).
