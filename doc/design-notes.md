@@ -1238,10 +1238,10 @@ build/fold3/runs.
   of 9u/2u and 3u/2u: nine times the W/L on the same gate area. In the falling step at
   ff_hot_lo GP then sits at 2.68-2.69 V in place of 2.84-2.87 V, and the right top fold stack
   has 0.32 V. With the replicas at 1/3.4 of the floating devices' widths (7.9u/0.67u,
-  2.65u/0.67u) the output pair at rest at tt rose from 11.55 to 13.10 uA (quiescent deck with
-  the output pair's current probed): at 0.67 um and ~2 V of VDS the floating devices carry more
-  than their diode replicas. At 1/3.0 it was 12.33 uA, at 1/2.65 (XQP2 10.2u/0.67u, XQN2
-  3.4u/0.67u) 11.59 uA; that is the candidate of the tables below.
+  2.65u/0.67u) the output pair at rest at tt rose to 13.10 uA (quiescent deck with the output
+  pair's current probed): at 0.67 um and ~2 V of VDS the floating devices carry more than their
+  diode replicas. At 1/3.0 it was 12.33 uA; at 1/2.65 (XQP2 10.2u/0.67u, XQN2 3.4u/0.67u) it is
+  back at the landed figure (table). That is the candidate of the tables below.
 - **Its overshoot into 10 pF rose at ff_hot.** step10p: it fell at tt and ss_cold and rose at
   ff_hot (table). Cause, probed in the step10p deck at ff_hot: the landed stage is starved there
   as at the low supply (GP 3.42-3.46 V in the fall, GN 0.16 V in the rise), so its steps arrive
@@ -1253,7 +1253,7 @@ build/fold3/runs.
 - **No variant kept ff_hot's overshoot.** Variants of the pair, the fold's falling copy and the
   nulling resistors, screened on the core bench at ff_hot_lo and on step10p at ff_hot (table).
   Even the falling fold copy alone at 2.0:1 (XMPLF, XMPRF 20u/1u ng=2), which leaves the
-  output stage as it is, raised the undershoot at ff_hot from 3.7 to 66.0 mV.
+  output stage as it is, raised the undershoot at ff_hot.
 
 | variant (tislew_output.sp unless named) | lowest P2, ff_hot_lo | step10p ff_hot: rise, fall mV, swings |
 | --- | --- | --- |
@@ -1262,6 +1262,7 @@ build/fold3/runs.
 | XABP 22u/0.8u, XABN 7.5u/0.8u, replicas 8.3u, 2.8u | 0.690 | 83.6, 51.5, 5 |
 | XABP 27u/0.67u, XABN 9u/0.67u, replicas at 1/3.4 | 0.715 | not run |
 | the same, replicas at 1/2.65 (candidate) | 0.709 | 81.0, 61.8, 5 |
+| candidate with replicas at 1/3.0; at 1/2.3 | not run | 80.6, 62.9, 5 / 81.5, 60.5, 5 |
 | XABP 36u/0.5u, XABN 12u/0.5u, replicas at 1/3.4 | 0.729 | not run |
 | XABP 27u/0.67u alone (XQP2 10.2u/0.67u) | 0.708 | 37.3, 110.9, 3 |
 | XABP 27u/0.67u, XABN 6u/1u (XQN2 2.0u/1u) | not run | 82.9, 64.9, 4 |
