@@ -1286,9 +1286,12 @@ steps (its step) and the least current of each fold cascode over every step (pl,
 | ff_cold_hi | 0.831 (rise, 10 pF) | 0.852 (rise, 10 pF) | 1.7, 0.61, 1e-12, 2e-11 | 1.7, 0.62, 2e-12, 2e-11 |
 | sf_cold | 0.744 (fall, 10 pF) | 0.758 (fall, 10 pF) | 1.5, 2.0e-5, 5e-14, 4e-12 | 1.5, 2.4e-5, 6e-14, 1e-12 |
 | fs_cold | 0.757 (fall, 10 pF) | 0.764 (fall, 10 pF) | 1.5, 1.5e-5, 6e-13, 1e-10 | 1.5, 1.6e-5, 3e-13, 8e-11 |
+| ss_rcbcs | 0.720 (fall, 10 pF) | 0.754 (fall, 10 pF) | 2.1, 1.2e-4, 5e-12, 1e-9 | 2.1, 1.3e-4, 3e-11, 3e-9 |
+| ff_rcwcs | 0.833 (rise, line) | 0.867 (rise, 10 pF) | 1.4, 0.31, 9e-11, 1e-10 | 1.4, 0.31, 3e-10, 1e-9 |
 
-The nmos fold cascodes still drop under 50 nA at every corner: the pmos pair's node charge
-(Open, above) is not touched by the change. Sign-off benches, cells tt / ss_cold / ff_hot:
+At ff_rcwcs the falling slew into the line went from 4.66 to 4.55 V/us (core bench), the least
+of any crossing. The nmos fold cascodes still drop under 50 nA at every corner: the pmos pair's
+node charge (Open, above) is not touched by the change. Sign-off benches, cells tt / ss_cold / ff_hot:
 
 | bench | figure | landed | candidate |
 | --- | --- | --- | --- |
