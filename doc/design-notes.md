@@ -1270,6 +1270,8 @@ build/fold3/runs.
 | candidate, XRZP and XRZN 12u long (~3.1 kOhm) | not run | 70.2, 51.9, 5 |
 | candidate, XRZP and XRZN 5u long (~1.3 kOhm) | not run | 89.9, 69.6, 5 |
 | candidate, XMPLF and XMPRF at 2.0:1 (tislew_input.sp) | not run | 81.0, 95.5, 6 |
+| candidate, XMPLF and XMPRF at 2.6:1 (26u, tislew_input.sp) | 0.681 | 81.0, 54.0, 5 |
+| candidate, XMPLR and XMPRR at 1.4:1 (14u, tislew_input.sp) | 0.709 | 76.3, 61.8, 5 |
 | XMPLF and XMPRF at 2.0:1 alone (tislew_input.sp) | 0.553 | 31.6, 66.0, 3 |
 | XABP 18u/1u, XABN 6u/1u, replicas at 1/3.4, with XMPLF and XMPRF at 2.0:1 | 0.711 | 84.4, 83.8, 4 |
 
