@@ -42,7 +42,7 @@ XMTPF SP BPF VDD VDD sg13_hv_pmos w=10u l=1u
 * the pair that runs out of headroom hands its tail, boost included, to the other pair.
 XSWN  swd  VCN  SN  VSS sg13_hv_nmos w=10u l=1u      ; ~20 uA boosted tail; off by > 0.4 V at mid-supply
 XSWPD swd  swd  VDD VDD sg13_hv_pmos w=20u l=1u
-XSWPM SP   swd  VDD VDD sg13_hv_pmos w=20u l=1u
+XSWPM SP   swd  VDD VDD sg13_hv_pmos w=28u l=1u      ; 1.4:1, the pmos pair at twice its tail has lower gm/Id
 XSWP  swu  VCP  SP  VDD sg13_hv_pmos w=20u l=1u
 XSWND swu  swu  VSS VSS sg13_hv_nmos w=10u l=1u
 XSWNM SN   swu  VSS VSS sg13_hv_nmos w=10u l=1u
@@ -52,7 +52,7 @@ XSWNF sfp  swu  VSS VSS sg13_hv_nmos w=10u l=1u
 XSFPD sfp  sfp  VDD VDD sg13_hv_pmos w=20u l=1u
 XSFPL FTL  sfp  VDD VDD sg13_hv_pmos w=24u l=1u
 XSFPR FTR  sfp  VDD VDD sg13_hv_pmos w=24u l=1u
-XSWPF sfn  swd  VDD VDD sg13_hv_pmos w=20u l=1u
+XSWPF sfn  swd  VDD VDD sg13_hv_pmos w=24u l=1u      ; 1.2:1, with XSWPM: the bottom cascodes' surplus at 0.3 V as at 1:1
 XSFND sfn  sfn  VSS VSS sg13_hv_nmos w=10u l=1u
 XSFNL FBL  sfn  VSS VSS sg13_hv_nmos w=12u l=1u
 XSFNR FBR  sfn  VSS VSS sg13_hv_nmos w=12u l=1u
