@@ -52,7 +52,7 @@ XSWNF sfp  swu  VSS VSS sg13_hv_nmos w=10u l=1u
 XSFPD sfp  sfp  VDD VDD sg13_hv_pmos w=20u l=1u
 XSFPL FTL  sfp  VDD VDD sg13_hv_pmos w=24u l=1u
 XSFPR FTR  sfp  VDD VDD sg13_hv_pmos w=24u l=1u
-XSWPF sfn  swd  VDD VDD sg13_hv_pmos w=24u l=1u      ; 1.2:1: the bottom mirror keeps its 1:1 current at 0.3 V
+XSWPF sfn  swd  VDD VDD sg13_hv_pmos w=20u l=1u
 XSFND sfn  sfn  VSS VSS sg13_hv_nmos w=10u l=1u
 XSFNL FBL  sfn  VSS VSS sg13_hv_nmos w=12u l=1u
 XSFNR FBR  sfn  VSS VSS sg13_hv_nmos w=12u l=1u
