@@ -42,7 +42,13 @@ XMTPF SP BPF VDD VDD sg13_hv_pmos w=10u l=1u
 * the pair that runs out of headroom hands its tail, boost included, to the other pair.
 XSWN  swd  VCN  SN  VSS sg13_hv_nmos w=10u l=1u      ; ~20 uA boosted tail; off by > 0.4 V at mid-supply
 XSWPD swd  swd  VDD VDD sg13_hv_pmos w=20u l=1u
-XSWPM SP   swd  VDD VDD sg13_hv_pmos w=28u l=1u      ; 1.4:1, the pmos pair at twice its tail has lower gm/Id
+XSWPM SP   swd  VDD VDD sg13_hv_pmos w=20u l=1u
+* the pmos pair at twice its tail has lower gm/Id, so the hand-over adds a fixed part of a tail,
+* boost excluded; a 1.4:1 XSWPM would hand over 1.4 boosts too and overshoot the falling step
+* into 10 pF at ff_hot. keep the limiter on the VDD side: below the switch, spx would float on
+* leakage while the switch is off.
+XLIM  spx  VBP  VDD VDD sg13_hv_pmos w=12u l=4u      ; 0.65 uA at 0.3 V, at most ~1 uA under boost
+XSWX  SP   swd  spx VDD sg13_hv_pmos w=40u l=1u      ; 2:1 with XSWPD, so XLIM limits the extra
 XSWP  swu  VCP  SP  VDD sg13_hv_pmos w=20u l=1u
 XSWND swu  swu  VSS VSS sg13_hv_nmos w=10u l=1u
 XSWNM SN   swu  VSS VSS sg13_hv_nmos w=10u l=1u
