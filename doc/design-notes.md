@@ -1158,6 +1158,93 @@ not count, as at the top rail). On 0.8 -> 0.3 V P2 moved from 0.718 / 0.750 / 0.
 0.715 / 0.744 / 0.659, and on 2.7 -> 0.3 V the slew rose from 5.46 / 7.13 / 6.12 to
 5.61 / 7.30 / 6.23 V/us.
 
+Commit 5f1be22 keeps the 1:1 mirror and adds a fixed part of a tail to the hand-over: XSWX (gate
+swd, 2:1 with XSWPD) feeds SP from the limiter XLIM (12u/4u on VBP). At 0.3 V the pmos pair gets
+0.65 uA (tt) more than the nmos tail it takes over, and during a boost no more than XLIM's own
+current, where a 1.4:1 mirror gave it 1.4 boosts. gm at 0.3 V is now within 2% of mid-supply at
+every corner and crossing, the falling 10 pF step keeps the overshoot it had at 1:1, and every
+run after the change went through. The entries give the cause of the earlier stops and the
+attempts.
+
+- **The stops where the switch turns over are the boost detectors' followers clipping.**
+  Copies of the dc deck (schematic, commit e85c0fe at 1:1, and the same with XSWPM at 28u) wrote
+  every node and device current up to the stop. At ss_cold, with the shared 10 GOhm shunt and
+  5 mV steps up from mid-supply, the sweep stopped at IN = 2.415 V at 1:1 and at 2.405 V at
+  1.4:1 ("trouble with node in1"). Just before each stop the falling detector's YFP (OUT plus
+  XFPF's Vsg) reached VDD and its DFP fell from 2.29 V, to 0.11 V in two steps at 1:1 and to
+  1.14 V in one at 1.4:1, while SP, swd and swu had not moved for the last 0.2 V of input. The
+  dc bench as committed stopped the same way at fs_cold at 1:1 (IN = 2.43 V, YFP 5 mV below VDD,
+  DFP falling) and ran through there at 1.4:1. The tt sweep at 1:1 ran through and shows the
+  two steps at the places of the earlier stops: DFP falls 2.45 V between IN = 2.830 and
+  2.835 V (the dc bench's stop at 2.84 V, commit ef62731), and the rising detector's DRN falls
+  2.4 V between 0.440 and 0.450 V, where YRN (OUT minus XRNF's Vgs) reaches VSS (the slow
+  ramp's stop near 0.45 V). Cause: once its follower clips, DFP (between XFPK and XFPC) or DRN
+  (between XRNC and XRNK) is held only by two opposing current sources, and the dc solution
+  steps there by about 250 V/V. Whether the solver follows the step depends on its path, which
+  is why a change of the hand-over moved the stops from one corner to another. The cause is in
+  tislew_boost.sp, outside this section; open. The circuit as changed ran that ss_cold sweep
+  through to 2.43 V, which says as much about the solver's path as about the circuit.
+- **The two switch paths cannot close a loop.** Over the tt sweep above, the product of XSWN's
+  share of the nmos tail and XSWP's share of the pmos tail is at most 5e-19: XSWN carries under
+  1% of its tail from IN = 1.17 V up, XSWP over 1% only from 2.22 V up. The diodes of the switch
+  that is off carry only leakage (on the dc bench at tt swu sits 31 mV above VSS and swd 80 mV
+  below VDD; at the 10 GOhm shunt the pmos diodes carry the shunt's current and sit 0.5 V below
+  VDD at ss_cold), but none of them moved near a stop.
+- **A clamp on DFP and DRN let the stopping sweep run through (scratch, not kept).** The ss_cold
+  sweep above at 1.4:1, with an nmos from VDD onto DFP (gate VBP) and a pmos from DRN to VSS
+  (gate VBN), both l=1u, held DFP at 1.21 V after the clip (at most 104 V/V) and ran from 1.5 V
+  to 2.9 V. Not kept: tislew_boost.sp is not this section's file, DFP drives XFPS during a
+  falling boost, and no boost bench was run with the clamp.
+- **1.4:1 mirror (XSWPM 28u) with the fold copy XSWPF at 1.2:1, then at 1:1 (not kept).**
+  Commits 03e9c4c and 88a4c9b: gm_ratio_lo 1.006 / 0.994 / 1.019 at tt / ss_cold / ff_hot and
+  0.989-1.013 at the crossings, and every dc sweep, both slow ramps and the boost-step deck ran
+  through. The falling step into 10 pF, though, rose at ff_hot from 3.7 mV to 41.4 mV (XSWPF
+  1.2:1) and 41.5 mV (1:1), with 4 swings against 2, past the row's 30 mV; at tt / ss_cold it
+  was 125.4 / 144.5 mV at 1.2:1 and 122.0 / 133.9 mV at 1:1. The step ends near 0.3 V, where the
+  mirror hands the pmos pair 1.4 times the nmos boost.
+- **1.3:1 and 1.2:1 (not kept).** Copies of the 88a4c9b step10p run at ff_hot: 30.6 mV with
+  XSWPM at 26u and 18.4 mV at 24u. XSWPM 26u with XSWPF 23u gave 122.3 / 136.4 mV at tt /
+  ss_cold, and XSWPM 24u with XSWPF 22u gave gm_ratio_lo 1.081 / 1.069 / 1.094 on the dc bench.
+- **The limiter below the switch (not kept).** XSWX 20u from VDD and XLIM 10u between it and SP:
+  gm_ratio_lo 1.011 / 0.999 / 1.024 and 3.7 mV on the falling step at ff_hot (copies of the dc
+  and step10p runs). While the switch is off, though, the node between the two is held only by
+  their leakage, the kind of node that stops the detectors; with the limiter on the VDD side it
+  sits at VDD. There XLIM 10u gave gm_ratio_lo 1.022 at tt, and 12u was kept.
+
+Figures before (commit e85c0fe) and after (commit 5f1be22), schematic, no mismatch, from
+`signoff sim signoff/tislew.toml BENCH --corner C --schematic` (boost_step from
+scripts/plots.toml). Cells give tt / ss_cold / ff_hot. The crossings ran from a scratch
+configuration with the corners of benches/blocks.toml and the dc deck. Plain-ngspice copies of
+these runs give the crossings' and the channel's before figures at ss_cold and ff_hot, and the
+slow ramps (the dc deck with IN ramped from 0.1 V to VDD - 0.1 V in 50 ms).
+
+| bench | figure | before | after |
+| --- | --- | --- | --- |
+| dc | gm_ratio_lo | 1.171 / 1.157 / 1.184 | 1.005 / 0.992 / 1.020 |
+| dc | gm_ratio_hi | 1.009 / 1.033 / 0.998 | 1.009 / 1.033 / 0.998 |
+| dc | err_mv | 0.017 / 0.0056 / 0.170 | 0.017 / 0.0056 / 0.170 |
+| dc | lsb_mid_mv | 1.155 / 1.254 / 1.142 | 1.155 / 1.254 / 1.142 |
+| dc, ss_hot / ff_hot_lo / ff_cold_hi / sf_cold / fs_cold | gm_ratio_lo | 1.170 / 1.177 / 1.169 / 1.148 / 1.170 | 1.000 / 1.013 / 1.010 / 0.987 / 1.006 |
+| dc, the same | gm_ratio_hi | 1.005 / 1.020 / 1.018 / 1.053 / stopped at 2.43 V | 1.005 / 1.020 / 1.018 / 1.053 / 1.027 |
+| dc, the same | err_mv | 0.012 / 0.064 / 0.061 / 0.0059 / 0.0063 up to the stop | 0.012 / 0.064 / 0.061 / 0.0059 / 0.0064 |
+| slow ramp, tt / ss_cold | gm_ratio_lo | 1.171 / 1.157 | 1.005 / 0.992 |
+| boost_step, tt | slew boosted rise / fall, V/us | 10.21 / 5.32 | 10.18 / 5.49 |
+| boost_step, tt | slew unboosted rise / fall, V/us | 0.925 / 0.958 | 0.922 / 0.998 |
+| trimdac | range_up_mv | 18.32 / 19.80 / 18.17 | 18.31 / 19.80 / 18.16 |
+| trimdac | range_down_mv | 19.59 / 21.20 / 19.41 | 19.58 / 21.20 / 19.40 |
+| loop | pm_line_deg | 66.7 / 65.5 / 67.1 | 66.7 / 65.5 / 67.1 |
+| loop | pm_10p_deg | 64.2 / 65.5 / 61.6 | 64.2 / 65.4 / 61.5 |
+| quiescent | iq_ua | 24.60 / 18.83 / 33.14 | 24.63 / 18.85 / 33.17 |
+| channel | slew_rise_vus | 10.21 / 7.93 / 11.06 | 10.18 / 7.90 / 11.04 |
+| channel | slew_fall_vus | 5.29 / 8.00 / 5.61 | 5.45 / 8.03 / 5.87 |
+| channel | err_max_mv | 0.029 / 0.020 / 0.177 | 0.029 / 0.017 / 0.177 |
+| step10p | overshoot_rise_mv | 110.8 / 92.4 / 31.6 | 111.0 / 92.5 / 31.3 |
+| step10p | overshoot_fall_mv | 113.8 / 117.4 / 3.7 | 115.2 / 117.2 / 4.1 |
+| step10p | swings | 3 / 4 / 2 | 4 / 5 / 2 |
+
+The falling step into 10 pF ends near 0.3 V, where the pmos pair now carries the extra 0.65 uA:
+its overshoot moved by 1.4 / -0.1 / 0.4 mV, and one more swing beyond 1 mV at tt and ss_cold.
+
 ## Miller current at the low-supply crossings (design review P2, R1)
 
 No circuit change is kept here. No change inside the cascode bias and the summing stage
