@@ -1249,7 +1249,7 @@ The core block bench at tt (`signoff sim benches/blocks.toml core --corner tt --
 the line; before from a copy of the after run without XLIM and XSWX) shows the extra on the
 0.5 V steps at the bottom rail: on 0.3 -> 0.8 V the slew rose from 1.22 to 1.40 V/us and P2
 from 0.88 to 1.02, on 0.8 -> 0.3 V from 1.00 to 1.24 V/us and from 0.93 to 1.14. The full
-steps moved by less than 3.5% in slew and P2, and the same 8 of the bench's 48 cascode minima
+steps moved by less than 4% in slew and P2, and the same 8 of the bench's 48 cascode minima
 are under 50 nA before and after; XMCNL's on 0.3 -> 0.8 V fell from 0.24 to 0.16 uA.
 
 ## Miller current at the low-supply crossings (design review P2, R1)
