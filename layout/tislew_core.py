@@ -46,7 +46,7 @@ ROWS = [
       ("cc", "ABBA", "XBO.XDSD", "XBO.XDSM"), ("cc", "ABBA", "XBO.XBPRD", "XBO.XBNR"),
       ("cc", "ABBA", "XBO.XBPFD", "XBO.XBNF"), "*XBO.pmos"],
      ["XIN.XDP1", "XIN.XDP2", "XIN.XDP3", "XIN.XTA2", "XIN.XTB2", "XIN.XTC2", "XIN.XTD2"],
-     ["XIN.XMTP", "XIN.XMTPR", "XIN.XMTPF", ("cc", "ABBA", "XIN.XSWPD", "XIN.XSWPM"), "XIN.XSWP",
+     ["XIN.XMTP", "XIN.XMTPR", "XIN.XMTPF", ("cc", "ABBA", "XIN.XSWPD", "XIN.XSWPM"), "XIN.XSWX", "XIN.XLIM", "XIN.XSWP",
       "XIN.XSWPF", "XIN.XSFPD", ("cc", "ABBA", "XIN.XSFPL", "XIN.XSFPR"),
       ("cc", "ABBA", "XIN.XMPLR", "XIN.XMPRR")]],
 ]
