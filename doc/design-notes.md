@@ -688,7 +688,7 @@ Detail and per-corner tables: the section on the trim DAC above.
   style pass had rewritten the bias netlist's comments, which the patches held as context.
   Fix: both patch bodies regenerated against the netlist, their comment lines kept; the CI run
   of commit 8628b0f passed the faults check, 3 of 3.
-- **The dc sweep stops near the current switch's turn-over on the schematic (open).** dc bench,
+- **The dc sweep stops near the current switch's turn-over on the schematic (closed).** dc bench,
   schematic, tt, commit ef62731: the sweep ended at IN = 2.84 V on "timestep too small" (node
   vm2), so dc_error had no tt figure; the extracted core ran through at every corner, at tt
   only by ngspice's transient fallback (sign-off run of commit 36fb38d: err_mv 0.016 / 0.0055 /
@@ -697,7 +697,11 @@ Detail and per-corner tables: the section on the trim DAC above.
   points, 5 mV steps, two downward sweeps from mid-supply and from VDD - 0.1 V, and a 50 ms
   transient ramp. Each ran at some corners and stopped at another (ss_cold near 2.4 V, tt near
   0.45 V on the ramp, "trouble with node in1"). With the 1:1 hand-over back, the bench is the
-  one of commit ef62731, which ran through on the extracted core.
+  one of commit ef62731, which ran through on the extracted core. Cause, found later (see
+  "Input stage gm over the input range"): the boost detectors' gate nodes D stepped from rail
+  to rail where their followers clip, not the switch. With D clamped off the rail (XRNL, XFPL,
+  "Fifth attempt" under "Boost, second stage") the bench as committed runs through at tt on the
+  schematic (commit f73705d: err_mv 0.026 mV, gm_ratio_lo 1.005; ss_cold 0.0067 mV).
 
 ## Bias (B1), level shifters (B5), search logic: failures met
 
@@ -1181,12 +1185,13 @@ quiescent current at ff_hot keeps 1.9 uA of margin to 35 uA.
 
 ## Input stage gm over the input range (design review R4)
 
-A hand-over of the NMOS tail, boost included, to the PMOS pair at 1.4:1 (XSWPM 28u against the
-diode XSWPD 20u, with its copy into the bottom fold sinks XSWPF at 1.2:1) brought gm at 0.3 V
-within 2% of mid-supply at every corner and crossing, with every binding row met on the
-schematic. It was not kept: with it the simulator stopped where the switch turns over (the
-entries below and the dc bench's entry under "Benches"), and the circuit is back at 1:1, with
-gm-flat pending. The figures below are of the 1.4:1 attempt.
+The hand-over as built is the 1:1 mirror with a fixed part of a tail added (XSWX, XLIM; see
+the entries from commit 5f1be22 below). A first hand-over at 1.4:1 (XSWPM 28u against the diode
+XSWPD 20u, with its copy into the bottom fold sinks XSWPF at 1.2:1) brought gm at 0.3 V within
+2% of mid-supply at every corner and crossing, with every binding row met on the schematic, but
+the simulator stopped near the switch's turn-over (the entries below and the dc bench's entry
+under "Benches"; the cause was later found in the boost detectors), so it was not kept. The
+figures of the next two entries are of that 1.4:1 attempt.
 
 - **gm 15-18% low at 0.3 V with a 1:1 hand-over (design review R4).** dc bench, commit ef62731:
   gm_ratio_lo 1.171 / 1.157 / 1.184 at tt / ss_cold / ff_hot. Operating points at tt (a
