@@ -12,7 +12,7 @@ XRNC DRN VBP PRN VDD sg13_hv_pmos w=20u l=1u ng=2    ; folds F's surplus onto D
 XRNK DRN VBN VSS VSS sg13_hv_nmos w=0.4u l=4u        ; 0.1 uA against it
 XRNS YRN DRN VSS VSS sg13_hv_nmos w=4u l=0.5u        ; absorbs what flows in R
 XRNA DS IN XRN VSS sg13_hv_nmos w=2u l=2u            ; 1/40 of F's W/L: a few nA at no gap
-XRNR XRN YRN VSS rppd w=0.5u l=86u
+XRNR XRN YRN VSS rppd w=0.5u l=46u              ; slope: g_b 0.86 of the pairs' gm at tt
 XRNL DRN DRN VSS VSS sg13_hv_nmos w=0.45u l=10u      ; clamp: XRNS ~18 uA at most, D off the rail
 
 * falling detector, pmos
@@ -22,14 +22,14 @@ XFPC DFP VBN PFP VSS sg13_hv_nmos w=10u l=1u
 XFPK DFP VBP VDD VDD sg13_hv_pmos w=1.2u l=4u
 XFPS YFP DFP VDD VDD sg13_hv_pmos w=8u l=0.5u
 XFPA BSF IN XFP VDD sg13_hv_pmos w=4u l=2u
-XFPR XFP YFP VSS rppd w=0.5u l=86u
+XFPR XFP YFP VSS rppd w=0.5u l=46u
 XFPL DFP DFP VDD VDD sg13_hv_pmos w=0.45u l=3u       ; clamp: XFPS ~10 uA at most
 
 * rising line
 XDSD DS  DS  VDD VDD sg13_hv_pmos w=4u l=0.5u
 XDSM BSR DS  VDD VDD sg13_hv_pmos w=4u l=0.5u
 XBRD BSR BSR VSS VSS sg13_hv_nmos w=4u l=1u           ; l=1u: at 0.5u dibl raised the copy near the threshold
-XBRT BSR VBN VSS VSS sg13_hv_nmos w=3u l=4u          ; dead zone, the first 0.75 uA
+XBRT BSR VBN VSS VSS sg13_hv_nmos w=1.5u l=4u        ; dead zone, 0.38 uA: 0.75 uA lagged 2 us ramps
 XBRO BSR SRCH VSS VSS sg13_hv_nmos w=1u l=0.45u      ; held off in search
 XBPRD BPR BPR VDD VDD sg13_hv_pmos w=10u l=1u
 XBRM BPR BSR brl VSS sg13_hv_nmos w=4u l=1u
