@@ -12,8 +12,8 @@ XRNC DRN VBP PRN VDD sg13_hv_pmos w=20u l=1u ng=2    ; folds F's surplus onto D
 XRNK DRN VBN VSS VSS sg13_hv_nmos w=0.4u l=4u        ; 0.1 uA against it
 XRNS YRN DRN VSS VSS sg13_hv_nmos w=4u l=0.5u        ; absorbs what flows in R
 XRNA DS IN XRN VSS sg13_hv_nmos w=2u l=2u            ; 1/40 of F's W/L: a few nA at no gap
-XRNR XRN YRN VSS rppd w=0.5u l=46u              ; slope: g_b 0.86 of the pairs' gm at tt
-XRNL DRN DRN VSS VSS sg13_hv_nmos w=0.45u l=10u      ; clamp: XRNS ~18 uA at most, D off the rail
+XRNR XRN YRN VSS rppd w=0.5u l=46u                   ; slope: g_b 0.89 of the pairs' gm at tt
+XRNL DRN DRN VSS VSS sg13_hv_nmos w=0.45u l=14u      ; clamp: D off the rail; longer, a higher cap
 
 * falling detector, pmos
 XFPF PFP OUT YFP VDD sg13_hv_pmos w=80u l=1u ng=8
@@ -23,7 +23,7 @@ XFPK DFP VBP VDD VDD sg13_hv_pmos w=1.2u l=4u
 XFPS YFP DFP VDD VDD sg13_hv_pmos w=8u l=0.5u
 XFPA BSF IN XFP VDD sg13_hv_pmos w=4u l=2u
 XFPR XFP YFP VSS rppd w=0.5u l=46u
-XFPL DFP DFP VDD VDD sg13_hv_pmos w=0.45u l=3u       ; clamp: XFPS ~10 uA at most
+XFPL DFP DFP VDD VDD sg13_hv_pmos w=0.45u l=4u       ; clamp: 7u released the line early
 
 * rising line
 XDSD DS  DS  VDD VDD sg13_hv_pmos w=4u l=0.5u
