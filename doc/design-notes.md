@@ -900,6 +900,90 @@ Detail and per-corner tables: the section on the trim DAC above.
   ss_cold) are missed. boost_delay did not move: its worst step is
   VDD - 0.3 -> VDD - 0.8 V at every corner, before and after, so the detectors' lag is not its
   cause.
+- **Steeper detectors, a smaller rising dead zone and longer clamps (kept).** With the output
+  stage of commit 5d3bceb the overshoot into 10 pF had margin (1.8 / 1.9 mV at tt), so the
+  margin to design review P1 went into the slope: XRNR and XFPR 46 um (86 um before), XBRT
+  1.5u (rising dead zone 0.38 uA, 0.75 uA before), XRNL 0.45u/14u and XFPL 0.45u/4u (10u, 3u).
+  Commits ee833e9 (resistors and dead zone) and 2c1cb45 (clamps). The largest g_b over the
+  pairs' gm is now 0.89 / 0.85 / 0.91 at tt / ss_cold / ff_hot. step10p holds at every corner
+  (1 swing); the slew rose by 22-37% (both stretch rows met at ff_hot, the rising one at tt);
+  the ramp ripple is met at tt, fell at ss_cold and rose by 3 mV at ff_hot. Loop and quiescent
+  at ff_hot did not move. boost_delay did not move either (not worked on).
+- **Screens at tt.** Scratch decks from the step10p run of commit 5d3bceb with tislew_boost
+  replaced: step10p itself, and a step into the line (the line in place of 10 pF, 0.3 ->
+  2.7 V, slew read as the channel bench reads it: 5.88 / 6.29 V/us against the channel's 5.88 /
+  6.22 on the same circuits). g_b from a scratch copy of the boost bench; ramps from
+  `signoff sim` on scratch copies of the tree in build/slope/trees.
+
+| change (tt) | slew rise, fall, V/us | step10p rise, fall mV, swings | largest g_b, uS | worst ramp, mV |
+| --- | --- | --- | --- | --- |
+| none (5d3bceb) | 5.88, 6.29 | 1.80, 1.93, 1 | 23.3 | 46.8 (10 pF, 2 us) |
+| XRNR, XFPR 66 um | 6.66, 6.94 | 1.83, 1.95, 1 | 26.1 | not run |
+| 56 um | 7.15, 7.29 | 1.85, 1.96, 1 | 27.8 | 44.6 (10 pF, 2 us) |
+| 46 um | 7.73, 7.70 | 1.88, 1.97, 1 | 29.9 | 42.7 (10 pF, 2 us) |
+| 36 um | 8.43, 8.15 | 1.94, 1.99, 1 | 32.4 | not run |
+| 46 um, XBRT 1.5u | 7.92, 7.66 (channel) | 2.35, 1.97, 1 | 29.9 | 27.2 (line, 0.5 us) |
+| 46 um, XBRT 0.75u | not run | 2.91, 1.97, 1 | not run | 27.2 (line, 0.5 us) |
+| 56 um, XRNL 14u, XFPL 4u | 7.21, 7.25 | 1.85, 1.96, 1 | 28.2 | not run |
+| 46 um, XRNL 14u, XFPL 4u | 7.83, 7.67 | 1.88, 1.97, 1 | not run | not run |
+| 46 um, XBRT 1.5u, XRNL 14u, XFPL 4u (kept) | 8.00, 7.61 (channel) | 2.37, 1.97, 1 | 30.4 | see below |
+| 86 um, XRNL 7u, XFPL 2u | 5.78, 6.36 | 1.80, 1.94, 1 | 22.8 | not run |
+| 66 um, XRNL 7u, XFPL 2u | 6.45, 6.89 | 1.83, 1.95, 1 | not run | not run |
+| 56 um, XRNA 4u, XFPA 8u | not run | not run | 32.8 | not run |
+
+- **36 um not kept:** 0.94 of the pairs' gm at tt, too near P1 for ff_hot. **Sensing devices
+  twice as wide not kept:** the threshold fell from 0.26 to 0.22 V and g_b rose to 0.96 of gm.
+- **Clamps: a longer diode raises the cap.** The diode sets how far D may go, so a weaker one
+  (longer) lets XRNS and XFPS carry more: at 86 um, 7u and 2u lowered the caps from 13.0 /
+  13.2 to 9.4 / 9.8 uA at tt. At tt the longer clamps added little slew (the slope binds), but
+  at ss_cold, where the lines sit at their caps (table), they lowered the 1 us ramps' ripple
+  (below) and raised the slew.
+- **Rising dead zone.** The 2 us ramp into 10 pF at tt kinked where the boost started
+  (42.7 mV at 46 um); XBRT 1.5u brought it to 27.0 mV and step10p's rise to 2.35 mV, 1 swing
+  (at commit 7aa96a4 the same change had cost 2 swings, before the output change). 0.75u gave
+  the same ramps and 2.91 mV.
+- **The 1 us ramps at ss_cold (open).** 46 um with XBRT 1.5u raised them from 50.5 / 48.9
+  to 66.9 / 61.8 mV (line / 10 pF) while the 0.5 us ramps fell from 87.9 / 75.7 to 57.3 /
+  55.5 mV; 56 um with XBRT 1.5u gave 62.4 / 59.7 mV, and the longer clamps (kept) 58.7 /
+  51.3 mV.
+  The caps, not the slope, bind there; a cap raised further (XRNL 20u) released early at
+  commit acb17bc and was not tried again.
+
+Figures from `signoff sim signoff/tislew.toml BENCH` or `benches/blocks.toml boost`,
+schematic, one corner a run. Before: commit 5d3bceb (channel at ss_cold and ff_hot: the lead's
+figures quoted in the task, not run here). After: the kept circuits (loop at tt and ss_cold on
+commit ee833e9). The pairs' gm from the loop bench's UGB into 10 pF (1.822 / 1.542 /
+2.195 MHz; the lines are off at rest, and at ff_hot the loop read the same on 5d3bceb,
+ee833e9 and 2c1cb45) times 2 pi times 2 Cc: 34.3 / 32.0 / 37.2 uS.
+
+| figure (bench) | tt before / after | ss_cold before / after | ff_hot before / after |
+| --- | --- | --- | --- |
+| overshoot rising, falling, mV; swings (step10p) | 1.80, 1.93; 1 / 2.37, 1.97; 1 | 0.82, 1.08; 1 / 0.85, 1.10; 1 | 4.96, 4.41; 1 / 7.23, 4.65; 1 |
+| worst ramp ripple, mV; ramps over 30 mV of 8 (ramp) | 46.8; 2 / 27.3; 0 | 87.9; 5 / 59.4; 5 | 34.1; 2 / 37.1; 2 |
+| largest boost_count; largest err_mv (ramp) | 1; 0.042 / 1; 0.042 | 1; 0.021 / 1; 0.021 | 1; 0.204 / 1; 0.204 |
+| slew rising, falling, V/us (channel) | 5.88, 6.22 / 8.00, 7.61 | 4.85, 5.16 / 6.50, 6.29 | 7.24, 7.50 / 9.90, 9.12 |
+| delay_max_ns (channel) | 156.3 / 155.3 | 202 / 202.3 | 116 / 112.9 |
+| err_max_mv (channel) | 0.038 / 0.038 | not run / 0.022 | not run / 0.262 |
+| pm_line, pm_10p, deg (loop) | not run / 66.43, 63.80 | not run / 65.04, 64.89 | 66.79, 61.15 / 66.79, 61.15 |
+| iq_ua (quiescent) | not run | not run | 33.204 / 33.204 |
+| largest g_b rising, falling, uS (boost) | 21.9, 23.3 / 27.3, 30.4 | 19.1, 20.5 / 24.6, 27.0 | 24.5, 26.1 / 29.8, 33.9 |
+| largest g_b over the pairs' gm | 0.68 / 0.89 | 0.64 / 0.85 | 0.70 / 0.91 |
+| largest line rising, falling, uA (boost) | 13.0, 13.2 / 17.7, 15.9 | 9.7, 9.1 / 13.7, 11.0 | 17.1, 19.5 / 23.2, 23.4 |
+
+| ramp ripple, mV, before / after | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| line, 0.5 us | 38.2 / 27.3 | 87.9 / 59.4 | 31.0 / 31.2 |
+| line, 1 us | 21.4 / 21.2 | 50.5 / 58.7 | 27.7 / 26.7 |
+| line, 2 us | 22.0 / 19.9 | 40.8 / 41.0 | 22.2 / 22.2 |
+| line, 5 us | 7.2 / 7.2 | 11.6 / 11.6 | 5.1 / 5.1 |
+| 10 pF, 0.5 us | 27.9 / 24.1 | 75.7 / 54.9 | 26.1 / 27.5 |
+| 10 pF, 1 us | 20.5 / 19.5 | 48.9 / 51.3 | 34.1 / 37.1 |
+| 10 pF, 2 us | 46.8 / 26.9 | 27.2 / 22.9 | 15.3 / 15.3 |
+| 10 pF, 5 us | 6.7 / 6.7 | 10.6 / 10.6 | 4.6 / 4.6 |
+
+Runs in build/slope: base_* and trees/base (before), c1 (commit ee833e9), trees/c1cl (the
+circuits of 2c1cb45), var (scratch decks). Not run: the crossings, the extracted core, the
+core block bench, dc, and loop and quiescent at tt and ss_cold before.
 
 
 ## Drawn core (layout/tislew_core.py)
