@@ -8,7 +8,7 @@
 * rising detector, nmos
 XRNF PRN OUT YRN VSS sg13_hv_nmos w=40u l=1u ng=4    ; flipped follower F
 XRNI PRN VBP VDD VDD sg13_hv_pmos w=2.4u l=4u        ; 0.2 uA into F
-XRNC DRN VBP PRN VDD sg13_hv_pmos w=20u l=1u ng=2    ; folds F's surplus onto D
+XRNC DRN VBP PRN VDD sg13_hv_pmos w=4u l=1u          ; folds F's surplus onto D; narrow: its drain loads D
 XRNK DRN VBN VSS VSS sg13_hv_nmos w=0.4u l=4u        ; 0.1 uA against it
 XRNS YRN DRN VSS VSS sg13_hv_nmos w=4u l=0.5u        ; absorbs what flows in R
 XRNA DS IN XRN VSS sg13_hv_nmos w=2u l=2u            ; 1/40 of F's W/L: a few nA at no gap
@@ -18,7 +18,7 @@ XRNL DRN DRN VSS VSS sg13_hv_nmos w=0.45u l=14u      ; clamp: D off the rail; lo
 * falling detector, pmos
 XFPF PFP OUT YFP VDD sg13_hv_pmos w=80u l=1u ng=8
 XFPI PFP VBN VSS VSS sg13_hv_nmos w=0.8u l=4u
-XFPC DFP VBN PFP VSS sg13_hv_nmos w=10u l=1u
+XFPC DFP VBN PFP VSS sg13_hv_nmos w=2u l=1u
 XFPK DFP VBP VDD VDD sg13_hv_pmos w=1.2u l=4u
 XFPS YFP DFP VDD VDD sg13_hv_pmos w=8u l=0.5u
 XFPA BSF IN XFP VDD sg13_hv_pmos w=4u l=2u
