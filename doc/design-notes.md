@@ -989,6 +989,17 @@ Runs in build/slope: base_* and trees/base (before), c1 (commit ee833e9), trees/
 circuits of 2c1cb45), var (scratch decks). Not run: the crossings, the extracted core, the
 core block bench, dc, and loop and quiescent at tt and ss_cold before.
 
+- **Two swings into 10 pF at ff_hot on the extracted core (open).** step10p, ff_hot, extracted:
+  8.0 / 6.8 mV with one swing on commit 5d3bceb (clamps and floating pair), 8.2 / 8.5 mV with
+  two once the input stage's fixed-part hand-over was merged (commit f73705d): after the 8.5 mV
+  undershoot at 0.3 V OUT rings back to +1.56 mV 180 ns later, a ring at about 2.8 MHz, near the
+  loop's unity-gain frequency into 10 pF. The hand-over's extra current at 0.3 V raises the
+  pairs' gm there, and the extracted core has ~3 deg less margin than the schematic. Tried on
+  the extracted core, not kept: XLIM 7u (7.6 mV, two swings, gm_ratio_lo 1.05-1.07) and the
+  nulling resistors XRZP, XRZN 11 um long (7.8 mV, two swings; pm_10p 59.2 deg against 58.5).
+  With the steeper detectors (commit 28fe161) the ff_hot figures are 14.3 / 17.4 mV, two swings
+  (14.4 / 14.9 mV with the detectors moved, commit 7cdf48f), against 7.4 / 7.1 mV and one swing
+  on the schematic.
 
 ## Drawn core (layout/tislew_core.py)
 
@@ -1002,11 +1013,14 @@ channel shares one track where no stubs cross. Signal ports end on Metal3 at the
 
 | row (bottom to top) | left | middle | right (OUT edge) |
 |---|---|---|---|
-| 0, NMOS | rising detector, falling detector's bias, dead zones, line inputs | NMOS pair (ABBA, dummies, ptap ring), tails; current switch and its hand-over copies | output NMOS, class-AB stacks |
-| 1, NMOS | loop-opening gates, decode | DAC reference and steering switches, fold sinks and cascodes (interdigitated), the reference's long NMOS in a ptap ring | nulling resistors |
+| 0, NMOS | line inputs and dead zones | DAC reference and steering switches; NMOS pair (ABBA, dummies, ptap ring), tails; current switch and its hand-over copies | output NMOS, class-AB stacks |
+| 1, NMOS | detectors' NMOS (followers, sinks, D clamp) | loop-opening gates, decode; fold sinks and cascodes (interdigitated); the reference's long NMOS in a ptap ring | nulling resistors |
 | 2 | boost resistors (folded), DAC array | line limiters (32 um fingers) | Miller capacitors |
-| 3, PMOS | fold sources and the falling line's copies, cascodes (interdigitated) | PMOS pair (4-finger ABBA blocks, dummies, ntap ring in its SP well) | output PMOS, class-AB stacks |
-| 4, PMOS | falling detector, summing and line mirrors (interdigitated) | loop-opening gates, decode | tails, current switch, hand-over and rising-line copies |
+| 3, PMOS | detectors' PMOS (falling follower, sources, D clamp, rising fold cascode) | fold sources and the falling line's copies, cascodes (interdigitated) | output PMOS, class-AB stacks |
+| 4, PMOS | summing and line mirrors (interdigitated) | loop-opening gates, decode; PMOS pair (4-finger ABBA blocks, dummies, ntap ring in its SP well) | tails, current switch, hand-over copies and limiter, rising-line copies |
+
+The detectors sit in rows 1 and 3, beside the middle row, so that their gate nodes D cross one
+row (see the last entry below).
 
 The DAC's units (one size, 0.3u/20u after the merge of the trim DAC work: 31 steered, the fixed
 unit, the search element and the ten units of the master diode) sit in two columns, point
@@ -1069,6 +1083,17 @@ Failures met while drawing:
   nodes inside the boost's stacked logic gates (n2) and the decode's NAND (dn1). Removing the
   wiring capacitors of the DAC's nets changed nothing; removing all of them gave 13 s. The merged
   boost has no such gates and the run took 24 s again (commit 6bd0018).
+- **The clamped detectors relaxed on the extracted core.** ramp bench, commit 28fe161
+  (detectors in rows 0 and 4): worst ripple 442.5 mV at ss_cold, with two turn-ons on four of
+  the 0.5-2 us ramps, and 364 mV at tt, against 57 and 27 mV on the schematic. Cause: the
+  extracted wiring of the D nets, 58 fF on DRN and 65 fF on DFP (each ran from row 0 to row 4),
+  two to three times the devices' own load, which the 0.1 uA sinks slew. Fix: the detectors'
+  devices in rows 1 and 3 (DRN 36 fF, DFP 27 fF; commit 7cdf48f), which took the worst ripple
+  to 346 mV at ss_cold and 290 mV at tt, and the detectors' fold cascodes XRNC, XFPC a fifth as
+  wide (commit 9f298c3): 196 mV at ss_cold and 242 mV at tt, one turn-on a ramp everywhere, so
+  ramp_ripple stays open. Twice the follower bias (XRNI, XRNK, XFPI, XFPK) made it worse
+  (391 / 361 mV), and both changes together gave 315 / 255 mV; neither was kept. The new rows
+  keep the width at 237.7 um (the DAC steering moved to row 0 and the PMOS pair to row 4).
 ## Boost and core block benches (second stage, schematic)
 
 The boost bench (benches/blocks/boost.sp) holds IN at 0.3 V, mid-supply and VDD - 0.3 V and
@@ -1519,7 +1544,7 @@ new_core, new_step10p, new_loop, new_quiescent, new_dc, new_ramp, split_core, sp
 xab3_core, and comb_* for the last pair. The bias bench (every corner of benches/blocks.toml,
 commit 445577f) keeps vcn_margin 0.224-0.301 V and vcp_margin 0.204-0.315 V, least at ss_cold.
 
-### Floating pair at lower density (third pass, not kept)
+### Floating pair at lower density (third pass; kept with the clamped detectors)
 
 No circuit change is kept in this pass either: the one that met P2 at every corner and crossing
 raised the overshoot into 10 pF at ff_hot. The circuits stay as in commit e85c0fe (the netlists
@@ -1611,3 +1636,12 @@ boost line's own relaxation (the drive swings between about 10 and 45 uA within 
 the Miller current. The dc bench was not run at tt (it may stop there on the schematic; see
 "Benches"); startup and the trim benches were not run on the candidate, nor step10p at the
 crossings (the sign-off configuration holds tt, ss_cold and ff_hot only).
+
+**Kept with the clamped detectors (commit 5d3bceb).** The rise of the 10 pF overshoot at ff_hot
+above came from the boost's turn-off lag. With the detectors' D clamped ("Fifth attempt" under
+"Boost, second stage") the candidate lowers it: step10p on the schematic, commit acb17bc with
+the candidate, reads 1.8 / 1.9 mV at tt, 0.8 / 1.1 mV at ss_cold and 5.0 / 4.4 mV at ff_hot
+(rise / fall), one swing each, against 10.9 / 2.0, 6.7 / 1.3 and 20.4 / 4.6 mV with two swings
+at ff_hot for the clamps alone; the core bench at ff_hot_lo gives a lowest P2 of 0.830 (0.688
+with the clamps alone), and the loop at ff_hot 66.8 / 61.2 deg. So the floating pair is
+27u/0.67u and 9u/0.67u, with the replicas at 1/2.65.
