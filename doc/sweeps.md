@@ -99,7 +99,7 @@ steps to 0.3 V, XMCPR on 0.3 -> 2.7 V, each for tens to hundreds of nanoseconds 
 | lsdn | fs_cold | trip 1.00 / -0.50 mV, hysteresis 1.50 mV, decision 101 / 85 ns, off current 10.1 nA, Y off 0.01 uV | met |
 | lsdn | ss_rcbcs | trip 1.11 / -0.65 mV, hysteresis 1.76 mV, decision 110 / 97 ns, off current 10.1 nA, Y off 0.01 uV | met |
 | lsdn | ff_rcwcs | trip 1.13 / -0.56 mV, hysteresis 1.69 mV, decision 134 / 88 ns, off current 12.2 nA, Y off 0.08 uV | met |
-### Circuits as landed
+### Circuits of commit 8628b0f
 
 `make sweep-crossings JOBS=2` on commit addea25 (the fold sources carrying both tails, line
 mirrors at L = 1 um, and a 1.4:1 hand-over of the input stage that was later taken back),
@@ -128,6 +128,36 @@ figures from commits 36fb38d (crossings) and addea25 (corners) hold for the land
 P2 is missed at ss_hot and ff_hot_lo, and the fold cascodes still drop under 50 nA everywhere
 (design notes, sections "Boost gain bound and fold currents" and "Miller current at the
 low-supply crossings"). g_b stays under the pairs' gm at every corner and crossing.
+
+### Circuits as landed
+
+Commit 9f298c3 (detectors' D clamped, steeper detectors, floating class-AB pair at lower
+density, fixed-part hand-over of the input stage), 2026-12-25, schematic, no mismatch: the core
+and loop block benches at the seven crossings (`signoff sim benches/blocks.toml core loop
+--corner ss_hot,ff_hot_lo,ff_cold_hi,sf_cold,fs_cold,ss_rcbcs,ff_rcwcs`) and the core and boost
+block benches at the three corners; every run ended. The bias, trimdac, lsup and lsdn benches
+were not run again: the bias and the level shifters did not change, and the trim DAC's figures
+come from the sign-off run at the corners and from commit addea25 at the crossings. The boost
+bench was not run at the crossings. g_b over gm at the corners uses the pairs' gm of the loop
+bench (34.3 / 32.0 / 37.2 uS); the phase margins at the corners are the sign-off run's
+(datasheet).
+
+| corner | lowest P2 (step) | cascodes under 50 nA | largest g_b / gm | PM line / 10 pF (deg) | slew 0.3 <-> 2.7 V, line (V/us) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.842 (fall, 10 pF) | XMCNL, XMCNR, XMCPR | 30.1 / 34.3 uS | datasheet | 7.89 / 7.84 |
+| ss_cold | 0.821 (fall, 10 pF) | XMCNL, XMCNR, XMCPR | 26.7 / 32.0 uS | datasheet | 6.37 / 6.33 |
+| ff_hot | 0.853 (fall, line) | XMCNL, XMCNR | 33.6 / 37.2 uS | datasheet | 9.76 / 9.36 |
+| ss_hot | 0.846 (fall, 10 pF) | XMCNL, XMCNR, XMCPR | not run | 64.1 / 65.6 | 5.95 / 6.22 |
+| ff_hot_lo | 0.808 (fall, line) | XMCNL, XMCNR, XMCPR | not run | 65.8 / 59.3 | 9.33 / 8.90 |
+| ff_cold_hi | 0.863 (fall, 10 pF) | XMCNL, XMCNR | not run | 67.4 / 61.1 | 10.47 / 10.00 |
+| sf_cold | 0.826 (fall, 10 pF) | XMCNL, XMCNR, XMCPR | not run | 65.9 / 62.1 | 7.77 / 7.87 |
+| fs_cold | 0.822 (fall, 10 pF) | XMCNL, XMCNR, XMCPR | not run | 65.9 / 62.2 | 7.97 / 7.67 |
+| ss_rcbcs | 0.825 (fall, 10 pF) | XMCNL, XMCNR, XMCPR | not run | 66.0 / 59.3 | 9.27 / 9.25 |
+| ff_rcwcs | 0.867 (fall, line) | XMCNL, XMCNR | not run | 66.6 / 67.5 | 6.92 / 6.91 |
+
+P2 is at least 0.7 at every corner and crossing. The nmos fold cascodes still drop under 50 nA
+after the large steps everywhere, and XMCPR where the current switch hands over (design notes,
+"Boost gain bound and fold currents"); that part of design review R1 stays open.
 
 ## P2: Miller current against the boosted tails
 
