@@ -33,7 +33,7 @@ Runs named in the table:
      - Boost mirrored into the tails and into the fold sources of both sides. Second stage:
        the fold sources follow what their pair carries (R11, P2), and the static fold sources
        carry both tails (3.5 uA). The nmos fold cascodes still drop under 50 nA for 9-125 ns
-       after the large steps, by the pmos pair's own node charge; listed (boost-into-cc).
+       after the large steps, by the pmos pair's own node charge; listed (fold-cascodes).
      - Channel slew rows at every corner (run B: 7.6-9.7 V/us rising, 5.3-7.1 V/us falling);
        core block bench prints the cascode currents and the Miller current (``doc/sweeps.md``).
    * - R2
@@ -53,11 +53,11 @@ Runs named in the table:
    * - R4
      - Near the rails one input pair carries gm alone.
      - minor
-     - Current switch hands the idle tail over. gm at 0.3 V is still 1.16-1.18 times lower than
-       at mid-supply (plan: within 15%); a 1.4:1 hand-over met it but made the simulator stop
-       where the switch turns over and was not kept (design notes); the rows it feeds are met.
-     - dc bench ``gm_ratio_lo`` (sign-off run, extracted core); listed in ``signoff/pending``
-       (gm-flat).
+     - Current switch hands the idle tail over at 1:1 plus a fixed part of a tail (XSWX, XLIM),
+       for the pmos pair's lower gm/Id at twice its current: gm at 0.3 V within 2% of
+       mid-supply at every corner and crossing.
+     - dc bench ``gm_ratio_lo`` 1.004 / 0.992 / 1.019 at tt / ss_cold / ff_hot (run C); the
+       crossings on the schematic (design notes).
    * - R5
      - Phase margin with 10 pF near 50 degrees.
      - major
@@ -115,20 +115,22 @@ Runs named in the table:
      - major
      - Continuous detectors, no enable logic: the boost turns on once a ramp.
      - ramp bench, own rows: ``ramp_boost_count`` met (at most one turn-on a ramp at every
-       corner); ``ramp_ripple`` missed (run B: up to 0.35 V about the fitted line on 1-2 us
-       ramps), listed.
+       corner); ``ramp_ripple`` missed (run C: up to 242 mV about the fitted line on the 0.5 us
+       and 1 us ramps), listed.
    * - R13
      - The falling edge waits 0.22 us before the boost acts.
      - major
-     - Continuous detectors. The 50 ns budget is not met: 120-209 ns to 10% of the step, worst
-       on 0.5 V steps leaving a rail, where the detector's follower is clipped.
+     - Continuous detectors. The 50 ns budget is not met: 118-204 ns to 10% of the step (run C),
+       worst on VDD - 0.3 to VDD - 0.8 V, where the falling detector's follower is clipped.
      - Channel bench prints each step's delay (own row ``boost_delay``, run B), listed.
    * - R14
      - The boost rings 10 pF: 86 mV undershoot, three swings.
      - major
-     - Three attempts recorded in the design notes; the kept design overshoots 74-121 mV with
-       three swings, against 18 mV and 1.6 mV with the boost held off.
-     - step10p bench, own rows ``overshoot_*`` (run B), listed.
+     - Each detector's gate node clamped off its rail (fifth attempt, design notes), so the
+       lines follow the gap and are off when OUT arrives: 2.1-14.8 mV both ways (run C). A second
+       swing of ~1.5 mV at tt and ff_hot, the base amplifier's ring at 0.3 V, is listed.
+     - step10p bench, own rows ``overshoot_rise``, ``overshoot_fall`` met; ``overshoot_swings``
+       listed.
    * - R15
      - The PTAT step fails the drift limit on 4 of 100 samples.
      - major
@@ -145,6 +147,7 @@ Runs named in the table:
      - major
      - Continuous boost.
      - Every bench of run B ran through; crossings in ``doc/sweeps.md`` (fs_cold recorded there).
+       Run C: 4 of 30 trim runs stopped where a detector's follower clips; listed (offset).
    * - R18
      - Offset before trim and the single-pair offsets are printed by no bench.
      - minor
@@ -155,8 +158,8 @@ Runs named in the table:
      - The boost's own loop is not bounded; ramps and light loads ring.
      - major
      - g_b at most the pairs' gm: line mirrors at L = 1 um, which removed the peak at the
-       threshold. Largest g_b over gm 0.86 / 0.81 / 0.89 at tt / ss_cold / ff_hot and
-       0.77-0.96 at the crossings. Ringing remains (R14).
+       threshold. Largest g_b over gm 0.88 / 0.83 / 0.90 at tt / ss_cold / ff_hot with the
+       steeper detectors (commit 9f298c3; 0.77-0.96 at the crossings on commit 36fb38d).
      - boost and loop block benches, schematic (commit 30f16f2 at the corners, 36fb38d at the
        crossings); ramp and step10p rows, listed.
    * - P2
@@ -164,9 +167,9 @@ Runs named in the table:
      - minor
      - Compare the Miller current Cc d(OUT - GP)/dt + Cc d(OUT - GN)/dt with
        I_tail + 2 I_boost.
-     - core block bench: lowest ratio 0.848 / 0.769 / 0.704 at tt / ss_cold / ff_hot (plan
-       0.7); 0.669 at ss_hot and 0.473 at ff_hot_lo, where the floating class-AB pair lifts
-       GP and starves the right top fold stack; listed (boost-into-cc).
+     - core block bench, commit 9f298c3, schematic: lowest ratio 0.842 / 0.821 / 0.853 at tt /
+       ss_cold / ff_hot and at least 0.808 at the crossings (plan 0.7), with the floating
+       class-AB pair at lower density (``doc/sweeps.md``).
    * - P3
      - A half-unit does not balance the DAC on a code.
      - minor

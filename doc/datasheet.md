@@ -139,25 +139,25 @@ VDD held up does not restart until VDD falls.
 ## Results
 
 <!-- results table: scripts/datasheet_table.py writes below -->
-From the sign-off run of commit 8628b0f (its spec/table.md and spec/values.csv). A corner with more than one run (mismatch samples, or the cases a row lists) gives its worst, with the count in brackets.
+From the sign-off run of commit 9f298c3 (its spec/table.md and spec/values.csv). A corner with more than one run (mismatch samples, or the cases a row lists) gives its worst, with the count in brackets.
 
 | row | limit | unit | tt | ss_cold | ff_hot | view | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| iq | at most 35 | uA | 24.87 |  |  | extracted core | met |
-| slew_rise | at least 4 | V/us | 10.08 | 7.869 | 10.95 | extracted core | met |
-| slew_fall | at least 4 | V/us | 5.436 | 8.04 | 6.664 | extracted core | met |
-| track_rise | at most 2 | mV | 0.0719 | 0.05458 | 0.1746 | extracted core | met |
-| track_fall | at most 2 | mV | 0.07709 | 0.06382 | 0.1587 | extracted core | met |
-| offset | at most 1 | mV | 0.5319 (10) | 0.5654 (10) | 0.6103 (10) | extracted core | met |
-| pm_line | at least 55 | deg | 65.51 | 64.32 | 65.82 | extracted core | met |
-| pm_10p | at least 55 | deg | 61.83 | 63.25 | 58.94 | extracted core | met |
-| dc_error | at most 3 | mV | 0.01645 | 0.005486 | 0.1666 | extracted core | met |
+| iq | at most 35 | uA | 24.99 |  |  | extracted core | met |
+| slew_rise | at least 4 | V/us | 6.599 | 6.431 | 10.09 | extracted core | met |
+| slew_fall | at least 4 | V/us | 8 | 6.46 | 9.829 | extracted core | met |
+| track_rise | at most 2 | mV | 0.07933 | 0.05467 | 0.2434 | extracted core | met |
+| track_fall | at most 2 | mV | 0.0669 | 0.0557 | 0.1596 | extracted core | met |
+| offset | at most 1 | mV |  |  |  |  | not measured |
+| pm_line | at least 55 | deg | 65.15 | 63.94 | 65.36 | extracted core | met |
+| pm_10p | at least 55 | deg | 61.32 | 62.58 | 58.39 | extracted core | met |
+| dc_error | at most 3 | mV | 0.0263 | 0.006773 | 0.2492 | extracted core | met |
 | bias_settle | at most 20 | us | 0 | 0 | 0 | extracted core | met |
-| trim_range_up | at least 15 | mV | 18.32 | 19.79 | 18.17 | extracted core | met |
-| trim_range_down | at least 15 | mV | 19.58 | 21.18 | 19.41 | extracted core | met |
-| function_tt | at most 2 | mV | 0.07709 |  |  | extracted core | met |
-| function | at most 2 | mV | 0.07709 | 0.06712 | 0.2232 | extracted core | met |
-| model_agree | at most 15 | % | 11.16 | 13.86 | 12.5 | model against extracted | met |
+| trim_range_up | at least 15 | mV | 18.28 | 19.74 | 18.14 | extracted core | met |
+| trim_range_down | at least 15 | mV | 19.54 | 21.12 | 19.38 | extracted core | met |
+| function_tt | at most 2 | mV | 0.08277 |  |  | extracted core | met |
+| function | at most 2 | mV | 0.08277 | 0.0605 | 0.3081 | extracted core | met |
+| model_agree | at most 15 | % | 7.56 | 8.734 | 5.035 | model against extracted | met |
 | logic_bench | at most 0 |  | 0 |  |  | RTL in Icarus | met |
 | logic_reset | at most 0 |  | 0 |  |  | RTL in Icarus | met |
 | flow_route | at most 0 |  | 0 |  |  | routed gates | met |
@@ -165,21 +165,21 @@ From the sign-off run of commit 8628b0f (its spec/table.md and spec/values.csv).
 | flow_hold_slow | at least 0 | ns | 0.296 |  |  | routed gates | met |
 | flow_setup_fast | at least 0 | ns | 799.7 |  |  | routed gates | met |
 | flow_hold_fast | at least 0 | ns | 0.125 |  |  | routed gates | met |
-| iq_stretch | at most 20 | uA | 24.87 |  |  | extracted core | missed (stretch) |
-| slew_rise_stretch | at least 8 | V/us |  | 7.869 |  | extracted core | missed (stretch) |
-| slew_fall_stretch | at least 8 | V/us |  | 8.04 |  | extracted core | met (stretch) |
-| trim_drift | at most 1 | mV | 0.6892 (30) |  |  | extracted core | met |
-| supply_order | at most 1 | mV | 0.06911 (2) |  |  | extracted core | met |
-| boost_delay | at most 50 | ns | 163.2 | 213.1 | 123.9 | extracted core | missed |
-| ramp_ripple | at most 30 | mV | 212.2 (8) | 299.9 (8) | 214.3 (8) | extracted core | missed |
+| iq_stretch | at most 20 | uA | 24.99 |  |  | extracted core | missed (stretch) |
+| slew_rise_stretch | at least 8 | V/us |  | 6.431 |  | extracted core | missed (stretch) |
+| slew_fall_stretch | at least 8 | V/us |  | 6.46 |  | extracted core | missed (stretch) |
+| trim_drift | at most 1 | mV | 0.6315 (30) |  |  | extracted core | met |
+| supply_order | at most 1 | mV | 0.07039 (2) |  |  | extracted core | met |
+| boost_delay | at most 50 | ns | 156.8 | 203.5 | 117.5 | extracted core | missed |
+| ramp_ripple | at most 30 | mV | 241.6 (8) | 196.2 (8) | 45.46 (8) | extracted core | missed |
 | ramp_boost_count | at most 1 | turn-ons | 1 (8) | 1 (8) | 1 (8) | extracted core | met |
-| ramp_error | at most 2 | mV | 0.07762 (8) | 0.06527 (8) | 0.1807 (8) | extracted core | met |
-| overshoot_rise | at most 30 | mV | 120 | 105.4 | 72.22 | extracted core | missed |
-| overshoot_fall | at most 30 | mV | 110.4 | 162.9 | 29.1 | extracted core | missed |
-| overshoot_swings | at most 1 | swings | 6 | 5 | 5 | extracted core | missed |
-| offset_untrimmed | no limit | mV | 3.249 (10) | 3.238 (10) | 3.165 (10) | extracted core | measured (stretch) |
-| offset_single_lo | no limit | mV | 5.883 (10) | 5.701 (10) | 5.96 (10) | extracted core | measured (stretch) |
-| offset_single_hi | no limit | mV | 5.889 (10) | 5.905 (10) | 5.768 (10) | extracted core | measured (stretch) |
+| ramp_error | at most 2 | mV | 0.08657 (8) | 0.06182 (8) | 0.2519 (8) | extracted core | met |
+| overshoot_rise | at most 30 | mV | 5.769 | 2.071 | 14.28 | extracted core | met |
+| overshoot_fall | at most 30 | mV | 6.433 | 3.428 | 14.76 | extracted core | met |
+| overshoot_swings | at most 1 | swings | 2 | 1 | 2 | extracted core | missed |
+| offset_untrimmed | no limit | mV |  |  |  |  | not measured (stretch) |
+| offset_single_lo | no limit | mV |  |  |  |  | not measured (stretch) |
+| offset_single_hi | no limit | mV |  |  |  |  | not measured (stretch) |
 <!-- end of the results table -->
 
 The view says what each run simulated: "extracted core" is Magic's netlist of the drawn
@@ -187,14 +187,14 @@ tislew_core with the bias, the level shifters and the logic's buffers as schemat
 against extracted" compares the real-number model with that channel; the logic rows simulate
 the RTL and the flow rows the routed gates of the stock OpenROAD flow.
 
-The drawn core is judged on its own by signoff/tislew_core.toml. Its run in the same CI run of
-commit 8628b0f ended in SIGNOFF PASS with these results:
+The drawn core is judged on its own by signoff/tislew_core.toml. Its run on commit 9f298c3
+ended in SIGNOFF PASS with these results:
 
 | check | limit | tt | ss_cold | ff_hot | view |
 | --- | --- | --- | --- | --- | --- |
 | DRC (the kit's KLayout deck) | no error | no error | | | layout |
 | LVS | match | match | | | layout |
-| core_pm_10p, phase margin as a follower into 10 pF | at least 55 deg | 61.9 | 63.4 | 59.0 | extracted |
+| core_pm_10p, phase margin as a follower into 10 pF | at least 55 deg | 61.4 | 62.7 | 58.5 | extracted |
 
 ## Reported figures
 
@@ -202,7 +202,8 @@ These are printed by the trim bench on 10 mismatch samples at each corner and ju
 limit (stretch rows offset_untrimmed, offset_single_lo, offset_single_hi). Each is the signed
 OUT - IN at code 16, before the search: at mid-supply, at 0.3 V where the PMOS pair works alone,
 and at VDD - 0.3 V where the NMOS pair works alone. Sign-off run of commit 8628b0f, extracted
-core.
+core, on the circuits before the clamped detectors: the run of commit 9f298c3 printed no figure
+for these rows, since 4 of its 30 trim runs stopped (Open items).
 
 | figure | tt | ss_cold | ff_hot | unit |
 | --- | --- | --- | --- | --- |
@@ -214,10 +215,11 @@ The same samples after the search are in the offset row above and in the curve b
 
 ## Curves
 
-Each curve names its run in its title. The pattern, settling and offset curves are read from the
-sign-off run of commit 8628b0f. The boosted step and the loop gain were simulated for this
-datasheet at tt. `make datasheet-plots` draws them all again, from the run folder given as
-SIGNOFF_RUN (build/signoff/tislew by default).
+Each curve names its run in its title. The pattern and settling curves are read from the
+sign-off run of commit 9f298c3; the offset curve is from the sign-off run of commit 8628b0f,
+since the later run's trim has four stopped runs. The boosted step and the loop gain were
+simulated for this datasheet at tt. `make datasheet-plots` draws them all again, from the run
+folder given as SIGNOFF_RUN (build/signoff/tislew by default).
 
 ![gray-level pattern](channel_tt.png)
 
@@ -248,8 +250,9 @@ Loop gain of the follower, measured by a probe in the feedback wire, with the li
 
 ![layout of tislew_core](layout_core.png)
 
-The drawn core, 223.0 um x 173.7 um. The input pairs are placed in common centroid in the
-middle, the output pair at the right (OUT) edge, and the Miller capacitors between them.
+The drawn core, 237.7 um x 165.7 um. The input pairs are placed in common centroid, the
+output pair at the right (OUT) edge, the Miller capacitors between them, and the boost's
+detectors at the left beside the middle row.
 
 ## Sweeps outside CI
 
@@ -263,16 +266,18 @@ use the real-number model. In short (the block and trim sweeps on the schematic,
 | model: every step between 16 gray levels, 240 steps | largest far-end error 5 us after a step 0.053 mV |
 | model: line load 100-300 pF, 2-20 kOhm | far-end error within 2 mV up to a line RC of 1 us; 3.8 mV at 5 kOhm x 300 pF, 565 mV at 20 kOhm x 300 pF |
 | model: offset after trim, 1,000 draws | largest 0.604 mV, every draw within LSB/2 |
-| crossings of process, supply, temperature and passives | every block bench ran through; bias, trim DAC, loop and both level shifters met their figures everywhere; the core bench missed the Miller-current ratio at ss_hot and ff_hot_lo and the fold cascode currents everywhere (see Open items) |
+| crossings of process, supply, temperature and passives | every block bench ran through; bias, trim DAC, loop and both level shifters met their figures everywhere; on the landed circuits the core bench's Miller-current ratio is at least 0.808, and the fold cascodes still empty after the large steps (see Open items) |
 
 ## Open items
 
-The missed rows in the table above are the project's own rows on the boost: boost_delay,
-ramp_ripple and the overshoot rows into 10 pF. All three come from the boost's turn-off lag
-(about 150 ns after the gap closes, read on a 1 us ramp at tt); four attempts on it and five
-single changes are recorded in doc/design-notes.md. The stretch rows on quiescent current and on
-slew at ss_cold are missed. The boost's slope stays under the pairs' gm at every corner and
-crossing, and the Miller current during a boosted step is at least 70% of the boosted tails at
-tt, ss_cold and ff_hot, but not at the low-supply crossings ss_hot and ff_hot_lo, and the fold
-cascodes empty for tens of nanoseconds after the large steps. gm at 0.3 V input is 1.16-1.18
-times lower than at mid-supply. signoff/pending lists every open item.
+The offset row has no figure in the sign-off run: 4 of its 30 trim runs stopped on "timestep
+too small" where a boost detector's follower clips at a rail, after or during the search; every
+run printed its trimmed offset first (at most 0.624 mV). The missed rows in the table above are
+otherwise the project's own rows on the boost: boost_delay (its worst step leaves the top rail,
+where the falling detector's follower is clipped), ramp_ripple on the 0.5 us and 1 us ramps, and
+overshoot_swings (a second swing of about 1.5 mV at tt and ff_hot); the overshoot rows into
+10 pF are met at every corner since each detector's gate node is clamped off its rail. The
+stretch rows on quiescent current and slew are missed. The boost's slope stays under the pairs'
+gm, the Miller current during a boosted step is at least 0.8 of the boosted tails at every
+corner and crossing, and gm at 0.3 V is within 2% of mid-supply; the fold cascodes still empty
+for tens of nanoseconds after the large steps. signoff/pending lists every open item.

@@ -1000,6 +1000,18 @@ core block bench, dc, and loop and quiescent at tt and ss_cold before.
   With the steeper detectors (commit 28fe161) the ff_hot figures are 14.3 / 17.4 mV, two swings
   (14.4 / 14.9 mV with the detectors moved, commit 7cdf48f), against 7.4 / 7.1 mV and one swing
   on the schematic.
+- **Trim runs stop with the new detectors (open).** Sign-off run of commit 9f298c3, extracted
+  core: 4 of the 30 trim runs stopped on "timestep too small" (tt samples 3, 4 and 6 at
+  182-191 us, on the 0.3 V and VDD - 0.3 V windows after the search; ss_cold sample 5 at 82 us,
+  in the search), where commit 8628b0f ran all 30. Each had printed its offset after the search
+  (at most 0.624 mV). In tt sample 6 (a plain-ngspice copy of the run with every node saved
+  from 181.8 us) the rising detector's follower source YRN fell from 0.35 V to 0.06 V in the last
+  step as OUT fell to 0.46 V, the follower clipping at the bottom rail, with XRN beside it; the
+  node named was IN. On the schematic, tt sample 5 of six stopped at 100 us; copies of that run
+  with one change each ran through: the detectors' fold cascodes back at 20u and 10u, the
+  detectors of commit acb17bc, the hand-over limiter XLIM cut to 0.15u, or the floating pair of
+  commit e85c0fe. The stop follows the solver's path at the followers' clip rather than one
+  device; the cause is not isolated, and the offset row is listed.
 
 ## Drawn core (layout/tislew_core.py)
 
