@@ -42,18 +42,18 @@ Binding rows of the specification, worst over the corners tt, ss_cold and ff_hot
 sign-off run of commit 9f298c3 on the extracted core. The datasheet's table has every row at
 each corner.
 
-| row | limit | worst | corner |
-| --- | --- | --- | --- |
-| quiescent current | at most 35 uA | 24.99 uA | tt |
-| near-end slew, rising | at least 4 V/us | 6.43 V/us | ss_cold |
-| near-end slew, falling | at least 4 V/us | 6.46 V/us | ss_cold |
-| far-end error 5 us after the step, rising / falling | at most 2 mV | 0.243 / 0.160 mV | ff_hot |
-| offset after trim, 10 mismatch samples a corner | at most 1 mV | no figure: 4 of 30 runs stopped (listed); the others printed at most 0.624 mV | tt |
-| phase margin, line / 10 pF | at least 55 deg | 63.9 / 58.4 deg | ss_cold / ff_hot |
-| DC follower error, 0.1 V to VDD - 0.1 V | at most 3 mV | 0.249 mV | ff_hot |
-| bias settled after the supply ramp | at most 20 us | 0 us | every corner |
-| trim range from the balance code, up / down | at least 15 mV | 18.14 / 19.38 mV | ff_hot |
-| gray-level pattern, far-end error | at most 2 mV | 0.308 mV | ff_hot |
+| row | limit | worst | corner | run and view |
+| --- | --- | --- | --- | --- |
+| quiescent current | at most 35 uA | 24.99 uA | tt | sign-off run of commit 9f298c3, extracted core |
+| near-end slew, rising | at least 4 V/us | 6.43 V/us | ss_cold | sign-off run of commit 9f298c3, extracted core |
+| near-end slew, falling | at least 4 V/us | 6.46 V/us | ss_cold | sign-off run of commit 9f298c3, extracted core |
+| far-end error 5 us after the step, rising / falling | at most 2 mV | 0.243 / 0.160 mV | ff_hot | sign-off run of commit 9f298c3, extracted core |
+| offset after trim, 10 mismatch samples a corner | at most 1 mV | no figure: 4 of 30 runs stopped (listed); the others printed at most 0.624 mV | tt | sign-off run of commit 9f298c3, extracted core |
+| phase margin, line / 10 pF | at least 55 deg | 63.9 / 58.4 deg | ss_cold / ff_hot | sign-off run of commit 9f298c3, extracted core |
+| DC follower error, 0.1 V to VDD - 0.1 V | at most 3 mV | 0.249 mV | ff_hot | sign-off run of commit 9f298c3, extracted core |
+| bias settled after the supply ramp | at most 20 us | 0 us | every corner | sign-off run of commit 9f298c3, extracted core |
+| trim range from the balance code, up / down | at least 15 mV | 18.14 / 19.38 mV | ff_hot | sign-off run of commit 9f298c3, extracted core |
+| gray-level pattern, far-end error | at most 2 mV | 0.308 mV | ff_hot | sign-off run of commit 9f298c3, extracted core |
 
 Open rows and parts stand in `signoff/pending`, which CI prints.
 

@@ -850,7 +850,7 @@ Detail and per-corner tables: the section on the trim DAC above.
 | 10 pF, 2 us | 148.3 / 46.0 | 321.3 / 28.9 | 35.3 / 21.2 |
 | 10 pF, 5 us | 7.6 / 7.7 | 11.7 / 12.4 | 4.8 / 4.8 |
 
-- **Adaptive follower bias (the lead's proposal), not kept.** A pmos copy of BPR into PRN
+- **Adaptive follower bias, not kept.** A pmos copy of BPR into PRN
   (XRNE) and a second copy through an nmos diode mirrored out of DRN (XRNG, XRNH, XRNJ), each
   1/8 of the line, mirrored from BPF on the falling side. Boost bench, tt: the lines stopped at
   4.6 uA rising and 3.4 uA falling. Cause: once XRNC carries the extra, PRN sits 0.11 V under
@@ -954,8 +954,8 @@ Detail and per-corner tables: the section on the trim DAC above.
   commit acb17bc and was not tried again.
 
 Figures from `signoff sim signoff/tislew.toml BENCH` or `benches/blocks.toml boost`,
-schematic, one corner a run. Before: commit 5d3bceb (channel at ss_cold and ff_hot: the lead's
-figures quoted in the task, not run here). After: the kept circuits (loop at tt and ss_cold on
+schematic, one corner a run. Before: commit 5d3bceb (channel at ss_cold and ff_hot: the
+figures of the channel runs on commit 5d3bceb, not run again for this table). After: the kept circuits (loop at tt and ss_cold on
 commit ee833e9). The pairs' gm from the loop bench's UGB into 10 pF (1.822 / 1.542 /
 2.195 MHz; the lines are off at rest, and at ff_hot the loop read the same on 5d3bceb,
 ee833e9 and 2c1cb45) times 2 pi times 2 Cc: 34.3 / 32.0 / 37.2 uS.
