@@ -46,7 +46,7 @@ block:
 
 # search logic
 # d_cosim loads /usr/local/lib/ngspice/ivlng.so, which runs the .vvp named by benches/sar_io.inc
-# ($ROOT/build/sar/tislew_sar.vvp) in libvvp.
+# (build/sar/tislew_sar.vvp, linked into the run folder by the deck) in libvvp.
 SAR_RTL := rtl/tislew_sar.sv
 SAR_VVP := build/sar/tislew_sar.vvp
 

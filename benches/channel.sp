@@ -71,6 +71,7 @@ XLN out far tislew_line
 
 .control
 set num_threads=1
+shell ln -sf "$ROOT/build/sar/tislew_sar.vvp" tislew_sar.vvp
 tran 50n $&tstop
 
 * the search must end before the pattern starts, or this measure voids the run

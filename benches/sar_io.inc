@@ -1,8 +1,10 @@
 * tislew_sar_io: the search logic in d_cosim behind kit buffers
 * a vvp path that does not open is only a warning in ngspice: a deck using this harness
 * checks that DONE rises
+* ngspice lowercases the path in a model line, so vvp is a lowercase name in the run folder:
+* the deck links the .vvp there (shell ln) before its first analysis, when d_cosim opens it
 .subckt tislew_sar_io VDDL VSS CLK RSTN CMP T4 T3 T2 T1 T0 SRCH OPEN DONE vlogic={vddl}
-+ vvp="$ROOT/build/sar/tislew_sar.vvp"
++ vvp="tislew_sar.vvp"
 
 * input buffers
 xbclk  clk_b  CLK  VDDL VSS sg13g2_buf_1

@@ -26,7 +26,7 @@ RRS  rs_s rstn {rsrc}
 
 * search logic, then the stepper's codes k, k-1, k+1, 16
 XSAR vddl 0 clk rstn cmp t4 t3 t2 t1 t0 srch open done tislew_sar_io
-+ vvp="$ROOT/build/sar/tislew_sar_step.vvp"
++ vvp="tislew_sar_step.vvp"
 
 * the channel, OUT tied to FB, on the data line
 X1 vdd 0 vddl in out out vmid t4 t3 t2 t1 t0 srch open cmp tislew
@@ -45,6 +45,7 @@ XLN out far tislew_line
 .options reltol=1e-3
 .control
 set num_threads=1
+shell ln -sf "$ROOT/build/sar/tislew_sar_step.vvp" tislew_sar_step.vvp
 tran 50n $&tstop
 * DONE after the release of RSTN (fails, and voids the run, if the search never finishes)
 meas tran t_done when v(done)=$&hl rise=1 td=$&trel

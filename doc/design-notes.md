@@ -335,11 +335,13 @@ kit's buffers. d_cosim port order follows the RTL: inputs clk, rst_n, cmp; outpu
 (MSB first), srch, open, done.
 
 How the .vvp is found: `make sar` runs `iverilog -g2012 -Wall -o build/sar/tislew_sar.vvp
-rtl/tislew_sar.sv`; the model line is `d_cosim simulation="ivlng"
-sim_args=["$ROOT/build/sar/tislew_sar.vvp"]` (ngspice's Icarus examples: the compiled file is
-the first sim_args entry; ivlng.so loads libvvp and /usr/local/lib/ngspice/ivlng.vpi). $ROOT
-works inside the included file: signoff inlines the include into the run's deck and points the
-path at a link to the .vvp in the run folder. The .vvp must be built before any deck runs.
+rtl/tislew_sar.sv`; the model line is `d_cosim simulation="ivlng" sim_args=[{vvp}]` (ngspice's
+Icarus examples: the compiled file is the first sim_args entry; ivlng.so loads libvvp and
+/usr/local/lib/ngspice/ivlng.vpi). ngspice lowercases the path in a model line, so `vvp` is a
+lowercase file name in the run folder (`tislew_sar.vvp`, or `tislew_sar_step.vvp` for the trim
+bench), and each deck links it there before its first analysis, when d_cosim opens it:
+`shell ln -sf "$ROOT/build/sar/tislew_sar.vvp" tislew_sar.vvp` ($ROOT is the project's root,
+written into the deck by signoff). The .vvp must be built before any deck runs.
 
 ### What was run
 
@@ -449,10 +451,17 @@ figures are the flow's repaired register-to-register paths. The flow's `make lvs
 - Control vectors named `done`, `code`: `meas ... v(DONE)` then read the vector, not the node
   (measures "out of interval"). Fix: control vectors get names of no node (c_done, c_code).
 - `>`/`<`/`&` in `let`: taken as redirections by ngspice's command parser. Fix: gt, lt, and.
+- No search in a checkout whose path holds capital letters. Clean-clone .ci/run of commit
+  3f2bf43 in a mktemp directory: channel, trim and supply_order had no value ("Unable to open
+  input file", the .vvp's path in lower case). Cause: ngspice lowercases a model line, quoted
+  strings included, and the instance parameter that carried the absolute path. Fix: a lowercase
+  file name, linked into the run folder by the deck's control section before `tran` (above);
+  trim (dl = -50 us) and channel at tt, schematic, then gave their figures in a clone under a
+  directory named with capital letters.
 
 Later addition (channel benches): the harness takes the compiled logic as an instance parameter,
-`vvp` (default `$ROOT/build/sar/tislew_sar.vvp`), so that the trim bench can load its bench-only
-wrapper `build/sar/tislew_sar_step.vvp` (`make sar-step`) through the same subcircuit.
+`vvp` (default `tislew_sar.vvp`, linked from build/sar), so that the trim bench can load its
+bench-only wrapper `build/sar/tislew_sar_step.vvp` (`make sar-step`) through the same subcircuit.
 
 ## Whole-channel benches with the search logic acting: trim and channel
 
