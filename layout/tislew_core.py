@@ -28,7 +28,7 @@ ROWS = [
      ["XIN.XSWN", "XIN.XSWNF", ("cc", "ABBA", "XIN.XSWND", "XIN.XSWNM"), "XIN.XSFND",
       ("cc", "ABBA", "XIN.XSFNL", "XIN.XSFNR")],
      [">", "XOU.XQN2", "XOU.XQN3", "XOU.XQP1", "XOU.XABN", "*XOU.nmos", "XOU.XMON"]],
-    [["XBO.XRNF", "XBO.XRNA", "XBO.XRNS", "XBO.XRNK", "XBO.XFPI", "XBO.XFPC", "*XBO.nmos"],
+    [["XBO.XRNF", "XBO.XRNI", "XBO.XRNC", "XBO.XRNS", "XBO.XRNL", "XBO.XRNK", "XBO.XRNA", "*XBO.nmos"],
      ["XIN.XDN1", "XIN.XDN2", "XIN.XDN3", "XIN.XTA1", "XIN.XTB1", "XIN.XTC1", "XIN.XTD1"],
      [("cc", "ABCDDCBA", "XIN.XMNL", "XIN.XMNR", "XIN.XMNLB", "XIN.XMNRB"),
       ("cc", "ABBA", "XIN.XMCNL", "XIN.XMCNR")],
@@ -38,7 +38,7 @@ ROWS = [
      [("dac", r"XIN\.X(U|DMD)")],
      ["XBO.XBRL", "XBO.XBFL"],
      [">", ("caps", "XOU.XCCP", "XOU.XCCN")]],
-    [["XBO.XFPF", "XBO.XFPA", "XBO.XFPS", "XBO.XFPK", "XBO.XRNI", "XBO.XRNC", "*XBO.pmos"],
+    [["XBO.XFPF", "XBO.XFPI", "XBO.XFPC", "XBO.XFPS", "XBO.XFPL", "XBO.XFPK", "XBO.XFPA", "*XBO.pmos"],
      [("cc", "ABCDDCBA", "XIN.XMPL", "XIN.XMPR", "XIN.XMPLF", "XIN.XMPRF"),
       ("cc", "ABBAABBA", "XIN.XMCPL", "XIN.XMCPR"), "*XIN.pmos"],
      [">", "XOU.XABP", "XOU.XQN1", "XOU.XQP2", "XOU.XQP3", "*XOU.pmos", "XOU.XMOP"]],
@@ -57,6 +57,12 @@ RES_STRIPE = 45.0                           # longer resistors are folded
 WIDE = {"VDD": 2.0, "VSS": 2.0, "OUT": 2.0}   # output pair: 1.5 mA peak
 POWER = {"XOU.XMOP", "XOU.XMON"}            # devices whose tracks on WIDE nets are wide
 RAIL = 3.0
+# the detectors' gate nodes D are slewed by ~0.1 uA: IN's 6 fF beside DRN had set the ramp ripple
+QUIET = {"XBO.DRN", "XBO.DFP"}
+STILL = re.compile(r"VDD|VSS|VB[NP]|VC[NP]|VMID|OPENB?|SRCHB?|T\dB?|XIN\.(d\d|dc\d|df|dh|dref|dn1|ds1|dst|OSB?)$")
+QUIET_GAP = 1.5                             # track to track
+QUIET_SPINE = 2.4                           # spine to spine
+SWING = {"IN", "OUT", "FB"}                 # their spines cross no track of a quiet net
 
 # layers
 L = {name: (n, d) for name, n, d in [
@@ -649,6 +655,8 @@ def build(out_path):
                     if prev.kind != it.kind and "tap" not in (prev.kind, it.kind) or \
                             (prev.well != it.well and prev.well and it.well):
                         x += 3.0
+                    elif {prev.kind, it.kind} <= {"nmos", "pmos", "tap"} and (prev.well is None) != (it.well is None):
+                        x += 1.6                    # NW.d1, NW.f1: the well 0.62 um off N+ and ties
                 placed.append([it, x])
                 x += it.width
             if os.environ.get("LAYOUT_DEBUG"):
@@ -701,7 +709,21 @@ def build(out_path):
                 tracks.setdefault(net, []).append((k, grp))
     spines = {}
     taken = []
-    for net in sorted(tracks, key=lambda s: (s not in WIDE, s)):
+
+    def space(a, b):
+        loud = lambda net: net not in QUIET and not STILL.fullmatch(net)
+        if (a in QUIET and (b in QUIET or loud(b))) or (b in QUIET and loud(a)):
+            return QUIET_SPINE if a != b else 0.6
+        return 0.6
+
+    def apart(a, b):
+        return space(a, b) > 0.6
+
+    def quiet_span(c):
+        xs = [x for q in QUIET for g in ("low", "mid", "high") for x in channels[c][g].get(q, [])]
+        return (min(xs) - 1.5, max(xs) + 1.5) if xs else None
+
+    for net in sorted(tracks, key=lambda s: (s not in WIDE, s not in QUIET, s)):
         if net in ("VDD", "VSS"):
             continue
         span = [t[0] for t in tracks[net]] or [n + 1]
@@ -713,24 +735,54 @@ def build(out_path):
         want = sum(xs) / len(xs)
         w = WIDE.get(net, 0.3)
         best = None
+        shun = [sp for sp in (quiet_span(c) for c in range(lo, min(hi, n) + 1)) if sp] if net in SWING else []
         for step in range(4000):
             for cand in (want + 0.6 * step, want - 0.6 * step):
                 if cand < x_start - 1.5 or cand > width - x_start + 1.5:
                     continue
-                if any(not (hi < a or lo > b) and abs(cand - sx) < (w + sw) / 2 + 0.6
-                       for sx, sw, a, b in taken):
+                if any(not (hi < a or lo > b) and abs(cand - sx) < (w + sw) / 2 + space(net, other)
+                       for sx, sw, a, b, other in taken):
                     continue
                 if any(b0 - 0.6 - w / 2 < cand < b1 + 0.6 + w / 2 for b0, b1 in d.m3_blocks):
+                    continue
+                if any(a0 < cand < a1 for a0, a1 in shun) and step < 400:
                     continue
                 best = cand
                 break
             if best is not None:
                 break
         best = round(best, 2)
-        taken.append((best, w, lo, hi))
+        taken.append((best, w, lo, hi, net))
         spines[net] = (best, w, lo, hi)
         for c, g in tracks[net]:
             channels[c][g][net] += [best - w / 2 + 0.15, best + w / 2 - 0.15]
+
+    def clash(a, b):
+        if a is None or b is None:
+            return 0.0
+        return sum(min(p[1], q[1]) - max(p[0], q[0]) + 1.0 for p in a for q in b
+                   if apart(p[2], q[2]) and p[0] < q[1] + 1.0 and q[0] < p[1] + 1.0)
+
+    def shielded(group, before):
+        # a quiet net's line moves to where static lines or nothing lie beside it
+        below = before[-1][1] if before else None
+        def cost(order):
+            return sum(clash(a, b) for a, b in zip([below] + order, order))
+        order = list(group)
+        fixed = {i for i, ln in enumerate(order) if ln[0][2] in ("VDD", "VSS")}
+        for _ in range(3):
+            for ln in [ln for ln in order if any(s[2] in QUIET for s in ln)]:
+                best = (cost(order), order)
+                for j in range(len(order)):
+                    trial = [o for o in order if o is not ln]
+                    trial.insert(j, ln)
+                    if any(trial[i] is not order[i] for i in fixed):
+                        continue
+                    c = cost(trial)
+                    if c < best[0] - 1e-9:
+                        best = (c, trial)
+                order = best[1]
+        return order
 
     # track packing, channel by channel
     lines_of = []
@@ -751,7 +803,9 @@ def build(out_path):
             for s in segs:
                 for line in group_lines:
                     if grp != "mid" and line[-1][1] + 0.8 < s[0] and s[2] not in ("VDD", "VSS") \
-                            and line[-1][2] not in ("VDD", "VSS"):
+                            and line[-1][2] not in ("VDD", "VSS") and not any(
+                                (o[2] in QUIET and (k, s[2]) in wide) or (s[2] in QUIET and (k, o[2]) in wide)
+                                for o in line):
                         line.append(s)
                         break
                 else:
@@ -760,6 +814,8 @@ def build(out_path):
                 group_lines.sort(key=lambda ln: ln[0][2] != "VSS")
             if k == n and grp == "low":
                 group_lines.sort(key=lambda ln: ln[0][2] == "VDD")
+            if grp != "mid":
+                group_lines = shielded(group_lines, lines)
             lines += [(grp, ln) for ln in group_lines]
         lines_of.append(lines)
 
@@ -777,15 +833,18 @@ def build(out_path):
     for k in range(n + 1):
         lines = lines_of[k]
         y += 0.6 if k else 0.0
-        prev_w = None
+        prev_w, prev_ln = None, None
         for grp, ln in lines:
             w = line_width(ln, k)
             if prev_w is not None:
                 y += 0.6 if max(w, prev_w) > 0.39 else 0.3
+                if any(apart(a[2], b[2]) and a[0] < b[1] + 1.0 and b[0] < a[1] + 1.0
+                       for a in ln for b in prev_ln):
+                    y += QUIET_GAP
             for s in ln:
                 track_y[(k, grp, s[2])] = (y + w / 2, s[0], s[1], w)
             y += w
-            prev_w = w
+            prev_w, prev_ln = w, ln
         if os.environ.get("LAYOUT_DEBUG"):
             print("channel", k, "top at %.1f, %d lines" % (y, len(lines)))
         if k < n:
