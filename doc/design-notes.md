@@ -1023,16 +1023,24 @@ a port, gets one vertical Metal3 line that joins its tracks. A net reached from 
 channel shares one track where no stubs cross. Signal ports end on Metal3 at the top edge; VDD
 (top) and VSS (bottom) are 3 um Metal2 rails, joined by Metal3 rails at both sides.
 
+The detectors' gate nodes D (DRN, DFP) are routed as quiet nets, since 0.1 uA slews them. Their
+tracks share no line with a wide segment. Within its group of lines a quiet net's line is moved
+to where only still nets (rails, biases, the logic inputs, the DAC's nets) or nothing lie
+beside it, and 1.5 um more space is left where a moving net still does. Their spines keep
+2.4 um from moving nets' spines, and the spines of IN, OUT and FB keep off the x range of the
+quiet nets' tracks.
+
 | row (bottom to top) | left | middle | right (OUT edge) |
 |---|---|---|---|
 | 0, NMOS | line inputs and dead zones | DAC reference and steering switches; NMOS pair (ABBA, dummies, ptap ring), tails; current switch and its hand-over copies | output NMOS, class-AB stacks |
-| 1, NMOS | detectors' NMOS (followers, sinks, D clamp) | loop-opening gates, decode; fold sinks and cascodes (interdigitated); the reference's long NMOS in a ptap ring | nulling resistors |
+| 1, NMOS | rising detector (F, its source and fold cascode in their own well, D sink and clamp, A) | loop-opening gates, decode; fold sinks and cascodes (interdigitated); the reference's long NMOS in a ptap ring | nulling resistors |
 | 2 | boost resistors (folded), DAC array | line limiters (32 um fingers) | Miller capacitors |
-| 3, PMOS | detectors' PMOS (falling follower, sources, D clamp, rising fold cascode) | fold sources and the falling line's copies, cascodes (interdigitated) | output PMOS, class-AB stacks |
+| 3, PMOS | falling detector (F, its sink and fold cascode, D source and clamp, A) | fold sources and the falling line's copies, cascodes (interdigitated) | output PMOS, class-AB stacks |
 | 4, PMOS | summing and line mirrors (interdigitated) | loop-opening gates, decode; PMOS pair (4-finger ABBA blocks, dummies, ntap ring in its SP well) | tails, current switch, hand-over copies and limiter, rising-line copies |
 
-The detectors sit in rows 1 and 3, beside the middle row, so that their gate nodes D cross one
-row (see the last entry below).
+Each detector is drawn whole in one row, so that its nodes D and P lie in the two channels
+beside that row (see the last entries below). A well run inside a row of the other type keeps
+1.6 um more from its neighbours (NWell 0.62 um from N+ and from substrate ties).
 
 The DAC's units (one size, 0.3u/20u after the merge of the trim DAC work: 31 steered, the fixed
 unit, the search element and the ten units of the master diode) sit in two columns, point
@@ -1054,9 +1062,9 @@ Figures of the drawn core after the merges (layout of commit eb0841e, tt unless 
 | quiescent | extracted / schematic | 22.45 / 22.35 uA; 20 / 17 s |
 | channel | extracted / schematic | slew 9.65 / 9.67 V/us rising, 5.67 / 5.35 falling; boost_delay 165 / 158 ns (both above the 50 ns row); 11.9 / 9.1 min |
 
-The layout measures 203.7 um x 176.7 um (36,000 um2). scripts/layout_rules.py finds the worst
-N+ point 9.3 um from a substrate tie, and no space beside a wide line below its bound (Metal1
-0.33 um, Metal2 and Metal3 0.60 um).
+The layout measures 237.7 um x 171.4 um (40,700 um2, commit bc86373). scripts/layout_rules.py
+finds the worst N+ point 12.9 um from a substrate tie, and no space beside a wide line below its
+bound (Metal1 0.33 um, Metal2 and Metal3 0.60 um).
 
 Failures met while drawing:
 
@@ -1106,6 +1114,82 @@ Failures met while drawing:
   ramp_ripple stays open. Twice the follower bias (XRNI, XRNK, XFPI, XFPK) made it worse
   (391 / 361 mV), and both changes together gave 315 / 255 mV; neither was kept. The new rows
   keep the width at 237.7 um (the DAC steering moved to row 0 and the PMOS pair to row 4).
+- **IN coupled into the rising detector's D (commit bc86373).** ramp, tt, extracted, commit
+  7d6c2a7: 241.6 mV on the 0.5 us ramp into 10 pF, on the rising edge, where DRN, PRN and the
+  rising line rang twice within the ramp. Cause, from copies of that run (build/r/tt0) with the
+  core's extracted capacitors changed: none left, 16.7 mV; none on DRN, 25.3 mV; none on IN,
+  27.6 mV; only the 6.1 fF from IN to DRN removed, 26.5 mV, and tied to VSS instead, 33.7 mV.
+  IN's tracks lay beside DRN's in channels 1 and 2, and its spine beside both D spines. At 4.8
+  V/us that capacitor puts about 30 nA into DRN, against the fold's 0.1 uA, before the boost
+  starts. Fix, in the layout only: each detector is drawn whole in one row, with XRNI and XRNC
+  in row 1 and XFPI and XFPC in row 3, and D is routed as a quiet net (as described at the head
+  of this section). No circuit changed. DRC, LVS and the layout rules are clean, and core_pm_10p
+  went from 61.42 / 62.69 / 58.49 deg to 61.57 / 62.83 / 58.66 deg (tt / ss_cold / ff_hot).
+  Before the rows were changed, spacing the tracks alone took the coupling to 1.3 fF (46.7 mV),
+  and keeping IN's spine off the D tracks as well took it to 0.4 fF (29.4 mV, now on the falling
+  edge).
+- **The plain well spacing failed inside a row of the other type.** DRC: NW.d1 and NW.f1 (NWell
+  0.62 um from N+ and from substrate ties) where XRNI and XRNC's well run sat 1.2 um from the
+  row's NMOS. Fix: 1.6 um more at each change between a well run and a run with no well.
+- **Ramps still over 30 mV (open).** 10 pF, 2 us, tt: 58.3 mV, rising, against 45.6 mV on the
+  schematic (build/r/tt0s). The output runs unboosted at about 1.05 V/us behind the ramp's 1.2
+  V/us until the gap reaches about 0.25 V, and the boost then turns on in mid-ramp. A copy with
+  none of the core's extracted capacitors reads 40.3 mV and one with none on BPR 47.5 mV.
+  Removing only the 28.6 fF from BPR to BPF (18.5 fF before the rows changed) changed nothing
+  (57.6 mV), so the rest of the gap is spread over the line's wiring. The schematic misses too, so the cause lies in the circuit.
+  Fold cascodes back at 20u and 10u (the sizes before commit 9f298c3) gave 44.7 mV on the
+  schematic and were not kept. At ss_cold the 0.5 and 1 us ramps read 57-71 mV against 51-65 mV
+  on the schematic (the caps bind there, see "Boost, second stage"), and at ff_hot the 1 us ramp
+  into 10 pF reads 43.6 mV against 35.5 mV. The falling 0.5 us ramp into the line at tt reads
+  30.9 mV, against 25.3 mV on the schematic.
+- **The second swing into 10 pF at tt is marginal (open).** step10p, tt, extracted, commit
+  bc86373: 5.84 / 6.31 mV with 2 swings. A copy of that run with none of the core's extracted
+  capacitors reads 1.45 / 2.89 mV with one swing. Removing the capacitors of any one of GN, OUT
+  with FB, BPR, BPF, FBL, FBR or YL also leaves one swing, while GP, BN, FTL or FTR alone leave
+  two. So the ring sits at the 1 mV edge and its cause is spread over the loop's wiring. The
+  layout change did not touch the output pair's nets, and no fix was tried.
+
+Extracted capacitance of the detectors' nets, fF (Magic, build/r/tt0/netlists and
+build/extracted, before / after):
+
+| net | total | to IN | to the other D |
+| --- | --- | --- | --- |
+| DRN | 36.3 / 17.6 | 6.1 / 0 | 3.9 / 0 |
+| DFP | 25.3 / 13.0 | 4.5 / 0 | 3.9 / 0 |
+| PRN | 18.3 / 7.8 | - | - |
+| PFP | 22.1 / 15.4 | - | - |
+
+Figures from `signoff sim signoff/tislew.toml BENCH`, extracted core, one corner a run. Before:
+commit 7d6c2a7 (runs build/r/tt0 and, from a copy of that tree, build/r/base_tree/build/b).
+After: commit bc86373 (build/r/a_ramp, build/r/a_q). Schematic: the same circuits, both
+commits (build/r/tt0s, build/r/sc_ss, build/r/sc_ff).
+
+| figure (bench) | tt before / after | ss_cold before / after | ff_hot before / after |
+| --- | --- | --- | --- |
+| worst ramp ripple, mV; ramps over 30 mV of 8 (ramp) | 241.6; 4 / 58.3; 3 | 196.2; 6 / 71.0; 5 | 45.5; 3 / 43.6; 3 |
+| largest boost_count; largest err_mv (ramp) | 1; 0.087 / 1; 0.087 | 1; 0.062 / 1; 0.062 | 1; 0.252 / 1; 0.252 |
+| overshoot rising, falling, mV; swings (step10p) | 5.77, 6.43; 2 / 5.84, 6.31; 2 | 2.07, 3.43; 1 / 2.16, 3.60; 1 | 14.28, 14.76; 2 / 14.50, 14.05; 2 |
+| slew rising, falling, V/us (channel) | 6.60, 8.00 / 8.07, 7.68 | 6.43, 6.46 / 6.50, 6.19 | 10.09, 9.83 / 9.84, 9.56 |
+| delay_max_ns (channel, boost_delay) | 156.8 / 156.8 | 203.5 / 203.0 | 117.5 / 117.3 |
+| err_max_mv (channel) | 0.083 / 0.083 | 0.060 / 0.060 | 0.308 / 0.308 |
+| pm_10p, pm_line, deg (loop) | 61.32, 65.15 / 61.48, 65.23 | 62.58, 63.94 / 62.72, 64.02 | 58.39, 65.36 / 58.57, 65.45 |
+| iq_ua (quiescent) | 24.991 / 24.991 | 19.037 / 19.037 | 33.609 / 33.609 |
+
+| ramp ripple, mV: extracted before / after; schematic | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| line, 0.5 us | 162.3 / 30.9; 25.3 | 91.3 / 57.1; 52.6 | 32.1 / 30.1; 26.2 |
+| line, 1 us | 22.6 / 19.7; 16.0 | 110.3 / 71.0; 64.9 | 36.5 / 33.9; 22.3 |
+| line, 2 us | 36.1 / 36.3; 20.0 | 41.5 / 43.9; 35.8 | 16.1 / 17.6; 16.4 |
+| line, 5 us | 5.1 / 5.1; 4.9 | 11.0 / 10.9; 10.7 | 3.5 / 3.6; 3.5 |
+| 10 pF, 0.5 us | 241.6 / 25.2; 21.1 | 159.2 / 57.7; 50.9 | 30.0 / 27.5; 23.4 |
+| 10 pF, 1 us | 18.2 / 18.1; 14.0 | 196.2 / 67.5; 59.3 | 45.5 / 43.6; 35.5 |
+| 10 pF, 2 us | 59.1 / 58.3; 45.6 | 30.7 / 28.4; 21.7 | 12.5 / 13.2; 11.6 |
+| 10 pF, 5 us | 4.6 / 4.6; 4.3 | 10.0 / 9.9; 9.7 | 3.0 / 3.0; 2.8 |
+
+Scratch runs in build/r/scr: copies of the extracted runs with the core's capacitors removed,
+tied to VSS or taken from a later extraction. Not run: the crossings, and the trim and offset
+benches.
+
 ## Boost and core block benches (second stage, schematic)
 
 The boost bench (benches/blocks/boost.sp) holds IN at 0.3 V, mid-supply and VDD - 0.3 V and
