@@ -31,9 +31,10 @@ XMTN SN VBN VSS VSS sg13_hv_nmos w=6u l=4u           ; tail 1.5 uA, 3 units
 XMTNB SN BN VSS VSS sg13_hv_nmos w=5u l=1u           ; boost, 1:1 with BN's diode
 
 * pmos input pair
-* the pair sits in its own NWell tied to SP, so no body effect lowers its gm near VDD.
-XM3 FBL INN SP SP sg13_hv_pmos w=80u l=2u ng=8       ; weak inversion with both tails at 0.3 V
-XM4 FBR INP SP SP sg13_hv_pmos w=80u l=2u ng=8
+* keep the pair's NWell on VDD: tied to SP, its gate-to-well charge flowed through the live
+* device into the fold in every large step (~30 uA for 30 ns) and cut the nmos fold cascodes off.
+XM3 FBL INN SP VDD sg13_hv_pmos w=80u l=2u ng=8      ; weak inversion with both tails at 0.3 V
+XM4 FBR INP SP VDD sg13_hv_pmos w=80u l=2u ng=8
 XMTP SP VBP VDD VDD sg13_hv_pmos w=18u l=4u          ; tail 1.5 uA, 3 units
 XMTPR SP BPR VDD VDD sg13_hv_pmos w=10u l=1u
 XMTPF SP BPF VDD VDD sg13_hv_pmos w=10u l=1u
@@ -56,12 +57,26 @@ XSWNM SN   swu  VSS VSS sg13_hv_nmos w=10u l=1u
 * tails and both boosts, and sources sized for one tail let the fold collapse and OUT latch at VDD.
 XSWNF sfp  swu  VSS VSS sg13_hv_nmos w=10u l=1u
 XSFPD sfp  sfp  VDD VDD sg13_hv_pmos w=20u l=1u
+* hold sfp near conduction: from zero current its copy lagged SN's and cut XMCPR off for ~8 ns.
+XSFK  sfp  VBN  VSS VSS sg13_hv_nmos w=0.4u l=4u      ; ~0.1 uA
 XSFPL FTL  sfp  VDD VDD sg13_hv_pmos w=24u l=1u
 XSFPR FTR  sfp  VDD VDD sg13_hv_pmos w=24u l=1u
 XSWPF sfn  swd  VDD VDD sg13_hv_pmos w=20u l=1u
 XSFND sfn  sfn  VSS VSS sg13_hv_nmos w=10u l=1u
 XSFNL FBL  sfn  VSS VSS sg13_hv_nmos w=12u l=1u
 XSFNR FBR  sfn  VSS VSS sg13_hv_nmos w=12u l=1u
+* the limiter's extra into SP needs a top fold copy of its own: bottom copies cancel in the mirror.
+XSWTL FTL  swd  VDD VDD sg13_hv_pmos w=12u l=1u      ; 0.6:1 with XSWPD, above XLIM's extra
+XSWTR FTR  swd  VDD VDD sg13_hv_pmos w=12u l=1u
+
+* falling-edge sink
+* a falling INP pulls kd down through XCK and XKD sinks from FBR the charge that SP, falling
+* ~1 V, pushes there through M4 (~0.1 pF of junctions); a rising INP only lifts kd, XKD stays off.
+XCK   kd   INP  cap_cmim w=8.2u l=8.2u              ; ~100 fF, top plate at kd
+XKD   FBR  VBN  kd  VSS sg13_hv_nmos w=10u l=1u      ; < 1 nA at rest
+* keep kd's only dc path through a diode, with no bias sink: a sink's current moved from FBR to
+* kd's recovery for microseconds after each rise, 0.6 mV of error 5 us after the step.
+XKC   kd   kd   VSS VSS sg13_hv_nmos w=4u l=1u       ; sets kd at rest, clamps it on a rise
 
 * folded-cascode summing stage
 * the boost copies into the fold are 1.2:1 against the tails' 1:1, because the fold copy works at
