@@ -77,7 +77,10 @@ XKD   FBR  VBN  kd  VSS sg13_hv_nmos w=10u l=1u      ; < 1 nA at rest
 * keep kd's only dc path through a diode, with no bias sink: a sink's current moved from FBR to
 * kd's recovery for microseconds after each rise, 0.6 mV of error 5 us after the step.
 XKC   kd   kd   VSS VSS sg13_hv_nmos w=4u l=1u       ; sets kd at rest, clamps it on a rise
-XKDB  FBL  VBN  kdb VSS sg13_hv_nmos w=10u l=1u      ; twin without the capacitor: the same rest current on FBL
+* twin on FBL for the same rest current. give kdb kd's capacitance: bare, ~20 fF with sub-nA
+* of diode current, it stopped the simulator at the end of the supply ramp (trimdac, ss_cold).
+XCKB  kdb  VSS  cap_cmim w=8.2u l=8.2u
+XKDB  FBL  VBN  kdb VSS sg13_hv_nmos w=10u l=1u
 XKCB  kdb  kdb  VSS VSS sg13_hv_nmos w=4u l=1u
 
 * folded-cascode summing stage
