@@ -73,7 +73,7 @@ XSWTR FTR  swd  VDD VDD sg13_hv_pmos w=12u l=1u
 * a falling INP pulls kd down through XCK and XKD sinks from FBR the charge that SP, falling
 * ~1 V, pushes there through M4 (~0.1 pF of junctions); a rising INP only lifts kd, XKD stays off.
 XCK   kd   INP  cap_cmim w=8.2u l=8.2u              ; ~100 fF, top plate at kd
-XKD   FBR  VBN  kd  VSS sg13_hv_nmos w=10u l=1u      ; < 1 nA at rest
+XKD   FBR  VBN  kd  VSS sg13_hv_nmos w=10u l=1u      ; a few nA at rest, at 85 C
 * keep kd's only dc path through a diode, with no bias sink: a sink's current moved from FBR to
 * kd's recovery for microseconds after each rise, 0.6 mV of error 5 us after the step.
 XKC   kd   kd   VSS VSS sg13_hv_nmos w=4u l=1u       ; sets kd at rest, clamps it on a rise
