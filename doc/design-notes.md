@@ -1041,11 +1041,11 @@ quiet nets' tracks.
 
 | row (bottom to top) | left | middle | right (OUT edge) |
 |---|---|---|---|
-| 0, NMOS | line inputs and dead zones | DAC reference and steering switches; NMOS pair (ABBA, dummies, ptap ring), tails; current switch and its hand-over copies | output NMOS, class-AB stacks |
-| 1, NMOS | rising detector (F, its source and fold cascode in their own well, D sink and clamp, A) | loop-opening gates, decode; fold sinks and cascodes (interdigitated); the reference's long NMOS in a ptap ring | nulling resistors |
-| 2 | boost resistors (folded), DAC array | line limiters (32 um fingers) | Miller capacitors |
-| 3, PMOS | falling detector (F, its sink and fold cascode, D source and clamp, A) | fold sources and the falling line's copies, cascodes (interdigitated) | output PMOS, class-AB stacks |
-| 4, PMOS | summing and line mirrors (interdigitated) | loop-opening gates, decode; PMOS pair (4-finger ABBA blocks, dummies, ntap ring in its SP well) | tails, current switch, hand-over copies and limiter, rising-line copies |
+| 0, NMOS | line inputs and dead zones | DAC reference and steering switches; NMOS pair (ABBA, dummies, ptap ring), tails; current switch, its hand-over copies and sfp's keeper (XSFK) | output NMOS, class-AB stacks |
+| 1, NMOS | rising detector (F, its source and fold cascode in their own well, D sink and clamp, A) | loop-opening gates, decode; fold sinks, falling-edge sinks and their diodes (XKD, XKC, XKCB, XKDB), fold cascodes (interdigitated); the reference's long NMOS in a ptap ring | nulling resistors |
+| 2 | boost resistors (folded), DAC array | line limiters (32 um fingers); falling-edge capacitors (XCK, XCKB) | Miller capacitors |
+| 3, PMOS | falling detector (F, its sink and fold cascode, D source and clamp, A) | fold sources and the falling line's copies, cascodes, top copies of the low-end hand-over (XSWTL, XSWTR; interdigitated) | output PMOS, class-AB stacks |
+| 4, PMOS | summing and line mirrors (interdigitated) | loop-opening gates, decode; PMOS pair (4-finger ABBA blocks, dummies, ntap ring on VDD) | tails, current switch, hand-over copies and limiter, rising-line copies |
 
 Each detector is drawn whole in one row, so that its nodes D and P lie in the two channels
 beside that row (see the last entries below). A well run inside a row of the other type keeps
@@ -1071,8 +1071,17 @@ Figures of the drawn core after the merges (layout of commit eb0841e, tt unless 
 | quiescent | extracted / schematic | 22.45 / 22.35 uA; 20 / 17 s |
 | channel | extracted / schematic | slew 9.65 / 9.67 V/us rising, 5.67 / 5.35 falling; boost_delay 165 / 158 ns (both above the 50 ns row); 11.9 / 9.1 min |
 
-The layout measures 237.7 um x 171.4 um (40,700 um2, commit bc86373). scripts/layout_rules.py
-finds the worst N+ point 12.9 um from a substrate tie, and no space beside a wide line below its
+The summing stage's falling-edge sink (design review R1) lies in row 1 between the fold sinks
+and the fold cascodes that share its drains FBR and FBL, as one mirrored group of single fingers
+(XKD, XKC, XKCB, XKDB), so that kd and kdb each take one short track in each channel beside the
+row. Their capacitors XCK and XCKB sit just above, in row 2 beside the line limiters. kd carries
+17.5 fF of wiring (8.3 fF to VSS, 3.2 fF to kdb, 0.8 fF to INP) and none to the detectors' D
+nets, whose tracks and spines lie more than 60 um to its left. The top copies of the low-end
+hand-over (XSWTL, XSWTR) follow the fold cascodes in row 3, XSFK sits beside XSWNF in row 0, and
+the PMOS pair's well and ntap ring are on VDD.
+
+The layout measures 237.7 um x 171.4 um (40,745 um2, commit 38e7684). scripts/layout_rules.py
+finds the worst N+ point 12.95 um from a substrate tie, and no space beside a wide line below its
 bound (Metal1 0.33 um, Metal2 and Metal3 0.60 um).
 
 Failures met while drawing:
@@ -1095,6 +1104,17 @@ Failures met while drawing:
   gave 61.7 deg. With the extracted wiring capacitors removed from that netlist the margin is
   65.6 deg, and no single net costs more than 0.9 deg (FBR, YL), so the loss is spread over the
   routing; a reordering that put the PMOS rows next to the NMOS rows gained nothing.
+- **The falling-edge capacitors were drawn twice.** LVS: XCK and XCKB had twice their area in
+  the layout. Cause: the Miller capacitors' entry takes every capacitor that no entry names, and
+  the input block's own "*" entry drew them a second time. Fix: an entry of their own in row 2.
+- **The limiters' segment lost its end tie.** With XCK and XCKB appended to the segment of
+  XBRL and XBFL, the segment no longer ended in a substrate tie, and the worst N+ point moved
+  from 12.95 um to 14.64 um from a tie. Fix: the capacitors in a segment of their own.
+- **Row 1 outgrew the core.** Two ABBA groups for the falling-edge sink and its diodes (5 um and
+  2 um fingers, a tie each) made row 1 25 um longer and the core 247.1 um wide. Fix: one
+  mirrored group of single fingers, 10 um and 4 um tall (as tall as the cascodes' fingers);
+  row 1 grew 12.5 um and stays inside row 4's width. The group keeps each twin mirrored about
+  its centre; the sink carries a few nA at rest.
 - **Channel benches run two to three times longer on the extracted core.** Before the merges
   (commit 4a6167d), at tt, the loop
   bench took 12.5 s against 6.8 s on the schematic, quiescent 22 s against 9.9 s, and channel
