@@ -1264,7 +1264,8 @@ Open (not in the summing stage):
   return). The bottom boost copies, one mirror behind the pmos tail's, add to the falling cut.
   XMCPR is under 50 nA for 6 ns at tt where the current switch hands the pmos tail to the nmos
   pair, since the hand-over copy into the fold sources (XSWNF, XSFPD, XSFPL, XSFPR) is one
-  mirror behind the copy into SN.
+  mirror behind the copy into SN. Closed under "Fold cascodes in the large steps" below; the
+  bottom boost copies turned out not to bear on the cut.
 - **ff_hot_lo, falling: P2 0.473 (0.411 before).** The top fold sources have 0.1-0.2 V of VSD
   at VDD = 3.0 V (VCP 1.84 V, FTR 2.90 V), so XMPRF gives 25-30 uA where XMPLF gives 46-50 uA.
   Cascodes XMCPL, XMCPR twice as wide gave 0.486 and were not kept.
@@ -1657,3 +1658,139 @@ the candidate, reads 1.8 / 1.9 mV at tt, 0.8 / 1.1 mV at ss_cold and 5.0 / 4.4 m
 at ff_hot for the clamps alone; the core bench at ff_hot_lo gives a lowest P2 of 0.830 (0.688
 with the clamps alone), and the loop at ff_hot 66.8 / 61.2 deg. So the floating pair is
 27u/0.67u and 9u/0.67u, with the replicas at 1/2.65.
+
+## Fold cascodes in the large steps (design review R1, fourth pass)
+
+The four fold cascodes now conduct through every step of the core block bench at tt, ss_cold
+and ff_hot, each with at least 0.31 uA against the bench's 50 nA. Four changes in
+tislew_input.sp do it (commits 9dfd4b6, cfd97a0 and 5c6ffda):
+
+| device | type, size | nets (d g s b) | what it does |
+| --- | --- | --- | --- |
+| XM3, XM4 | hv pmos 80u/2u ng=8, as before | NWell (b) from SP to VDD | no gate-to-well charge into the fold |
+| XSWTL, XSWTR | hv pmos 12u/1u | FTL / FTR, swd, VDD, VDD | top copy of the low-end hand-over, 0.6:1 with XSWPD |
+| XSFK | hv nmos 0.4u/4u | sfp, VBN, VSS, VSS | ~0.1 uA keeps sfp near conduction |
+| XCK | cap_cmim 8.2u x 8.2u, ~100 fF | top plate kd, bottom INP | couples INP's fall into kd |
+| XKD | hv nmos 10u/1u | FBR, VBN, kd, VSS | sinks the coupled current from FBR |
+| XKC | hv nmos 4u/1u, diode | kd, kd, VSS, VSS | kd's rest and its clamp on a rise |
+| XKDB, XKCB, XCKB | as XKD, XKC, XCK | FBL, VBN, kdb, VSS; kdb, kdb, VSS, VSS; top plate kdb, bottom VSS | the same rest current on FBL |
+
+The sums come from a scratch copy of the core bench's deck that prints every fold branch
+(line channel, tt, 1 ns steps; build/fold/diag on commit 7d6c2a7, build/fold/diagB with the
+NWell on VDD). With the bottom mirror's diode at YL, XMCPL and XMCNL carry S_L - I1, XMCPR
+carries S_R - I2 and XMCNR carries S_L - I1 - (I4 - I3), where S_L and S_R are the top fold
+sources' totals and I1 to I4 the currents of M1 to M4 (the DAC adds 0.35 uA on each side).
+Copies into the bottom that are equal on both halves (XMNLB and XMNRB, XSFNL and XSFNR) cancel
+through the mirror, so only the top sources and the pairs bound XMCNR.
+
+- **The pmos pair's own node charge cut XMCNL and XMCNR off after each full step.** Core
+  bench, tt, commit 7d6c2a7: on 0.3 -> 2.7 V, M3 carried up to 31.6 uA more than the pmos tail
+  (32 ns after the edge), the left bottom sum (its sinks less I3) fell to -19.9 uA and XMCNL
+  was under 50 nA from 9 to 34 ns; on 2.7 -> 0.3 V, M4 carried 34.3 uA more (19 ns), the right
+  sum fell to -31.8 uA and XMCNR was under 50 nA from 14 to 112 ns. Cause: the NWell tied to
+  SP. On the rise M4, turned off, couples INP's 2.4 V edge into SP through its gate-to-well
+  capacitance; on the fall M3's gate, at INN still at 2.7 V, holds the same capacitance while SP
+  falls by 1 V. Either charge leaves SP through the live device into the fold. Fix: the NWell
+  on VDD. The excess then peaked at 1.8 uA (rise) and 5.5 uA (fall), and XMCNL kept 1.1 uA
+  (build/fold/exp_well).
+  The pairs' gm at mid-supply rose by 2.7% at tt (table); gm at 0.3 V, for which the NWell
+  was tied to SP in the first stage, is now set by the hand-over and stays within 3% of
+  mid-supply.
+- **The fall kept 5.5 uA of excess.** With the NWell on VDD, SP still has about 0.1 pF of
+  junctions (the excess over SP's fall rate, 87-97 fF from 15 to 27 ns), and XMCNR was under
+  50 nA from 19 to 45 ns, the right sum at -3.6 uA. No fold current rises within 20 ns of the
+  edge: the falling boost's copies arrive after 25 ns. Fix: the falling-edge sink. INP's fall
+  through XCK pulls kd below its rest, and XKD sinks the capacitor's current from FBR (4.5 uA
+  at ss_cold in the first form below); a rise lifts kd into the diode XKC while XKD stays off.
+- **A bias sink on kd moved the output after each rise.** The first form held kd with a 25 nA
+  sink (0.4u/16u on VBN) and balanced it with an equal sink on FBL. channel, tt: err_rise_mv
+  0.583 (0.036 before). Cause: after a rise kd sat high for microseconds (1.6 V, 5.9 us after
+  the rise at ss_cold), its sink then drew on kd instead of FBR, and the sink on FBL stood
+  alone; at ss_cold kd had not come back by the fall, and XMCNR fell to 21 nA. The diode clamp
+  with a 100 nA sink met 50 nA (0.31 uA least at ss_cold) but holds the same imbalance, four
+  times larger, while kd recovers; it was not run on the channel. Fix: no bias sink; the diode
+  is kd's only dc path.
+- **That rest current offset the follower at ff_hot.** dc, ff_hot, with XKD alone: err_mv 0.359
+  (0.252 before), about 0.1 mV higher over the whole sweep (build/fold/dcprof_*). Cause: XKD's
+  rest current at 85 C, a few nA, on FBR only. Fix: the twin XKDB, XKCB on FBL (0.263 mV).
+- **The bare twin stopped the simulator.** trimdac, ss_cold, commit cfd97a0: "timestep too
+  small" at 21.07 us, trouble with node i0, the code-0 channel's input. The stop came at the end
+  of the supply ramp as that channel's FBL fell through kdb's level (0.20 against 0.16 V), kdb
+  being a node of ~20 fF with a diode's sub-nA current. Fix: XCKB gives kdb kd's capacitance;
+  the same deck then ran, as it did without the twin (build/fold/tdiag, tdiag_noTwin,
+  tdiag_capTwin).
+- **XMCNR cut off for 133 ns on 0.8 -> 0.3 V.** Core bench, tt: under 50 nA from 17 to 258 ns.
+  Cause: below about 0.8 V the switch hands the nmos tail to the pmos pair and XLIM adds
+  0.65 uA to it, while the static sources (3.5 uA) cover only the two tails and 0.5 uA; the
+  bottom hand-over copies cancel in the mirror, so S_L - I1 - I4 stays near zero until the
+  boost grows. Fix: the top copies XSWTL, XSWTR of the switched tail, above XLIM's extra of up
+  to ~1 uA under boost.
+- **XMCPR cut off where the switch takes the pmos tail near VDD.** Core bench, tt, 0.3 -> 2.7 V:
+  under 50 nA from 296 to 302 ns, S_R - I2 at -0.65 uA (-1.1 uA with the NWell on VDD). Cause:
+  sfp starts from no current, so the copy into the top sources rises about 10 ns after the copy
+  into SN. Fix: XSFK. XSWNF at 2:1 with XSFPD 40u, without XSFK, left 45 nA and was not kept.
+- **The 10 pF fall at ff_hot now swings twice (open).** step10p, ff_hot: the undershoot after
+  3.3 -> 0.3 V grew from 7.10 to 9.72 mV and its rebound from 0.95 to 1.88 mV, so the rebound
+  leaves the 1 mV band and the swings row (at most 1) is missed. The baseline passed by 0.05 mV:
+  each change alone on commit 7d6c2a7 also gives two swings, and no trial below brought it
+  back. As under "Floating pair at lower density", the overshoot into 10 pF waits on the
+  boost's turn-off lag, and the fall now arrives sooner; the boost is outside this change.
+
+| step10p at ff_hot (rise mV, fall mV, swings) | result |
+| --- | --- |
+| commit 7d6c2a7 | 7.25, 7.10, 1 |
+| 7d6c2a7 with the NWell on VDD alone | 2.73, 8.01, 2 |
+| 7d6c2a7 with XSWTL, XSWTR alone | 7.44, 8.97, 2 |
+| 7d6c2a7 with XSFK alone | 7.46, 7.36, 2 |
+| 7d6c2a7 with XCK, XKD, XKC alone | 7.18, 6.97, 2 (rebound 1.02 mV) |
+| commit 9dfd4b6 (the changes without the twin) | 2.77, 9.73, 2 |
+| that with XLIM 10u in place of 12u | 2.76, 9.42, 2 |
+| that with M3, M4 at 64u | 2.63, 8.49, 2 |
+| that with XSWTL, XSWTR at 8u | 2.73, 9.11, 2 |
+| that with XSWTL, XSWTR limited by a 12u/4u source on VBP each | 2.74, 8.70, 2 |
+
+Figures, schematic, commit 7d6c2a7 (before) against 5c6ffda (after), from `signoff sim
+benches/blocks.toml core` and `signoff sim signoff/tislew.toml BENCH` with `--schematic`; runs
+in build/fold (core_*_base, base_*_tt and basefin; fin3). The trials above ran on scratch
+copies of the tree (build/fold/scratch). Core bench: the least current of each fold cascode
+over the twelve steps, in uA, and the lowest P2 ratio.
+
+| figure (bench) | tt before / after | ss_cold before / after | ff_hot before / after |
+| --- | --- | --- | --- |
+| least current of XMCPL, XMCPR, XMCNL, XMCNR, uA (core) | 1.79, 0.026, 5e-11, 1e-10 / 2.28, 0.673, 2.24, 0.826 | 1.31, 8e-5, 1e-14, 3e-13 / 1.58, 0.315, 1.63, 0.514 | 2.58, 1.09, 5e-8, 8e-8 / 3.12, 1.84, 3.09, 1.15 |
+| lowest P2 of the twelve steps (core) | 0.842 / 0.925 | 0.821 / 0.909 | 0.853 / 0.927 |
+| slew into the line, rising, falling, V/us (core) | 7.89, 7.84 / 8.45, 8.52 | 6.37, 6.33 / 6.80, 6.83 | 9.76, 9.36 / 10.68, 10.19 |
+| pm_line, pm_10p, deg (loop) | 66.43, 63.77 / 66.49, 63.39 | 65.05, 64.86 / 65.03, 64.53 | 66.78, 61.12 / 66.90, 60.61 |
+| iq, uA (quiescent) | 24.65 / 24.67 | 18.74 / 18.79 | 33.21 / 33.23 |
+| err_mv (dc) | 0.026 / 0.027 | 0.0067 / 0.0066 | 0.252 / 0.263 |
+| lsb_mid_mv (dc) | 1.155 / 1.124 | 1.254 / 1.229 | 1.142 / 1.102 |
+| gm_ratio_lo, gm_ratio_hi (dc) | 1.005, 1.009 / 0.986, 1.036 | 0.992, 1.033 / 0.977, 1.054 | 1.019, 0.999 / 0.995, 1.035 |
+| range_up_mv, range_down_mv (trimdac) | 18.31, 19.58 / 17.80, 19.03 | 19.80, 21.20 / 19.40, 20.76 | 18.16, 19.40 / 17.51, 18.70 |
+| slew_rise, slew_fall, V/us (channel) | 7.94, 7.79 / 8.50, 8.44 | 6.44, 6.35 / 6.85, 6.85 | 9.81, 9.28 / 10.72, 10.07 |
+| err_rise, err_fall, err_max, mV (channel) | 0.036, 0.022, 0.038 / 0.027, 0.034, 0.054 | 0.015, 0.017, 0.018 / 0.009, 0.031, 0.037 | 0.197, 0.111, 0.262 / 0.276, 0.145, 0.277 |
+| delay_max_ns (channel) | 155.1 / 123.6 | 201.8 / 158.4 | 113.2 / 94.1 |
+| overshoot rise, fall, mV, swings (step10p) | 2.39, 3.34, 1 / 0.94, 5.09, 1 | 0.86, 1.99, 1 / 0.41, 3.27, 1 | 7.25, 7.10, 1 / 2.76, 9.72, 2 |
+
+The core bench's lowest figures sit on the 0.8 -> 0.3 V step for XMCNR and on the full rise for
+XMCPR (the hand-over near VDD). The pairs' gm rose with the NWell on VDD: the trim step
+(lsb_mid_mv) fell 2.0-3.5% and the trim range 2.0-3.6%, the UGB into 10 pF rose 1.6-3.1%, and
+pm_10p fell 0.4 deg at tt and 0.5 deg at ff_hot, where it keeps 0.6 deg above 60 deg. The
+boost_delay row (at most 50 ns) was missed before and after.
+
+At the crossings of benches/blocks.toml (core bench, the same commits; runs basefin/core_x and
+fin3/core_x) every cascode keeps at least 0.20 uA after the change, where XMCNL and XMCNR were
+under 50 nA at each before:
+
+| crossing | cascodes before (pl, pr, nl, nr, uA) | cascodes after | lowest P2 before / after |
+| --- | --- | --- | --- |
+| ss_hot | 1.86, 0.003, 5e-9, 1e-8 | 2.19, 1.25, 2.34, 0.896 | 0.846 / 0.943 |
+| ff_hot_lo | 2.67, 7e-4, 4e-8, 3e-7 | 2.91, 0.888, 3.06, 1.14 | 0.808 / 0.924 |
+| ff_cold_hi | 1.91, 0.967, 1e-12, 7e-12 | 2.33, 1.23, 2.26, 0.836 | 0.863 / 0.925 |
+| sf_cold | 1.54, 4e-5, 5e-14, 1e-13 | 1.83, 0.243, 1.91, 0.717 | 0.826 / 0.917 |
+| fs_cold | 1.47, 2e-5, 5e-13, 8e-11 | 1.77, 0.203, 1.91, 0.731 | 0.822 / 0.913 |
+| ss_rcbcs | 2.10, 1e-4, 9e-12, 6e-10 | 2.56, 1.20, 2.77, 0.998 | 0.825 / 0.935 |
+| ff_rcwcs | 1.36, 0.493, 5e-11, 2e-10 | 1.93, 0.979, 1.82, 0.709 | 0.867 / 0.925 |
+
+Not run on the change: the startup, trim, drift, ramp and model benches, mismatch samples, the
+sign-off benches at the crossings, and every extracted run: the drawn core does not hold
+the new devices or the NWell's new net yet, so `make layout` and the core's LVS were not run.
