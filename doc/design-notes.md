@@ -1219,6 +1219,35 @@ Scratch runs in build/r/scr: copies of the extracted runs with the core's capaci
 tied to VSS or taken from a later extraction. Not run: the crossings, and the trim and offset
 benches.
 
+Figures with the summing stage's fold-cascode devices drawn (see "Fold cascodes in the large
+steps" for the circuit and its schematic figures): the extracted core of commit 38e7684 on the
+circuits of commit b139c21 (runs build/lay/x_BENCH, a corner's name appended except at tt),
+against the after column of the table above. `signoff run signoff/tislew_core.toml` passes on
+that layout (DRC, LVS, faults, core_pm_10p).
+
+| figure (bench) | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| core_pm_10p, deg (core) | 60.83 | 62.16 | 57.76 |
+| pm_10p, pm_line, deg (loop) | 60.77, 65.17 | 62.09, 63.89 | 57.69, 65.41 |
+| iq_ua (quiescent) | 25.046 | 19.109 | 33.656 |
+| overshoot rising, falling, mV; swings (step10p) | 1.98, 8.31; 2 | 0.88, 5.29; 2 | 6.08, 15.88; 2 |
+| worst ramp ripple, mV; ramps over 30 mV of 8 (ramp) | 67.0; 1 | 53.6; 4 | 55.4; 3 |
+| largest err_mv (ramp) | 0.079 | 0.067 | 0.330 |
+
+The margins lose 0.6-0.9 deg and the quiescent current rises by 0.1-0.4%. On the schematic of the same circuits (build/lay/s_core_CORNER), core_pm_10p reads 63.49 /
+64.63 / 60.72 deg (tt / ss_cold / ff_hot), so the wiring costs 2.5-3.0 deg.
+
+| ramp ripple, mV: extracted after; schematic (build/lay/s_ramp) | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| line, 0.5 us | 22.8; 20.4 | 45.2; 41.5 | 28.0; 25.8 |
+| line, 1 us | 17.6; 14.4 | 53.6; 50.7 | 32.4; 20.1 |
+| line, 2 us | 29.7; 22.6 | 22.4; 18.1 | 17.1; 16.6 |
+| line, 5 us | 6.2; 6.0 | 8.9; 8.7 | 4.5; 4.3 |
+| 10 pF, 0.5 us | 18.4; 17.4 | 43.7; 40.2 | 30.2; 20.5 |
+| 10 pF, 1 us | 15.6; 14.8 | 44.9; 40.7 | 55.4; 32.9 |
+| 10 pF, 2 us | 67.0; 53.2 | 22.3; 22.0 | 14.2; 13.5 |
+| 10 pF, 5 us | 5.4; 5.2 | 8.4; 8.0 | 3.6; 3.4 |
+
 ## Boost and core block benches (second stage, schematic)
 
 The boost bench (benches/blocks/boost.sp) holds IN at 0.3 V, mid-supply and VDD - 0.3 V and
