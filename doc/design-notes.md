@@ -1248,6 +1248,23 @@ The margins lose 0.6-0.9 deg and the quiescent current rises by 0.1-0.4%. On the
 | 10 pF, 2 us | 67.0; 53.2 | 22.3; 22.0 | 14.2; 13.5 |
 | 10 pF, 5 us | 5.4; 5.2 | 8.4; 8.0 | 3.6; 3.4 |
 
+Open after this change (copies of the extracted runs in build/lay/p_*, capacitors of the named
+nets removed from the core's netlist):
+
+- **The 10 pF, 1 us ramp at ff_hot gains 22.5 mV from the wiring**, against 8.1 mV before the
+  circuit change. Without any of the core's extracted capacitors the run reads 21.7 mV, without
+  those of the boost's nets (its internal nets, BN, BPR, BPF) 21.3 mV, without BN, BPR and BPF
+  alone 37.2 mV, without the boost's internal nets alone 42.3 mV, without the D nets alone
+  50.4 mV; kd's and kdb's (58.1 mV), the fold's (57.9 mV) and the signal nets' (56.3 mV) change
+  nothing. The boost's nets carry within 6 fF of the wiring they had at commit 1dae550 (the
+  largest change: BPR to INN, 0.9 to 5.1 fF; removed alone, 55.4 mV), so the new circuit is
+  more sensitive to the same wiring; no fix was tried. The 10 pF, 2 us ramp at tt stays open
+  as before, 13.8 mV above its schematic run.
+- **A second swing beyond 1 mV at ss_cold on step10p**: after the falling edge OUT rebounds
+  1.19 mV above its level (1.94 mV at tt, build/lay/p_step_tt). Without kd's and kdb's
+  capacitors the tt run is unchanged (8.33 mV, 2 swings); without all of the core's, it reads
+  0.67 / 4.55 mV with one swing, so the cause is the loop's wiring as a whole, as before.
+
 ## Boost and core block benches (second stage, schematic)
 
 The boost bench (benches/blocks/boost.sp) holds IN at 0.3 V, mid-supply and VDD - 0.3 V and
