@@ -40,9 +40,8 @@ XLN out far tislew_line
 
 .save v(in) v(out) v(done) v(srch) v(t4) v(t3) v(t2) v(t1) v(t0)
 
-* ngspice's default reltol here, not the project's 1e-4: the offsets read the same to 0.1 uV
-* (tt, samples 1 and 2, both supply orders) in 60% of the time
-.options reltol=1e-3
+* keep the project's reltol of 1e-4: at 1e-3 the integrator stepped 30 ns onto the landing of
+* an idle detector's follower source on its rail and stopped on "timestep too small"
 .control
 set num_threads=1
 tran 50n $&tstop
