@@ -1000,18 +1000,10 @@ core block bench, dc, and loop and quiescent at tt and ss_cold before.
   With the steeper detectors (commit 28fe161) the ff_hot figures are 14.3 / 17.4 mV, two swings
   (14.4 / 14.9 mV with the detectors moved, commit 7cdf48f), against 7.4 / 7.1 mV and one swing
   on the schematic.
-- **Trim runs stop with the new detectors (open).** Sign-off run of commit 9f298c3, extracted
-  core: 4 of the 30 trim runs stopped on "timestep too small" (tt samples 3, 4 and 6 at
-  182-191 us, on the 0.3 V and VDD - 0.3 V windows after the search; ss_cold sample 5 at 82 us,
-  in the search), where commit 8628b0f ran all 30. Each had printed its offset after the search
-  (at most 0.624 mV). In tt sample 6 (a plain-ngspice copy of the run with every node saved
-  from 181.8 us) the rising detector's follower source YRN fell from 0.35 V to 0.06 V in the last
-  step as OUT fell to 0.46 V, the follower clipping at the bottom rail, with XRN beside it; the
-  node named was IN. On the schematic, tt sample 5 of six stopped at 100 us; copies of that run
-  with one change each ran through: the detectors' fold cascodes back at 20u and 10u, the
-  detectors of commit acb17bc, the hand-over limiter XLIM cut to 0.15u, or the floating pair of
-  commit e85c0fe. The stop follows the solver's path at the followers' clip rather than one
-  device; the cause is not isolated, and the offset row is listed.
+- **Trim runs stopped with the new detectors (mended in the trim bench).** Sign-off run of
+  commit 9f298c3, extracted core: 4 of the 30 trim runs stopped on "timestep too small", where
+  commit 8628b0f ran all 30. Cause and mend: "Trim runs that stopped on a follower's landing"
+  at the end of these notes.
 
 ## Drawn core (layout/tislew_core.py)
 
@@ -1657,3 +1649,88 @@ the candidate, reads 1.8 / 1.9 mV at tt, 0.8 / 1.1 mV at ss_cold and 5.0 / 4.4 m
 at ff_hot for the clamps alone; the core bench at ff_hot_lo gives a lowest P2 of 0.830 (0.688
 with the clamps alone), and the loop at ff_hot 66.8 / 61.2 deg. So the floating pair is
 27u/0.67u and 9u/0.67u, with the replicas at 1/2.65.
+
+## Trim runs that stopped on a follower's landing (trim bench)
+
+**What failed.** Sign-off run of commit 9f298c3, extracted core: tt samples 3, 4 and 6 of the
+trim bench stopped on "timestep too small" at 182-191 us, on the 0.3 V and VDD - 0.3 V windows
+after the search, and ss_cold sample 5 at 82 us, in the search. `signoff sim
+signoff/tislew.toml trim --corner tt --samples 10` on the same circuits (commit 7d6c2a7, run
+build/t/tt0) stopped on the same three samples: 3 at 190.539 us, 4 at 190.593 us, 6 at
+182.333 us ("trouble with node in").
+
+**Where.** Plain-ngspice copies of samples 6 and 3 with every node saved from 182.0 and
+190.0 us. Each stop is an idle detector's follower source landing on its rail:
+
+| | sample 6, IN 1.65 -> 0.3 V | sample 3, IN 0.3 -> 3.0 V |
+|---|---|---|
+| detector, node | rising, YRN | falling, YFP |
+| OUT in the last steps | 0.58 -> 0.46 V | 3.00 -> 3.01 V |
+| Y in the last accepted steps | 0.53 -> 0.35 -> 0.06 V (28, 32 ns) | 2.96 -> 3.04 -> 3.19 V (8, 17 ns) |
+
+During the step the follower XRNF (XFPF) is cut off: its sink XRNS (source XFPS) moves Y only
+as fast as the fold slews D at about 0.1 uA, and Y lags OUT. As D comes back, S's current grows
+exponentially and takes Y to the rail, and F cannot catch it there, since OUT is within F's
+Vgs of that rail. This is the designed rest state of an idle detector (F clipped, D at its
+clamp). After the last accepted step the integrator failed at every step size down to
+6e-20 s.
+
+**Cause: the bench's tolerance.** The trim bench loosened reltol to 1e-3 for bench time
+(commit 27edd3e); the header and every other bench use 1e-4. The copy of sample 6 at 1e-4
+follows the same path up to the stop (within 3 mV on OUT, GP, GN and the lines, 19 mV on YRN),
+then lands YRN in 2-3 ns steps: 35 steps from 182.2 to 182.5 us against 7, at most 0.125 V of
+YRN a step against 0.289 V, while OUT goes on to 0.3 V. The copy runs through, and so do
+copies of samples 3 and 4 at 1e-4.
+
+**Mend.** benches/trim.sp keeps the header's reltol of 1e-4. A trim run takes about 1.7 times
+as long (8.5 against 5 min at tt, one run a core).
+
+**Figures.** Extracted core, commit 7d6c2a7 circuits. The tt runs at 1e-3 are build/t/tt0
+(`signoff sim ... --samples 10`). The tt runs at 1e-4 are plain-ngspice copies of those run
+folders without the bench's reltol line, which is the deck the mended bench gives (samples 3
+and 4: build/t/dbg/s3r4, s4r4; the others: build/t/tt1). The ss_cold and ff_hot runs are
+`signoff sim signoff/tislew.toml trim --corner ss_cold` (and ff_hot) `--samples 10` on the
+mended bench (build/t/ss1, ff1). Each entry is the code and offset_mv.
+
+| sample | tt, 1e-3 | tt, 1e-4 | ss_cold, 1e-4 | ff_hot, 1e-4 |
+|---|---|---|---|---|
+| 1 | 16; 0.371 mV | 16; 0.371 mV | 16; 0.397 mV | 16; 0.245 mV |
+| 2 | 16; 0.382 mV | 16; 0.382 mV | 16; 0.396 mV | 16; 0.255 mV |
+| 3 | 15; 0.520 mV, stopped at 190.539 us | 15; 0.520 mV | 16; 0.573 mV | 15; 0.397 mV |
+| 4 | 17; 0.491 mV, stopped at 190.593 us | 17; 0.491 mV | 17; 0.417 mV | 17; 0.364 mV |
+| 5 | 16; 0.049 mV | 16; 0.049 mV | 16; 0.060 mV | 16; 0.060 mV |
+| 6 | 16; 0.153 mV, stopped at 182.333 us | 16; 0.153 mV | 16; 0.172 mV | 16; 0.026 mV |
+| 7 | 17; 0.624 mV | 17; 0.624 mV | 17; 0.600 mV | 17; 0.449 mV |
+| 8 | 18; 0.583 mV | 18; 0.582 mV | 17; 0.522 mV | 17; 0.465 mV |
+| 9 | 15; 0.118 mV | 15; 0.118 mV | 15; 0.186 mV | 15; 0.037 mV |
+| 10 | 17; 0.067 mV | 17; 0.067 mV | 17; 0.133 mV | 17; 0.197 mV |
+
+Over the seven tt runs that ran through at 1e-3 and the figures that the three stopped runs
+printed before they stopped, the two tolerances give the same codes. The largest difference in
+offset_mv, offset_untrimmed_mv, offset_lo_mv or offset_hi_mv is 0.00008 mV. The supply-order
+runs (row supply_order, tt) were not run at 1e-4. The ss_cold and ff_hot supply-order runs
+that these `signoff sim` calls start were ended early, since that row is judged at tt only.
+
+The circuits and the decks of the other rows did not change, so those rows keep the figures of
+the sign-off run of commit 9f298c3 (extracted core, tt). They were not run again: channel slew
+6.599 / 8 V/us rising / falling, err_max_mv 0.08277, boost_delay 156.8 ns; ramp ripple 241.6 mV;
+step10p overshoot 5.769 / 6.433 mV with 2 swings; loop pm_10p 61.32 deg, pm_line 65.15 deg;
+quiescent iq 24.99 uA.
+
+**A trigger in the layout (open, not changed here).** The extracted netlist has 6.1 fF from IN
+to DRN and 4.5 fF from IN to DFP, about a sixth of each D net (36 and 27 fF). In sample 6 DRN
+fell from 0.518 to 0.40 V as IN fell by 1.35 V, XRNS stopped sinking, and the follower lost YRN
+at once. With these two capacitors taken out of a copy of the netlist, sample 6 ran through at
+1e-3 and YRN followed OUT down to its rail, but sample 3 still stopped at 190.369 us, on YFP's
+landing. So the coupling is not the cause of the stops, but it knocks the idle detector's D at
+every large input step.
+
+**Circuit mends considered, not simulated.** Both are ways to keep Y off the rail:
+
+- A second follower beside F, on a fixed gate. It keeps Y off the rail, but it holds the idle
+  detector's D at its regulated level rather than at its clamp. A step from the rail then
+  waits for D, and boost_delay's worst step starts at VDD - 0.3 V.
+- A clamp from Y to the rail. It would carry S's clamped current (10-18 uA at tt) whenever OUT
+  rests near a rail.
+
+The schematic stop (tt sample 5 of six at 100 us, before commit 9f298c3) was not run again.
