@@ -1219,7 +1219,7 @@ that layout (DRC, LVS, faults, core_pm_10p).
 
 | figure (bench) | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| core_pm_10p, deg (core) | 60.83 | 62.16 | 57.76 |
+| core_pm_10p, deg (core) | 60.85 | 62.18 | 57.78 |
 | pm_10p, pm_line, deg (loop) | 60.77, 65.17 | 62.09, 63.89 | 57.69, 65.41 |
 | iq_ua (quiescent) | 25.046 | 19.109 | 33.656 |
 | overshoot rising, falling, mV; swings (step10p) | 1.98, 8.31; 2 | 0.88, 5.29; 2 | 6.08, 15.88; 2 |
@@ -1227,7 +1227,7 @@ that layout (DRC, LVS, faults, core_pm_10p).
 | largest err_mv (ramp) | 0.079 | 0.067 | 0.330 |
 
 The margins lose 0.6-0.9 deg and the quiescent current rises by 0.1-0.4%. On the schematic of the same circuits (build/lay/s_core_CORNER), core_pm_10p reads 63.49 /
-64.63 / 60.72 deg (tt / ss_cold / ff_hot), so the wiring costs 2.5-3.0 deg.
+64.63 / 60.72 deg (tt / ss_cold / ff_hot), so the wiring costs 2.4-2.9 deg.
 
 | ramp ripple, mV: extracted after; schematic (build/lay/s_ramp) | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
