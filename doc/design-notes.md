@@ -1822,6 +1822,25 @@ through the mirror, so only the top sources and the pairs bound XMCNR.
   under 50 nA from 296 to 302 ns, S_R - I2 at -0.65 uA (-1.1 uA with the NWell on VDD). Cause:
   sfp starts from no current, so the copy into the top sources rises about 10 ns after the copy
   into SN. Fix: XSFK. XSWNF at 2:1 with XSFPD 40u, without XSFK, left 45 nA and was not kept.
+- **The fold collapses at the end of the supply ramp; the simulator stops there (open).**
+  trimdac, fs_cold, schematic, commit f24c4f7: "timestep too small" at 20.84 us, trouble with
+  node i0. The falling-edge sink is not the cause: XKD carries about 1e-17 A until FBR is
+  already below 5 mV, and then it conducts in reverse, from kd into FBR. Cause: the cascode
+  bias lags the supply. At 20 us VCN is 0.56 V against its settled 1.00 V (about 35 us), and
+  the pmos pair carries a few nA. The bottom mirror, driven from YL, sinks 0.3 to 0.6 uA that
+  FBL and FBR cannot supply, so both fall to a few mV by 20.9 us and recover near 22 us.
+  The collapse is there in every form run, including commit 1dae550's input stage. Whether
+  the solver passes through it depends on small changes: the same deck ran with XSWTL and
+  XSWTR removed, with the NWell back on SP, or with a 1u/4u keeper on VBN into each fold
+  node, and stopped without the kd devices, without the twin, without XSFK, or with a 4u/1u
+  keeper. With the time step held to 5 ns, the deck of f24c4f7 ran through, and at 60 us it
+  was at the settled point of the passing forms (FBR 0.315 V, FBL 0.311 V). The ss_cold stop
+  under "The bare twin stopped the simulator" was the same collapse, so XCKB only moved that
+  stop. No mend inside tislew_input.sp was found. The cure is that VCN and VBP come up with
+  the supply, or that the fold stays clear of the collapse while they settle; neither has
+  been run. Runs: build/kd/var (base, nokd, notwin, nosfk, noswt, bulksp, old1, keep1, keep2;
+  base/d4 with the 5 ns step) and build/kd/dbg (device currents), on scratch copies of the
+  lead's deck for this corner.
 - **The 10 pF fall at ff_hot now swings twice (open).** step10p, ff_hot: the undershoot after
   3.3 -> 0.3 V grew from 7.10 to 9.72 mV and its rebound from 0.95 to 1.88 mV, so the rebound
   leaves the 1 mV band and the swings row (at most 1) is missed. The baseline passed by 0.05 mV:
