@@ -1833,7 +1833,7 @@ through the mirror, so only the top sources and the pairs bound XMCNR.
   the solver passes through it depends on small changes: the same deck ran with XSWTL and
   XSWTR removed, with the NWell back on SP, or with a 1u/4u keeper on VBN into each fold
   node, and stopped without the kd devices, without the twin, without XSFK, or with a 4u/1u
-  keeper. With the time step held to 5 ns, the deck of f24c4f7 ran through, and at 60 us it
+  keeper. Each of these forms also took FBR or FBL below 5 mV. With the time step held to 5 ns, the deck of f24c4f7 ran through, and at 60 us it
   was at the settled point of the passing forms (FBR 0.315 V, FBL 0.311 V). The ss_cold stop
   under "The bare twin stopped the simulator" was the same collapse, so XCKB only moved that
   stop. No mend inside tislew_input.sp was found. The cure is that VCN and VBP come up with
