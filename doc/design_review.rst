@@ -32,10 +32,13 @@ Runs named in the table:
      - major
      - Boost mirrored into the tails and into the fold sources of both sides. Second stage:
        the fold sources follow what their pair carries (R11, P2), and the static fold sources
-       carry both tails (3.5 uA). The nmos fold cascodes still drop under 50 nA for 9-125 ns
-       after the large steps, by the pmos pair's own node charge; listed (fold-cascodes).
-     - Channel slew rows at every corner (run B: 7.6-9.7 V/us rising, 5.3-7.1 V/us falling);
-       core block bench prints the cascode currents and the Miller current (``doc/sweeps.md``).
+       carry both tails (3.5 uA). Fourth pass: the pmos pair's NWell on VDD (tied to SP, its
+       gate-to-well charge ran into the fold in every large step), a falling-edge sink on FBR
+       with its twin on FBL, a top fold copy of the low-end hand-over, and sfp held near
+       conduction.
+     - Channel slew rows at every corner (run C); core block bench prints the cascode currents
+       and the Miller current: every fold cascode carries at least 0.31 uA at tt, ss_cold and
+       ff_hot and 0.20 uA at the crossings (commit f24c4f7, schematic; ``doc/sweeps.md``).
    * - R2
      - A constant half-step leaves the search truncating; residual up to 1 LSB.
      - major

@@ -139,25 +139,25 @@ VDD held up does not restart until VDD falls.
 ## Results
 
 <!-- results table: scripts/datasheet_table.py writes below -->
-From the sign-off run of commit 9f298c3 (its spec/table.md and spec/values.csv). A corner with more than one run (mismatch samples, or the cases a row lists) gives its worst, with the count in brackets.
+From the sign-off run of commit 7aa62e0 (its spec/table.md and spec/values.csv). A corner with more than one run (mismatch samples, or the cases a row lists) gives its worst, with the count in brackets.
 
 | row | limit | unit | tt | ss_cold | ff_hot | view | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| iq | at most 35 | uA | 24.99 |  |  | extracted core | met |
-| slew_rise | at least 4 | V/us | 6.599 | 6.431 | 10.09 | extracted core | met |
-| slew_fall | at least 4 | V/us | 8 | 6.46 | 9.829 | extracted core | met |
-| track_rise | at most 2 | mV | 0.07933 | 0.05467 | 0.2434 | extracted core | met |
-| track_fall | at most 2 | mV | 0.0669 | 0.0557 | 0.1596 | extracted core | met |
-| offset | at most 1 | mV |  |  |  |  | not measured |
-| pm_line | at least 55 | deg | 65.15 | 63.94 | 65.36 | extracted core | met |
-| pm_10p | at least 55 | deg | 61.32 | 62.58 | 58.39 | extracted core | met |
-| dc_error | at most 3 | mV | 0.0263 | 0.006773 | 0.2492 | extracted core | met |
+| iq | at most 35 | uA | 25.05 |  |  | extracted core | met |
+| slew_rise | at least 4 | V/us | 8.77 | 6.99 | 10.98 | extracted core | met |
+| slew_fall | at least 4 | V/us | 8.333 | 6.648 | 10.37 | extracted core | met |
+| track_rise | at most 2 | mV | 0.07451 | 0.0539 | 0.3257 | extracted core | met |
+| track_fall | at most 2 | mV | 0.07815 | 0.06903 | 0.1908 | extracted core | met |
+| offset | at most 1 | mV | 0.5691 (10) | 0.5358 (10) | 0.4225 (10) | extracted core | met |
+| pm_line | at least 55 | deg | 65.17 | 63.89 | 65.41 | extracted core | met |
+| pm_10p | at least 55 | deg | 60.77 | 62.09 | 57.69 | extracted core | met |
+| dc_error | at most 3 | mV | 0.02659 | 0.006655 | 0.2606 | extracted core | met |
 | bias_settle | at most 20 | us | 0 | 0 | 0 | extracted core | met |
-| trim_range_up | at least 15 | mV | 18.28 | 19.74 | 18.14 | extracted core | met |
-| trim_range_down | at least 15 | mV | 19.54 | 21.12 | 19.38 | extracted core | met |
-| function_tt | at most 2 | mV | 0.08277 |  |  | extracted core | met |
-| function | at most 2 | mV | 0.08277 | 0.0605 | 0.3081 | extracted core | met |
-| model_agree | at most 15 | % | 7.56 | 8.734 | 5.035 | model against extracted | met |
+| trim_range_up | at least 15 | mV | 17.7 | 19.22 | 17.44 | extracted core | met |
+| trim_range_down | at least 15 | mV | 18.92 | 20.57 | 18.62 | extracted core | met |
+| function_tt | at most 2 | mV | 0.1015 |  |  | extracted core | met |
+| function | at most 2 | mV | 0.1015 | 0.08025 | 0.3257 | extracted core | met |
+| model_agree | at most 15 | % | 5.272 | 6.914 | 4.052 | model against extracted | met |
 | logic_bench | at most 0 |  | 0 |  |  | RTL in Icarus | met |
 | logic_reset | at most 0 |  | 0 |  |  | RTL in Icarus | met |
 | flow_route | at most 0 |  | 0 |  |  | routed gates | met |
@@ -165,21 +165,21 @@ From the sign-off run of commit 9f298c3 (its spec/table.md and spec/values.csv).
 | flow_hold_slow | at least 0 | ns | 0.296 |  |  | routed gates | met |
 | flow_setup_fast | at least 0 | ns | 799.7 |  |  | routed gates | met |
 | flow_hold_fast | at least 0 | ns | 0.125 |  |  | routed gates | met |
-| iq_stretch | at most 20 | uA | 24.99 |  |  | extracted core | missed (stretch) |
-| slew_rise_stretch | at least 8 | V/us |  | 6.431 |  | extracted core | missed (stretch) |
-| slew_fall_stretch | at least 8 | V/us |  | 6.46 |  | extracted core | missed (stretch) |
-| trim_drift | at most 1 | mV | 0.6315 (30) |  |  | extracted core | met |
-| supply_order | at most 1 | mV | 0.07039 (2) |  |  | extracted core | met |
-| boost_delay | at most 50 | ns | 156.8 | 203.5 | 117.5 | extracted core | missed |
-| ramp_ripple | at most 30 | mV | 241.6 (8) | 196.2 (8) | 45.46 (8) | extracted core | missed |
+| iq_stretch | at most 20 | uA | 25.05 |  |  | extracted core | missed (stretch) |
+| slew_rise_stretch | at least 8 | V/us |  | 6.99 |  | extracted core | missed (stretch) |
+| slew_fall_stretch | at least 8 | V/us |  | 6.648 |  | extracted core | missed (stretch) |
+| trim_drift | at most 1 | mV | 0.7135 (30) |  |  | extracted core | met |
+| supply_order | at most 1 | mV | 0.0684 (2) |  |  | extracted core | met |
+| boost_delay | at most 50 | ns | 126.9 | 162.3 | 98.4 | extracted core | missed |
+| ramp_ripple | at most 30 | mV | 66.97 (8) | 53.62 (8) | 55.38 (8) | extracted core | missed |
 | ramp_boost_count | at most 1 | turn-ons | 1 (8) | 1 (8) | 1 (8) | extracted core | met |
-| ramp_error | at most 2 | mV | 0.08657 (8) | 0.06182 (8) | 0.2519 (8) | extracted core | met |
-| overshoot_rise | at most 30 | mV | 5.769 | 2.071 | 14.28 | extracted core | met |
-| overshoot_fall | at most 30 | mV | 6.433 | 3.428 | 14.76 | extracted core | met |
-| overshoot_swings | at most 1 | swings | 2 | 1 | 2 | extracted core | missed |
-| offset_untrimmed | no limit | mV |  |  |  |  | not measured (stretch) |
-| offset_single_lo | no limit | mV |  |  |  |  | not measured (stretch) |
-| offset_single_hi | no limit | mV |  |  |  |  | not measured (stretch) |
+| ramp_error | at most 2 | mV | 0.07908 (8) | 0.06743 (8) | 0.3299 (8) | extracted core | met |
+| overshoot_rise | at most 30 | mV | 1.977 | 0.883 | 6.079 | extracted core | met |
+| overshoot_fall | at most 30 | mV | 8.307 | 5.292 | 15.88 | extracted core | met |
+| overshoot_swings | at most 1 | swings | 2 | 2 | 2 | extracted core | missed |
+| offset_untrimmed | no limit | mV | 2.814 (10) | 2.843 (10) | 2.657 (10) | extracted core | measured (stretch) |
+| offset_single_lo | no limit | mV | 8.624 (10) | 8.484 (10) | 8.761 (10) | extracted core | measured (stretch) |
+| offset_single_hi | no limit | mV | 5.249 (10) | 5.173 (10) | 5.558 (10) | extracted core | measured (stretch) |
 <!-- end of the results table -->
 
 The view says what each run simulated: "extracted core" is Magic's netlist of the drawn
@@ -187,37 +187,35 @@ tislew_core with the bias, the level shifters and the logic's buffers as schemat
 against extracted" compares the real-number model with that channel; the logic rows simulate
 the RTL and the flow rows the routed gates of the stock OpenROAD flow.
 
-The drawn core is judged on its own by signoff/tislew_core.toml. Its run on commit 9f298c3
+The drawn core is judged on its own by signoff/tislew_core.toml. Its run on commit 7aa62e0
 ended in SIGNOFF PASS with these results:
 
 | check | limit | tt | ss_cold | ff_hot | view |
 | --- | --- | --- | --- | --- | --- |
 | DRC (the kit's KLayout deck) | no error | no error | | | layout |
 | LVS | match | match | | | layout |
-| core_pm_10p, phase margin as a follower into 10 pF | at least 55 deg | 61.4 | 62.7 | 58.5 | extracted |
+| core_pm_10p, phase margin as a follower into 10 pF | at least 55 deg | 60.9 | 62.2 | 57.8 | extracted |
 
 ## Reported figures
 
 These are printed by the trim bench on 10 mismatch samples at each corner and judged against no
 limit (stretch rows offset_untrimmed, offset_single_lo, offset_single_hi). Each is the signed
 OUT - IN at code 16, before the search: at mid-supply, at 0.3 V where the PMOS pair works alone,
-and at VDD - 0.3 V where the NMOS pair works alone. Sign-off run of commit 8628b0f, extracted
-core, on the circuits before the clamped detectors: the run of commit 9f298c3 printed no figure
-for these rows, since 4 of its 30 trim runs stopped (Open items).
+and at VDD - 0.3 V where the NMOS pair works alone. Sign-off run of commit 7aa62e0, extracted
+core.
 
 | figure | tt | ss_cold | ff_hot | unit |
 | --- | --- | --- | --- | --- |
-| offset before trim, mid-supply | -3.25 to 1.71 | -3.24 to 1.72 | -3.16 to 1.75 | mV |
-| single-pair offset at 0.3 V | -5.88 to 3.38 | -5.70 to 3.33 | -5.96 to 3.46 | mV |
-| single-pair offset at VDD - 0.3 V | -5.89 to 4.47 | -5.91 to 4.50 | -5.77 to 4.59 | mV |
+| offset before trim, mid-supply | -2.81 to 1.96 | -2.84 to 1.90 | -2.66 to 2.13 | mV |
+| single-pair offset at 0.3 V | -7.61 to 8.62 | -7.40 to 8.48 | -7.63 to 8.76 | mV |
+| single-pair offset at VDD - 0.3 V | -4.32 to 5.25 | -4.28 to 5.17 | -4.15 to 5.56 | mV |
 
 The same samples after the search are in the offset row above and in the curve below.
 
 ## Curves
 
 Each curve names its run in its title. The pattern and settling curves are read from the
-sign-off run of commit 9f298c3; the offset curve is from the sign-off run of commit 8628b0f,
-since the later run's trim has four stopped runs. The boosted step and the loop gain were
+sign-off run of commit 7aa62e0, and so is the offset curve. The boosted step and the loop gain were
 simulated for this datasheet at tt. `make datasheet-plots` draws them all again, from the run
 folder given as SIGNOFF_RUN (build/signoff/tislew by default).
 
@@ -250,7 +248,7 @@ Loop gain of the follower, measured by a probe in the feedback wire, with the li
 
 ![layout of tislew_core](layout_core.png)
 
-The drawn core, 237.7 um x 165.7 um. The input pairs are placed in common centroid, the
+The drawn core, 237.7 um x 171.4 um. The input pairs are placed in common centroid, the
 output pair at the right (OUT) edge, the Miller capacitors between them, and the boost's
 detectors at the left beside the middle row.
 
@@ -262,11 +260,11 @@ use the real-number model. In short (the block and trim sweeps on the schematic,
 | sweep | result |
 | --- | --- |
 | drift, 100 mismatch samples at tt | all met trim_drift, worst 0.635 mV at 85 C; drift 0.0039 mV per code of distance from code 16 |
-| trim, seeds beyond CI's | 27 of 30 samples at tt ran, all met the offset row, worst 0.603 mV; the 30 samples at ss_cold were not run |
+| trim, 30 seeds beyond CI's at tt and ss_cold (circuits of commit 9f298c3) | all 30 at tt met the offset row, worst 0.622 mV; 27 at ss_cold printed their offset, worst 0.711 mV; three ss_cold runs stopped at the bench's former reltol of 1e-3, and ran through and met the row at 1e-4 |
 | model: every step between 16 gray levels, 240 steps | largest far-end error 5 us after a step 0.053 mV |
 | model: line load 100-300 pF, 2-20 kOhm | far-end error within 2 mV up to a line RC of 1 us; 3.8 mV at 5 kOhm x 300 pF, 565 mV at 20 kOhm x 300 pF |
 | model: offset after trim, 1,000 draws | largest 0.604 mV, every draw within LSB/2 |
-| crossings of process, supply, temperature and passives | every block bench ran through; bias, trim DAC, loop and both level shifters met their figures everywhere; on the landed circuits the core bench's Miller-current ratio is at least 0.808, and the fold cascodes still empty after the large steps (see Open items) |
+| crossings of process, supply, temperature and passives (circuits of commit f24c4f7) | bias, core and loop met their figures everywhere: every fold cascode carries at least 0.20 uA through the large steps and the Miller-current ratio is at least 0.91; the trim DAC met its figures at six crossings and stopped at fs_cold at the end of the supply ramp (see Open items); the level shifters, unchanged, met theirs at their last sweep |
 
 ## Open items
 

@@ -161,6 +161,33 @@ P2 is at least 0.7 at every corner and crossing. The nmos fold cascodes still dr
 after the large steps everywhere, and XMCPR where the current switch hands over (design notes,
 "Boost gain bound and fold currents"); that part of design review R1 stays open.
 
+### Circuits with the fold cascodes kept on
+
+`make sweep-crossings JOBS=4` on commit f24c4f7 (the input stage of design notes "Fold cascodes
+in the large steps": pmos pair's NWell on VDD, falling-edge sink, top fold copy of the
+hand-over), 2026-12-25, schematic, no mismatch. The bias, core, trimdac and loop benches ran at
+the seven crossings; trimdac at fs_cold stopped on "timestep too small" at 20.84 us, at the end
+of the supply ramp, so the make target ended there and the level shifters' part
+(crossings_ls) did not run: lsup and lsdn did not change since their last sweep. Bias figures
+equal those of the first run within their last digits (margins at least 0.213 V, settle at most
+4.06 us). The drawn core (commit 32ad273) holds the same circuits.
+
+| crossing | lowest P2 (step) | least fold cascode current, uA (device) | PM line / 10 pF (deg) | slew 0.3 <-> 2.7 V, line (V/us) | trim DAC LSB, range up / down |
+| --- | --- | --- | --- | --- | --- |
+| ss_hot | 0.943 (fall, line) | 0.896 (XMCNR) | 64.1 / 65.0 | 6.45 / 6.74 | 1.266 mV, 19.07 / 20.38 mV |
+| ff_hot_lo | 0.924 (fall, line) | 0.888 (XMCPR) | 65.9 / 58.9 | 10.19 / 9.99 | 1.151 mV, 17.30 / 18.48 mV |
+| ff_cold_hi | 0.925 (fall, line) | 0.836 (XMCNR) | 67.6 / 60.9 | 11.33 / 10.68 | 1.095 mV, 16.59 / 17.73 mV |
+| sf_cold | 0.917 (fall, line) | 0.243 (XMCPR) | 66.0 / 61.8 | 8.39 / 8.58 | 1.204 mV, 18.30 / 19.57 mV |
+| fs_cold | 0.913 (fall, line) | 0.203 (XMCPR) | 65.9 / 61.9 | 8.55 / 8.37 | no figure: stopped at 20.84 us |
+| ss_rcbcs | 0.935 (fall, line) | 0.998 (XMCNR) | 66.1 / 59.0 | 10.04 / 10.10 | 1.221 mV, 18.43 / 19.70 mV |
+| ff_rcwcs | 0.925 (fall, line) | 0.709 (XMCNR) | 66.6 / 67.0 | 7.48 / 7.35 | 1.134 mV, 17.13 / 18.31 mV |
+
+Every fold cascode now carries at least 0.20 uA through every step at every crossing (design
+review R1), and P2 is at least 0.91. The trimdac stop at fs_cold is listed in signoff/pending:
+while the bias settles after the supply ramp (VCN 0.56 V at 20 us against 1.00 V, reached at
+about 35 us) the fold nodes FBL and FBR fall to a few mV, and whether the solver gets through
+depends on the path (design notes, "The fold collapses at the end of the supply ramp").
+
 ## P2: Miller current against the boosted tails
 
 Core block bench (`make block BENCH=core CORNER=c`) at tt, ss_cold and ff_hot, commit ae985b5,
