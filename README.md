@@ -39,21 +39,21 @@ doc/datasheet.md, gives the pins, conditions, modes, the search's timing and eve
 ## Results
 
 Binding rows of the specification, worst over the corners tt, ss_cold and ff_hot, from the
-sign-off run of commit 9f298c3 on the extracted core. The datasheet's table has every row at
+sign-off run of commit 7aa62e0 on the extracted core. The datasheet's table has every row at
 each corner.
 
 | row | limit | worst | corner | run and view |
 | --- | --- | --- | --- | --- |
-| quiescent current | at most 35 uA | 24.99 uA | tt | sign-off run of commit 9f298c3, extracted core |
-| near-end slew, rising | at least 4 V/us | 6.43 V/us | ss_cold | sign-off run of commit 9f298c3, extracted core |
-| near-end slew, falling | at least 4 V/us | 6.46 V/us | ss_cold | sign-off run of commit 9f298c3, extracted core |
-| far-end error 5 us after the step, rising / falling | at most 2 mV | 0.243 / 0.160 mV | ff_hot | sign-off run of commit 9f298c3, extracted core |
-| offset after trim, 10 mismatch samples a corner | at most 1 mV | no figure: 4 of 30 runs stopped (listed); the others printed at most 0.624 mV | tt | sign-off run of commit 9f298c3, extracted core |
-| phase margin, line / 10 pF | at least 55 deg | 63.9 / 58.4 deg | ss_cold / ff_hot | sign-off run of commit 9f298c3, extracted core |
-| DC follower error, 0.1 V to VDD - 0.1 V | at most 3 mV | 0.249 mV | ff_hot | sign-off run of commit 9f298c3, extracted core |
-| bias settled after the supply ramp | at most 20 us | 0 us | every corner | sign-off run of commit 9f298c3, extracted core |
-| trim range from the balance code, up / down | at least 15 mV | 18.14 / 19.38 mV | ff_hot | sign-off run of commit 9f298c3, extracted core |
-| gray-level pattern, far-end error | at most 2 mV | 0.308 mV | ff_hot | sign-off run of commit 9f298c3, extracted core |
+| quiescent current | at most 35 uA | 25.05 uA | tt | sign-off run of commit 7aa62e0, extracted core |
+| near-end slew, rising | at least 4 V/us | 6.99 V/us | ss_cold | sign-off run of commit 7aa62e0, extracted core |
+| near-end slew, falling | at least 4 V/us | 6.65 V/us | ss_cold | sign-off run of commit 7aa62e0, extracted core |
+| far-end error 5 us after the step, rising / falling | at most 2 mV | 0.326 / 0.191 mV | ff_hot | sign-off run of commit 7aa62e0, extracted core |
+| offset after trim, 10 mismatch samples a corner | at most 1 mV | 0.569 mV | tt | sign-off run of commit 7aa62e0, extracted core |
+| phase margin, line / 10 pF | at least 55 deg | 63.9 / 57.7 deg | ss_cold / ff_hot | sign-off run of commit 7aa62e0, extracted core |
+| DC follower error, 0.1 V to VDD - 0.1 V | at most 3 mV | 0.261 mV | ff_hot | sign-off run of commit 7aa62e0, extracted core |
+| bias settled after the supply ramp | at most 20 us | 0 us | every corner | sign-off run of commit 7aa62e0, extracted core |
+| trim range from the balance code, up / down | at least 15 mV | 17.44 / 18.62 mV | ff_hot | sign-off run of commit 7aa62e0, extracted core |
+| gray-level pattern, far-end error | at most 2 mV | 0.326 mV | ff_hot | sign-off run of commit 7aa62e0, extracted core |
 
 Open rows and parts stand in `signoff/pending`, which CI prints.
 

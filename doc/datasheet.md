@@ -268,14 +268,13 @@ use the real-number model. In short (the block and trim sweeps on the schematic,
 
 ## Open items
 
-The offset row has no figure in the sign-off run: 4 of its 30 trim runs stopped on "timestep
-too small" where a boost detector's follower clips at a rail, after or during the search; every
-run printed its trimmed offset first (at most 0.624 mV). The missed rows in the table above are
-otherwise the project's own rows on the boost: boost_delay (its worst step leaves the top rail,
-where the falling detector's follower is clipped), ramp_ripple on the 0.5 us and 1 us ramps, and
-overshoot_swings (a second swing of about 1.5 mV at tt and ff_hot); the overshoot rows into
-10 pF are met at every corner since each detector's gate node is clamped off its rail. The
-stretch rows on quiescent current and slew are missed. The boost's slope stays under the pairs'
-gm, the Miller current during a boosted step is at least 0.8 of the boosted tails at every
-corner and crossing, and gm at 0.3 V is within 2% of mid-supply; the fold cascodes still empty
-for tens of nanoseconds after the large steps. signoff/pending lists every open item.
+The missed rows in the table above are the project's own rows on the boost: boost_delay (its
+worst steps leave a rail, where the detector that must act has its follower clipped),
+ramp_ripple on the 2 us ramp into 10 pF at tt and the 0.5-1 us ramps at ss_cold and ff_hot, and
+overshoot_swings (a second swing of 1.2-1.9 mV after the falling edge into 10 pF); the overshoot
+rows into 10 pF are met at every corner. The stretch rows on quiescent current and on slew at
+ss_cold are missed. The trim DAC's block bench stops at the crossing fs_cold at the end of the
+supply ramp, where the fold nodes fall while the bias lines settle. The boost's slope stays under
+the pairs' gm, the Miller current during a boosted step is at least 0.9 of the boosted tails at
+every corner and crossing, and the fold cascodes stay on through every step (core block bench,
+schematic). signoff/pending lists every open item.

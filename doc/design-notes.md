@@ -711,6 +711,17 @@ Detail and per-corner tables: the section on the trim DAC above.
   to rail where their followers clip, not the switch. With D clamped off the rail (XRNL, XFPL,
   "Fifth attempt" under "Boost, second stage") the bench as committed runs through at tt on the
   schematic (commit f73705d: err_mv 0.026 mV, gm_ratio_lo 1.005; ss_cold 0.0067 mV).
+- **CI over its 25 minutes once the trim bench kept the header's reltol (open).** Local `make
+  signoff` of commit 7aa62e0 on 8 cores: the spec check took 1929 s; `make bench-times` gave the
+  trim bench 32 runs, 10399 cpu s summed (325 s a run, 417 s the longest), three quarters of all
+  bench time, against about 5 minutes a run under load at 1e-3 before (section "Trim runs
+  that stopped on a follower's landing"). The other benches: channel 1117, ramp 868, drift 662,
+  step10p 232, dc 220, trimdac 123, loop 90, startup 51, quiescent 19 cpu s. The tolerance
+  stays: at 1e-3 four of the 30 runs stop and the offset row has no figure. Candidates not
+  tried: the single-pair windows (0.3 V, VDD - 0.3 V, 16 us of the 198 us run and the two large
+  input steps where the solver works hardest) moved to a DC bench with the same samples, and an
+  idle detector's follower source kept off its rail, so that the landing needs no tight
+  tolerance.
 
 ## Bias (B1), level shifters (B5), search logic: failures met
 
