@@ -1907,9 +1907,8 @@ through the mirror, so only the top sources and the pairs bound XMCNR.
   under "The bare twin stopped the simulator" was the same collapse, so XCKB only moved that
   stop. No mend inside tislew_input.sp was found. The cure is that VCN and VBP come up with
   the supply, or that the fold stays clear of the collapse while they settle; neither has
-  been run. Runs: build/kd/var (base, nokd, notwin, nosfk, noswt, bulksp, old1, keep1, keep2;
-  base/d4 with the 5 ns step) and build/kd/dbg (device currents), on scratch copies of the
-  lead's deck for this corner.
+  been run. Runs: plain-ngspice copies of the trimdac deck at fs_cold (schematic, commit
+  f24c4f7), one for each variant above, one with the 5 ns step and one printing device currents.
 - **The 10 pF fall at ff_hot now swings twice (open).** step10p, ff_hot: the undershoot after
   3.3 -> 0.3 V grew from 7.10 to 9.72 mV and its rebound from 0.95 to 1.88 mV, so the rebound
   leaves the 1 mV band and the swings row (at most 1) is missed. The baseline passed by 0.05 mV:
