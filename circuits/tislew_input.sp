@@ -77,8 +77,7 @@ XKD   FBR  VBN  kd  VSS sg13_hv_nmos w=10u l=1u      ; a few nA at rest, at 85 C
 * keep kd's only dc path through a diode, with no bias sink: a sink's current moved from FBR to
 * kd's recovery for microseconds after each rise, 0.6 mV of error 5 us after the step.
 XKC   kd   kd   VSS VSS sg13_hv_nmos w=4u l=1u       ; sets kd at rest, clamps it on a rise
-* twin on FBL for the same rest current. give kdb kd's capacitance: bare, ~20 fF with sub-nA
-* of diode current, it stopped the simulator at the end of the supply ramp (trimdac, ss_cold).
+* twin on FBL for the same rest current, kdb loaded like kd
 XCKB  kdb  VSS  cap_cmim w=8.2u l=8.2u
 XKDB  FBL  VBN  kdb VSS sg13_hv_nmos w=10u l=1u
 XKCB  kdb  kdb  VSS VSS sg13_hv_nmos w=4u l=1u

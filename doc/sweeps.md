@@ -19,7 +19,7 @@ schematic.
 | 2026-12-24 | cebac7a | the sweep's command with `--samples 6` (seeds 20001-20006) | 6 at tt, 6 at ss_cold, and the four supply-order runs | all 16 ran and met their rows (offset at most 1 mV): worst 0.612 mV (ss_cold, seed 20006, code 16), at tt 0.598 mV (seed 20006); rounds = 1 in every run; codes 16-18; offset before trim (code 16) -2.66 to +0.60 mV; supply order, no mismatch: code 16, 0.017 mV at tt, 0.014 mV at ss_cold |
 | 2026-12-24 | 3a38969 (circuits of 2724037, benches with 20 us ramps) | `make sweep-trim VIEW=--schematic JOBS=7` | stopped after 22 minutes to free the machine for CI: 27 of the 30 tt samples finished, none of the 30 at ss_cold | all 27 met the offset row: worst \|offset\| 0.603 mV (seed 20016), codes 14-18; rounds = 0 on seed 20016 (code 18 left +0.603 mV where code 17 gave -0.533 mV, a search that did not round), 1 on the other 26; offset before trim (code 16) -2.35 to +2.16 mV; single-pair offsets at code 16, 0.3 V: -8.90 to +8.49 mV, VDD - 0.3 V: -4.83 to +5.70 mV |
 | 2026-12-25 | cc4519e (circuits of 9f298c3) | `make sweep-trim VIEW=--schematic JOBS=2` | 30 at tt, 30 at ss_cold, and the four supply-order runs | tt: all 30 met the offset row, worst \|offset\| 0.622 mV (seed 20019), codes 13-19, rounds = 1 in every run; ss_cold: 27 printed their offset, worst 0.711 mV (seed 20007), codes 13-18; three stopped on "timestep too small" (seed 20017 at 20.9 us, on the supply ramp, and 20019 at 101 us, in the search, with no figure; 20026 at 158 us, after its offset); rounds = 0 on seeds 20007 and 20020, where code k + 1 read 0.036 and 0.007 mV less than code k, a tie within the search's resolution; offset before trim (code 16) up to 3.49 mV in magnitude; single-pair offsets at code 16 up to 5.07 mV (0.3 V) and 5.02 mV (VDD - 0.3 V); supply order 0.017-0.027 mV. The trim bench ran at reltol 1e-3 |
-| 2026-12-25 | cc4519e | the three stopped ss_cold runs, copies of their run folders run with plain ngspice at the header's reltol of 1e-4 (the trim bench's `.options reltol=1e-3` line removed) | 3 | all three ran through and met the row: seed 20017 code 16, 0.241 mV; 20019 code 16, 0.672 mV; 20026 code 15, 0.081 mV (neighbours -1.338 / +1.361 mV, rounds = 1). The trim bench now keeps the header's reltol (design notes, "Trim runs stop with the new detectors") |
+| 2026-12-25 | cc4519e | the three stopped ss_cold runs, copies of their run folders run with plain ngspice at the header's reltol of 1e-4 (the trim bench's `.options reltol=1e-3` line removed) | 3 | all three ran through and met the row: seed 20017 code 16, 0.241 mV; 20019 code 16, 0.672 mV; 20026 code 15, 0.081 mV (neighbours -1.338 / +1.361 mV, rounds = 1). The trim bench now keeps the header's reltol (design notes, "Trim runs that stopped on a follower's landing") |
 
 Per run of the partial trim sweep (signed OUT - IN in mV at the code found, and at code 16 before
 trim):
