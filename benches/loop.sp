@@ -26,10 +26,15 @@ XCB2 cb2 cmp2 vddl 0 sg13g2_buf_1
 * point can land in the zero-current state
 .nodeset v(X1.vbn)=0.7 v(X1.vbp)={vdd-0.8} v(X1.vcn)=1.0 v(X1.vcp)={vdd-1.15}
 .nodeset v(X2.vbn)=0.7 v(X2.vbp)={vdd-0.8} v(X2.vcn)=1.0 v(X2.vcp)={vdd-1.15}
+* keep the ac analysis's own operating point, so that each level is solved once
+.options keepopinfo
 .control
 set num_threads=1
-op
-let vd = v(vdd)
+* try the newton iteration before gmin stepping: with the default flags the extracted core's
+* operating point at ss_cold fell back to a transient one at every level (a minute each), and one
+* of those stopped on "timestep too small"
+optran 0 1 1 50n 40u 0
+let vd = @vdd[dc]
 let lmid = vd/2
 let ltop3 = vd-0.3
 let ltop1 = vd-0.1
@@ -39,20 +44,21 @@ set worst_line = 1e9
 set worst_10p = 1e9
 set failed = 0
 
-* one operating point and one loop gain a level
+* one loop gain a level
 * an operating point that falls back to a transient can stop off the follower's level, so a
 * level whose outputs miss the input by 50 mV gets no margin and voids the worst
 foreach k 1 2 3 4 5 6 7
   set lv = $levels[$k]
   set lb = $labels[$k]
   alter vin dc = $lv
-  op
+  ac dec 40 100 1g
+  setplot previous
   let dev = abs(v(out1)-$lv) + abs(v(out2)-$lv)
   if dev > 0.05
     echo "loop: outputs $&v(out1) V and $&v(out2) V off the input $lv V"
     set failed = 1
   end
-  ac dec 40 100 1g
+  setplot next
   let t1 = -v(out1)/v(fb1)
   let t2 = -v(out2)/v(fb2)
   let m1 = db(t1)

@@ -1,5 +1,5 @@
 * tislew_input: B2, input pairs, folded-cascode summing stage and trim DAC
-.subckt tislew_input VDD VSS IN FB VMID BN BPR BPF GP GN VBP VCP VCN VBN SRCH SRCHB OPEN OPENB
+.subckt tislew_input VDD VSS IN FB VMID BN BPR BPF GP GN HP HN VBP VCP VCN VBN SRCH SRCHB OPEN OPENB
 + T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B
 
 * open and srch decode
@@ -41,15 +41,15 @@ XMTPF SP BPF VDD VDD sg13_hv_pmos w=10u l=1u
 
 * current switch
 * the pair that runs out of headroom hands its tail, boost included, to the other pair.
-XSWN  swd  VCN  SN  VSS sg13_hv_nmos w=10u l=1u      ; ~20 uA boosted tail; off by > 0.4 V at mid-supply
-XSWPD swd  swd  VDD VDD sg13_hv_pmos w=20u l=1u
-XSWPM SP   swd  VDD VDD sg13_hv_pmos w=20u l=1u
+XSWN  HP   VCN  SN  VSS sg13_hv_nmos w=10u l=1u      ; ~20 uA boosted tail; off by > 0.4 V at mid-supply
+XSWPD HP   HP   VDD VDD sg13_hv_pmos w=20u l=1u
+XSWPM SP   HP   VDD VDD sg13_hv_pmos w=20u l=1u
 * the pmos pair at twice its tail has lower gm/Id, so the hand-over adds a fixed part of a tail,
 * boost excluded; a 1.4:1 XSWPM would hand over 1.4 boosts too and overshoot the falling step
 * into 10 pF at ff_hot. keep the limiter on the VDD side: below the switch, spx would float on
 * leakage while the switch is off.
 XLIM  spx  VBP  VDD VDD sg13_hv_pmos w=12u l=4u      ; 0.65 uA at 0.3 V, at most ~1 uA under boost
-XSWX  SP   swd  spx VDD sg13_hv_pmos w=40u l=1u      ; 2:1 with XSWPD, so XLIM limits the extra
+XSWX  SP   HP   spx VDD sg13_hv_pmos w=40u l=1u      ; 2:1 with XSWPD, so XLIM limits the extra
 XSWP  swu  VCP  SP  VDD sg13_hv_pmos w=20u l=1u
 XSWND swu  swu  VSS VSS sg13_hv_nmos w=10u l=1u
 XSWNM SN   swu  VSS VSS sg13_hv_nmos w=10u l=1u
@@ -61,13 +61,13 @@ XSFPD sfp  sfp  VDD VDD sg13_hv_pmos w=20u l=1u
 XSFK  sfp  VBN  VSS VSS sg13_hv_nmos w=0.4u l=4u      ; ~0.1 uA
 XSFPL FTL  sfp  VDD VDD sg13_hv_pmos w=24u l=1u
 XSFPR FTR  sfp  VDD VDD sg13_hv_pmos w=24u l=1u
-XSWPF sfn  swd  VDD VDD sg13_hv_pmos w=20u l=1u
-XSFND sfn  sfn  VSS VSS sg13_hv_nmos w=10u l=1u
-XSFNL FBL  sfn  VSS VSS sg13_hv_nmos w=12u l=1u
-XSFNR FBR  sfn  VSS VSS sg13_hv_nmos w=12u l=1u
+XSWPF HN   HP   VDD VDD sg13_hv_pmos w=20u l=1u
+XSFND HN   HN   VSS VSS sg13_hv_nmos w=10u l=1u
+XSFNL FBL  HN   VSS VSS sg13_hv_nmos w=12u l=1u
+XSFNR FBR  HN   VSS VSS sg13_hv_nmos w=12u l=1u
 * the limiter's extra into SP needs a top fold copy of its own: bottom copies cancel in the mirror.
-XSWTL FTL  swd  VDD VDD sg13_hv_pmos w=12u l=1u      ; 0.6:1 with XSWPD, above XLIM's extra
-XSWTR FTR  swd  VDD VDD sg13_hv_pmos w=12u l=1u
+XSWTL FTL  HP   VDD VDD sg13_hv_pmos w=12u l=1u      ; 0.6:1 with XSWPD, above XLIM's extra
+XSWTR FTR  HP   VDD VDD sg13_hv_pmos w=12u l=1u
 
 * falling-edge sink
 * a falling INP pulls kd down through XCK and XKD sinks from FBR the charge that SP, falling

@@ -1,5 +1,5 @@
 * tislew_output: B4, class-AB output stage
-.subckt tislew_output VDD VSS GP GN OUT VBP VBN
+.subckt tislew_output VDD VSS GP GN OUT VBP VBN HP HN
 
 * output pair, 10 uA at rest
 XMOP OUT GP VDD VDD sg13_hv_pmos w=80u l=0.45u ng=8   ; 0.73 mA in triode at 2.7 V out, ss_cold
@@ -22,9 +22,16 @@ XQP1 VABP VBN VSS  VSS sg13_hv_nmos w=1.6u  l=4u      ; 0.8 unit
 XQP2 VABP VABP qp  VDD sg13_hv_pmos w=10.2u l=0.67u   ; replica of XABP, 1/2.65
 XQP3 qp   qp   VDD VDD sg13_hv_pmos w=3.2u  l=0.45u   ; output pmos at 1/25
 
+* hand-over copies into the stacks
+* below about 1.1 V the switch's copies raise the floating pair's current by about 1.1 times the
+* handed-over tail, and the output pair's rest current would fall by 40 %. copy the hand-over into
+* both stacks, so that their gates move with the floating pair's Vgs.
+XQNH VABN HP VDD VDD sg13_hv_pmos w=1.2u l=1u         ; 0.06:1 with XSWPD, ~0.1 uA at 0.3 V
+XQPH VABP HN VSS VSS sg13_hv_nmos w=0.6u l=1u         ; 0.06:1 with XSFND
+
 * miller compensation with nulling resistors
 XCCP ccp GP  cap_cmim w=31.6u l=31.6u                 ; 1.5 pF
-XRZP OUT ccp VSS rppd w=1u l=8u                       ; ~2.1 kOhm, ~1/gm of the output pair
+XRZP OUT ccp VSS rppd w=1u l=16u                      ; ~4.2 kOhm, above 1/gm of each output device
 XCCN ccn GN  cap_cmim w=31.6u l=31.6u
-XRZN OUT ccn VSS rppd w=1u l=8u
+XRZN OUT ccn VSS rppd w=1u l=16u
 .ends tislew_output

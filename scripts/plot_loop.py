@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Loop gain and phase of the follower at typical, with the line and with 10 pF."""
+"""Loop gain and phase of the follower at typical, with the line and with 10 pF, at mid-supply
+and at the input level with the least margin into 10 pF."""
 
 import subprocess
 import sys
@@ -12,29 +13,44 @@ DECK = ROOT / "build/plots/loop_curve.sp"
 RUN = ROOT / "build/plot-loop"
 COLUMNS = ("freq_hz", "gain_line_db", "phase_line_deg", "gain_10p_db", "phase_10p_deg")
 
-# written after the loop bench's own measures, into its run folder
-WRITE = """set aplot = $curplot
-setplot new
-let freq_hz = real({$aplot}.frequency)
-let gain_line_db = {$aplot}.m1
-let phase_line_deg = {$aplot}.p1
-let gain_10p_db = {$aplot}.m2
-let phase_10p_deg = {$aplot}.p2
-setscale freq_hz
-set wr_singlescale
-set wr_vecnames
-wrdata loop_curve.data gain_line_db phase_line_deg gain_10p_db phase_10p_deg
-setplot $aplot
+# written at each input level after the loop bench's phase lines, into its run folder
+ANCHOR = "  let p2 = 180/pi*cph(t2)\n"
+WRITE = """  set aplot = $curplot
+  setplot new
+  let freq_hz = real({$aplot}.frequency)
+  let gain_line_db = {$aplot}.m1
+  let phase_line_deg = {$aplot}.p1
+  let gain_10p_db = {$aplot}.m2
+  let phase_10p_deg = {$aplot}.p2
+  setscale freq_hz
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_curve_$lb.data gain_line_db phase_line_deg gain_10p_db phase_10p_deg
+  setplot $aplot
 """
 
 
 def make_deck():
     text = (ROOT / "benches/loop.sp").read_text()
-    head, found, tail = text.rpartition(".endc")
-    if not found:
-        raise wave_data.WaveError("benches/loop.sp: no .endc")
+    if text.count(ANCHOR) != 1:
+        raise wave_data.WaveError("benches/loop.sp: no single line " + ANCHOR.strip())
     DECK.parent.mkdir(parents=True, exist_ok=True)
-    DECK.write_text(head + WRITE + found + tail)
+    DECK.write_text(text.replace(ANCHOR, ANCHOR + WRITE))
+
+
+def worst_label(log_text):
+    """Label of the input level with the least margin into 10 pF, from the bench's printout."""
+    margins = {}
+    for line in log_text.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep and name.startswith("pm_10p_deg_in_"):
+            try:
+                margins[name[len("pm_10p_deg_"):]] = float(value)
+            except ValueError as error:
+                raise wave_data.WaveError(f"{name}: not a number: {value!r}") from error
+    if not margins:
+        raise wave_data.WaveError("no pm_10p_deg_in_* line in the loop bench's log")
+    return min(margins, key=margins.get)
 
 
 def crossing(data, gain, phase):
@@ -47,20 +63,32 @@ def crossing(data, gain, phase):
     raise wave_data.WaveError(f"{gain}: no 0 dB crossing")
 
 
-def plot(data, label, png):
+def level_name(label):
+    """'mid-supply', 'VDD - 0.3 V' or '0.3 V' for the bench's labels in_mid, in_vdd_0v3, in_0v3."""
+    level = label[len("in_"):]
+    if level == "mid":
+        return "mid-supply"
+    if level.startswith("vdd_"):
+        return "VDD - " + level[len("vdd_"):].replace("v", ".") + " V"
+    return level.replace("v", ".") + " V"
+
+
+def plot(curves, label, png):
+    """curves: (data, input level label, line style) for each level drawn."""
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=100, sharex=True)
-    for gain, phase, name, color in (("gain_line_db", "phase_line_deg", "line", "tab:blue"),
-                                     ("gain_10p_db", "phase_10p_deg", "10 pF", "tab:red")):
-        ugb, margin = crossing(data, gain, phase)
-        text = f"{name}: {ugb / 1e6:.2f} MHz, {margin:.1f} deg"
-        top.semilogx(data["freq_hz"], data[gain], color=color, lw=1.0, label=text)
-        bottom.semilogx(data["freq_hz"], data[phase], color=color, lw=1.0)
-        bottom.plot([ugb], [margin - 180], "o", color=color, ms=3)
+    for data, level, style in curves:
+        for gain, phase, name, color in (("gain_line_db", "phase_line_deg", "line", "tab:blue"),
+                                         ("gain_10p_db", "phase_10p_deg", "10 pF", "tab:red")):
+            ugb, margin = crossing(data, gain, phase)
+            text = f"{name}, IN at {level_name(level)}: {ugb / 1e6:.2f} MHz, {margin:.1f} deg"
+            top.semilogx(data["freq_hz"], data[gain], color=color, lw=1.0, ls=style, label=text)
+            bottom.semilogx(data["freq_hz"], data[phase], color=color, lw=1.0, ls=style)
+            bottom.plot([ugb], [margin - 180], "o", color=color, ms=3)
     top.axhline(0, color="0.5", lw=0.5)
     bottom.axhline(-180, color="0.5", lw=0.5)
     top.set_ylabel("loop gain (dB)")
@@ -86,9 +114,15 @@ def main(argv):
                     "--out", str(RUN)], cwd=ROOT, check=False)
     folder = RUN / "spec/loop_curve/tt"
     try:
-        data = wave_data.read_columns(folder / "loop_curve.data", COLUMNS)
+        try:
+            log_text = (folder / "run.log").read_text(errors="replace")
+        except OSError as error:
+            raise wave_data.WaveError(f"{folder / 'run.log'}: cannot read: {error}") from error
+        levels = ["in_mid"] + [w for w in [worst_label(log_text)] if w != "in_mid"]
+        curves = [(wave_data.read_columns(folder / f"loop_curve_{level}.data", COLUMNS), level, style)
+                  for level, style in zip(levels, ("-", "--"))]
         label = f"commit {wave_data.commit_here()}, bench loop, tt, {wave_data.view_of(folder)}"
-        plot(data, label, argv[1])
+        plot(curves, label, argv[1])
     except wave_data.WaveError as error:
         print(f"plot_loop: {error}", file=sys.stderr)
         return 1

@@ -32,6 +32,24 @@ def test_loop_without_crossing_fails():
         plot_loop.crossing(loop_data(2e6, -120.0), "gain_10p_db", "phase_10p_deg")
 
 
+@pytest.mark.parametrize("low, high", [("in_0v3", "in_mid"), ("in_mid", "in_0v3")])
+def test_loop_worst_level_either_order(low, high):
+    log = f"pm_10p_deg_{high} = 60.8\npm_line_deg_{low} = 50.0\npm_10p_deg_{low} = 52.4\npm_10p_deg = 52.4\n"
+    assert plot_loop.worst_label(log) == low
+
+
+@pytest.mark.parametrize("log", ["", "pm_10p_deg = 52.4\n", "pm_10p_deg_in_0v3 = x\n"])
+def test_loop_worst_level_garbled_fails(log):
+    with pytest.raises(wave_data.WaveError):
+        plot_loop.worst_label(log)
+
+
+def test_loop_level_names():
+    assert plot_loop.level_name("in_mid") == "mid-supply"
+    assert plot_loop.level_name("in_0v3") == "0.3 V"
+    assert plot_loop.level_name("in_vdd_0v1") == "VDD - 0.1 V"
+
+
 def pattern(levels, step_s=10e-6, dt_s=20e-9):
     t, vin = [], []
     for k, level in enumerate(levels):
