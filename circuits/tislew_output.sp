@@ -23,11 +23,11 @@ XQP2 VABP VABP qp  VDD sg13_hv_pmos w=10.2u l=0.67u   ; replica of XABP, 1/2.65
 XQP3 qp   qp   VDD VDD sg13_hv_pmos w=3.2u  l=0.45u   ; output pmos at 1/25
 
 * hand-over copies into the stacks
-* below about 1.1 V the switch's copies raise the floating pair's current by about 1.1 times the
-* handed-over tail, and the output pair's rest current would fall by 40 %. copy the hand-over into
-* both stacks, so that their gates move with the floating pair's Vgs.
-XQNH VABN HP VDD VDD sg13_hv_pmos w=1.2u l=1u         ; 0.06:1 with XSWPD, ~0.1 uA at 0.3 V
-XQPH VABP HN VSS VSS sg13_hv_nmos w=0.6u l=1u         ; 0.06:1 with XSFND
+* below about 1.1 V the switch's copies raise the floating pair's current by 1.1 times the
+* handed-over tail, which would cut the output pair's rest current by 40 %. a copy of the
+* hand-over into each stack moves its gate with the floating pair's Vgs.
+XQNH VABN HP   VDD  VDD sg13_hv_pmos w=1.2u l=1u      ; 1/16 of XSWPD, 0.11 uA at 0.3 V
+XQPH VABP HN   VSS  VSS sg13_hv_nmos w=0.6u l=1u      ; 1/16 of XSFND, 0.17 uA at 0.3 V
 
 * miller compensation with nulling resistors
 XCCP ccp GP  cap_cmim w=31.6u l=31.6u                 ; 1.5 pF

@@ -18,8 +18,8 @@ itself as its comparator.
   | start-up         |      v                  v                  v
   +------------------+ +------------------+ GP,GN +------------------+
   IN ---10k--+-------->| B2 tislew_input  |------>| B4 tislew_output |--+--> OUT ==[5 x 1k/30p]==> FAR
-             |         | N+P pairs with   |       | class-AB CS pair,|  |
-  VMID -10k--|--+----->| current switch,  |       | floating AB bias,|  +--> FB (tied to OUT at the pad)
+             |         | N+P pairs with   | HP,HN | class-AB CS pair,|  |
+  VMID -10k--|--+----->| current switch,  |------>| floating AB bias,|  +--> FB (tied to OUT at the pad)
              |  |      | folded cascode,  |       | Cc + rppd to     |  |
              |  |      | 5-bit steered    |       | GP and GN        |  |
              |  |      | DAC, TGs         |<- BN BPR BPF --+         |  |
