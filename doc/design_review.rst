@@ -6,7 +6,7 @@ time, and the first landing was simulated and reviewed again, with a last readin
 second stage. Each fault is a row below: the failing case, its severity, the fix (or the reason
 for none) and the test or run that covers it. R1-R10 come from the review of the plan, S1 and
 S2 from its second reading, R11-R18 from the first landing's simulations, P1-P5 from the review
-of the second stage.
+of the second stage, and L1 from a stability run of the landed channel over its input range.
 
 Runs named in the table:
 
@@ -188,3 +188,15 @@ Runs named in the table:
      - minor
      - Drift keeps its DC search; CI prints each bench's time.
      - the per-bench times of run C (``make bench-times``).
+   * - L1
+     - Follower into 10 pF with IN below about 1.1 V: the hand-over's copies raise the floating
+       pair's current by 1.1 times the handed-over tail, the output pair's rest current falls by
+       40 %, and the margin falls to 49.4 / 52.5 / 53.6 deg at ff_hot / tt / ss_cold (extracted).
+       The loop and core benches held IN at mid-supply.
+     - major
+     - Copies of the hand-over into both class-AB bias stacks (XQNH, XQPH) keep the output
+       pair's rest current; nulling resistors 4.2 kOhm for the switch's transition, where the
+       rest current is 8 % low and gm 5 % high. The loop bench reads seven levels from 0.1 V
+       to VDD - 0.1 V and takes the worst.
+     - loop bench rows pm_line and pm_10p at every level (run C); the loop bench at the
+       crossings, schematic (``doc/sweeps.md``).

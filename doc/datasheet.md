@@ -83,7 +83,8 @@ Search logic `tislew_sar`:
 
 Every row is judged at three corners: tt (typical process, 3.3 V, 27 C), ss_cold (slow, 3.0 V,
 -20 C, VDDL 1.08 V, resistors and capacitors at wcs) and ff_hot (fast, 3.6 V, 85 C, VDDL 1.32 V,
-bcs). The stability rows also use a 10 pF load.
+bcs). The stability rows also use a 10 pF load, and each takes the least margin over seven
+input levels: 0.1 V, 0.3 V, 0.6 V, 1.0 V, VDD/2, VDD - 0.3 V and VDD - 0.1 V.
 
 ## Modes
 
@@ -244,11 +245,12 @@ shaded band is the 1 mV limit.
 ![loop gain and phase](loop_tt.png)
 
 Loop gain of the follower, measured by a probe in the feedback wire, with the line and with
-10 pF. The legend gives the unity-gain frequency and the phase margin of each load.
+10 pF, at mid-supply (solid) and at the input level with the least margin into 10 pF (dashed).
+The legend gives the unity-gain frequency and the phase margin of each curve.
 
 ![layout of tislew_core](layout_core.png)
 
-The drawn core, 237.7 um x 171.4 um. The input pairs are placed in common centroid, the
+The drawn core, 237.7 um x 177.6 um. The input pairs are placed in common centroid, the
 output pair at the right (OUT) edge, the Miller capacitors between them, and the boost's
 detectors at the left beside the middle row.
 
