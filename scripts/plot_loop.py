@@ -25,7 +25,7 @@ WRITE = """  set aplot = $curplot
   setscale freq_hz
   set wr_singlescale
   set wr_vecnames
-  wrdata loop_curve_$lb.data gain_line_db phase_line_deg gain_10p_db phase_10p_deg
+  wrdata loop_curve_{$lb}.data gain_line_db phase_line_deg gain_10p_db phase_10p_deg
   setplot $aplot
 """
 
