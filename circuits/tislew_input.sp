@@ -49,7 +49,7 @@ XSWPM SP   HP   VDD VDD sg13_hv_pmos w=20u l=1u
 * into 10 pF at ff_hot. keep the limiter on the VDD side: below the switch, spx would float on
 * leakage while the switch is off.
 XLIM  spx  VBP  VDD VDD sg13_hv_pmos w=12u l=4u      ; 0.65 uA at 0.3 V, at most ~1 uA under boost
-XSWX  SP   HP   spx VDD sg13_hv_pmos w=40u l=1u      ; 2:1 with XSWPD, so XLIM limits the extra
+XSWX  SP   HP   spx VDD sg13_hv_pmos w=20u l=1u      ; 1:1 with XSWPD, so the extra grows with the hand-over
 XSWP  swu  VCP  SP  VDD sg13_hv_pmos w=20u l=1u
 XSWND swu  swu  VSS VSS sg13_hv_nmos w=10u l=1u
 XSWNM SN   swu  VSS VSS sg13_hv_nmos w=10u l=1u

@@ -26,12 +26,12 @@ XQP3 qp   qp   VDD VDD sg13_hv_pmos w=3.2u  l=0.45u   ; output pmos at 1/25
 * below about 1.1 V the switch's copies raise the floating pair's current by 1.1 times the
 * handed-over tail, which would cut the output pair's rest current by 40 %. a copy of the
 * hand-over into each stack moves its gate with the floating pair's Vgs.
-XQNH VABN HP   VDD  VDD sg13_hv_pmos w=1.2u l=1u      ; 1/16 of XSWPD, 0.11 uA at 0.3 V
-XQPH VABP HN   VSS  VSS sg13_hv_nmos w=0.6u l=1u      ; 1/16 of XSFND, 0.17 uA at 0.3 V
+XQNH VABN HP   VDD  VDD sg13_hv_pmos w=1.4u l=1u      ; 1/14 of XSWPD, 0.13 uA at 0.3 V
+XQPH VABP HN   VSS  VSS sg13_hv_nmos w=0.7u l=1u      ; 1/14 of XSFND, 0.21 uA at 0.3 V
 
 * miller compensation with nulling resistors
 XCCP ccp GP  cap_cmim w=31.6u l=31.6u                 ; 1.5 pF
-XRZP OUT ccp VSS rppd w=1u l=16u                      ; ~4.2 kOhm, above 1/gm of each output device
+XRZP OUT ccp VSS rppd w=1u l=8u                       ; ~2.1 kOhm, ~1/gm of the output pair
 XCCN ccn GN  cap_cmim w=31.6u l=31.6u
-XRZN OUT ccn VSS rppd w=1u l=16u
+XRZN OUT ccn VSS rppd w=1u l=8u
 .ends tislew_output
