@@ -195,8 +195,8 @@ Runs named in the table:
        The loop and core benches held IN at mid-supply.
      - major
      - Copies of the hand-over into both class-AB bias stacks (XQNH, XQPH) keep the output
-       pair's rest current; nulling resistors 4.2 kOhm for the switch's transition, where the
-       rest current is 8 % low and gm 5 % high. The loop bench reads seven levels from 0.1 V
-       to VDD - 0.1 V and takes the worst.
+       pair's rest current. In the switch's transition XSWX at 1:1 lets XLIM's extra grow with
+       the hand-over, where at 2:1 it raised gm 5 % while both pairs conducted. The loop bench
+       reads seven levels from 0.1 V to VDD - 0.1 V and takes the worst.
      - loop bench rows pm_line and pm_10p at every level (run C); the loop bench at the
        crossings, schematic (``doc/sweeps.md``).

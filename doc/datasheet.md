@@ -250,7 +250,7 @@ The legend gives the unity-gain frequency and the phase margin of each curve.
 
 ![layout of tislew_core](layout_core.png)
 
-The drawn core, 237.7 um x 177.6 um. The input pairs are placed in common centroid, the
+The drawn core, 237.0 um x 171.4 um. The input pairs are placed in common centroid, the
 output pair at the right (OUT) edge, the Miller capacitors between them, and the boost's
 detectors at the left beside the middle row.
 

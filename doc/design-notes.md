@@ -1909,10 +1909,11 @@ through the mirror, so only the top sources and the pairs bound XMCNR.
   the supply, or that the fold stays clear of the collapse while they settle; neither has
   been run. Runs: plain-ngspice copies of the trimdac deck at fs_cold (schematic, commit
   f24c4f7), one for each variant above, one with the 5 ns step and one printing device currents.
-  On commit e1b57b6 (the hand-over copies into the class-AB stacks) the trimdac bench at fs_cold
-  runs through and meets its figures (`signoff sim benches/blocks.toml trimdac --corner
-  fs_cold`), but a copy that saves the fold nodes shows the same collapse: FBL 3.5 mV at
-  21.3 us, FBR 2.8 mV at 20.9 us.
+  On commit e1b57b6 (the hand-over copies into the class-AB stacks, 4.2 kOhm nulling resistors)
+  the trimdac bench at fs_cold ran through and met its figures (`signoff sim benches/blocks.toml
+  trimdac --corner fs_cold`), while a copy that saves the fold nodes showed the same collapse
+  (FBL 3.5 mV at 21.3 us, FBR 2.8 mV at 20.9 us). On commit 212fe18 (XSWX at 1:1, 2.1 kOhm) the
+  bench stops again, at 20.85 us, trouble with node i0.
 - **The 10 pF fall at ff_hot now swings twice (open).** step10p, ff_hot: the undershoot after
   3.3 -> 0.3 V grew from 7.10 to 9.72 mV and its rebound from 0.95 to 1.88 mV, so the rebound
   leaves the 1 mV band and the swings row (at most 1) is missed. The baseline passed by 0.05 mV:
@@ -2069,10 +2070,10 @@ The schematic stop (tt sample 5 of six at 100 us, before commit 9f298c3) was not
 **What failed.** Into 10 pF the follower kept 55 degrees of margin only with IN above about
 1.1 V. The loop bench and the core bench held IN at mid-supply, so no stability run had seen the
 lower range. With the loop bench reading seven levels (commit 594526c), the circuits of commit
-cb65739 gave on the extracted core (run build/work/runs/base_loop_final, a working copy of those
-circuits with the new bench):
+cb65739 gave on the extracted core (`signoff sim signoff/tislew.toml loop --corner
+tt,ss_cold,ff_hot` on a working copy of those circuits with the new bench), 10 pF / line, deg:
 
-| IN | tt, 10 pF / line | ss_cold | ff_hot |
+| IN | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
 | 0.1 V | 52.54 / 60.43 | 53.61 / 58.54 | 50.33 / 61.51 |
 | 0.3 V | 52.45 / 60.80 | 53.84 / 58.95 | 49.39 / 61.72 |
@@ -2092,105 +2093,80 @@ current in a falling step, so that current must exceed the pmos pair's 3.65 uA n
 rail (design notes, "Fold cascodes in the large steps").
 
 **Mend.** XQNH and XQPH copy the hand-over (gate lines HP and HN, the former swd and sfn of the
-input block) into the class-AB bias stacks: 0.11 uA into VABN and 0.17 uA out of VABP at
-0.3 V, tt. The stacks' gates then move with the floating pair's Vgs, and the output pair keeps
-its rest current. The copies follow the hand-over itself, so they grow through the switch's
-transition and are off above it. Output pair's rest current and the channel's supply current,
-schematic, from a dc sweep of a single follower into 10 pF (plain-ngspice deck
-build/work/exp/opfine.sp), before and after:
+input block) into the class-AB bias stacks: 0.13 uA into VABN and 0.21 uA out of VABP at 0.3 V,
+tt. The stacks' gates then move with the floating pair's Vgs, and the output pair keeps its rest
+current. The copies follow the hand-over itself, so they grow through the switch's transition
+and are off above it. Output pair's rest current and, at tt, the channel's supply current,
+schematic, from a dc sweep of one follower into 10 pF (a plain-ngspice deck), before and after:
 
 | IN | tt, uA | ss_cold, uA | ff_hot, uA | supply current at tt, uA |
 | --- | --- | --- | --- | --- |
-| 0.1 V | 6.17 / 10.46 | 4.54 / 7.74 | 8.50 / 14.25 | 27.06 / 31.63 |
-| 0.3 V | 6.42 / 10.82 | 4.68 / 7.91 | 8.97 / 14.97 | 27.30 / 31.99 |
-| 0.6 V | 6.68 / 11.14 | 4.85 / 8.11 | 9.33 / 15.45 | 27.57 / 32.31 |
-| 1.0 V | 8.31 / 10.76 | 5.69 / 8.01 | 11.70 / 14.88 | 25.62 / 28.20 |
-| 1.2 V | 10.27 / 10.30 | 7.49 / 7.51 | 14.16 / 14.23 | 23.79 / 23.82 |
+| 0.1 V | 6.17 / 11.34 | 4.54 / 8.54 | 8.50 / 15.26 | 27.06 / 32.43 |
+| 0.3 V | 6.42 / 11.71 | 4.68 / 8.71 | 8.97 / 16.02 | 27.30 / 32.79 |
+| 0.6 V | 6.68 / 12.04 | 4.85 / 8.90 | 9.33 / 16.51 | 27.57 / 33.12 |
+| 1.0 V | 8.31 / 11.23 | 5.69 / 8.55 | 11.70 / 15.41 | 25.62 / 28.57 |
+| 1.2 V | 10.27 / 10.30 | 7.49 / 7.51 | 14.16 / 14.24 | 23.79 / 23.82 |
 | 1.6 V | 11.08 / 11.09 | 8.13 / 8.14 | 15.14 / 15.15 | 24.56 / 24.57 |
 | VDD - 0.1 V | 12.18 / 12.19 | 8.66 / 8.67 | 16.65 / 16.66 | 32.56 / 32.57 |
 
-At tt the supply current is at most 32.6 uA over the input range, at VDD - 0.1 V as before.
+At tt the supply current is at most 33.3 uA over the input range, at 0.8 V.
 
-**The band of the transition kept too little margin.** With the copies alone the worst level
-into 10 pF moved to the transition itself: 55.16 degrees at 1.0 V at ff_hot on the extracted
-core (run build/work/runs/new_loop_ext). Plain-ngspice copies of the loop bench at more levels
-(0.8 to 1.2 V in 50 mV steps, ff_hot, schematic) put the least margin at 1.05 V, 57.8 degrees
-against 60.6 at mid-supply. Two causes sit there: the output pair's rest current is 8 % below
-its mid-supply value (it falls with OUT, by the output devices' own VDS, 14.2 uA at 1.2 V with no
-hand-over yet), and the unity-gain frequency is 5 % above it, since XLIM's extra reaches the pmos
-pair once a third of the tail is handed over, while the nmos pair still conducts. Tried, schematic,
-least margin into 10 pF between 0.8 and 1.2 V at ff_hot:
+**The transition kept too little margin.** With the copies alone (1.2u / 0.6u) the worst level
+into 10 pF moved into the transition: 55.16 degrees at 1.0 V at ff_hot on the extracted core.
+Plain-ngspice copies of the loop bench at more levels (0.8 to 1.2 V in 50 mV steps, ff_hot,
+schematic) put the least margin at 1.05 V, 57.8 degrees against 60.6 at mid-supply. Two causes
+sit there. The output pair's rest current is 8 % below its mid-supply value (it falls with OUT
+through the output devices' own VDS, 14.2 uA at 1.2 V with no hand-over yet). The unity-gain
+frequency is 5 % above its mid-supply value, since with XSWX at 2:1 XLIM's extra reached the pmos
+pair once a third of the tail was handed over, while the nmos pair still conducted. XSWX at 1:1
+lets the extra grow with the hand-over up to XLIM's 0.65 uA. Tried, schematic, least margin into
+10 pF between 0.8 and 1.2 V at ff_hot:
 
 | variant | least margin | note |
 | --- | --- | --- |
-| copies 1.2u / 0.6u, nulling resistors 2.1 kOhm | 57.8 deg at 1.05 V | 55.16 deg at 1.0 V extracted |
+| copies 1.2u / 0.6u | 57.8 deg at 1.05 V | 55.16 deg at 1.0 V extracted |
 | copies 1.6u / 0.8u | 58.3 deg | supply current at tt 34.4 uA at 0.8 V, near the 35 uA row |
-| XSWX 20u (1:1 with XSWPD) | 58.4 deg | gm at 0.3 V 2 % lower |
-| both | 58.9 deg | |
-| nulling resistors 3.1 kOhm (l = 12u) | 58.8 deg | |
-| nulling resistors 4.2 kOhm (l = 16u) | 59.9 deg | kept |
+| copies 1.2u / 0.6u, XSWX 20u | 58.4 deg | |
+| copies 1.4u / 0.7u, XSWX 20u | 58.7 deg | kept: 56.41 deg at 1.0 V extracted |
+| copies 1.2u / 0.6u, XSWX 10u | 58.9 deg | gm at 0.3 V 5 % below mid-supply |
+| copies 1.2u / 0.6u, nulling resistors 3.1 kOhm (l = 12u) | 58.8 deg | |
+| copies 1.2u / 0.6u, nulling resistors 4.2 kOhm (l = 16u) | 59.9 deg | 57.26 deg at 1.0 V extracted; not kept |
 
-The nulling resistors now sit above 1/gm of each output device (about 3 kOhm at 11 uA), so their
-zero lies in the left half plane. They lift the margin at every level, by about 2 degrees into
-10 pF and 1 degree into the line. The rppd stripes are 16 um long and the core 6.2 um taller
-(237.7 um x 177.6 um).
+The larger nulling resistors lift the margin at every level, about 2 degrees into 10 pF at
+4.2 kOhm, but they cost the rising slew. Extracted channel at ss_cold: 6.900 V/us rising with
+4.2 kOhm against 6.99 before the change and 6.994 with the kept form. The core block bench
+(schematic, into the line, 0.3 -> 2.7 V, ss_cold) reads 6.793 / 6.730 / 6.668 V/us with 2.1 /
+3.1 / 4.2 kOhm and the copies 1.2u / 0.6u in place. The 2.1 kOhm stay.
 
 **A bypass at GP and GN was rejected.** A sink of 1.1 times the handed-over tail at GP and an
-equal source into GN would keep the floating pair's current at once. The two copies, one pmos and
-one nmos at different VDS, differed by 0.6 uA, and the follower's error at 0.3 V was 15.6 mV (tt,
-schematic). Any copy that enters GP or GN alone enters the loop as an input offset.
+equal source into GN would hold the floating pair's current directly. The two copies, one pmos
+and one nmos at different VDS, differed by 0.6 uA, and the follower's error at 0.3 V was 15.6 mV
+(tt, schematic). A copy that enters GP or GN alone enters the loop as an input offset.
 
 **The loop bench's operating points at ss_cold.** On the extracted core at ss_cold the default
-operating-point path (gmin stepping, then source stepping) failed at every level, each level fell
-back to a transient operating point of about a minute, and with the copies in place the one at
-0.3 V stopped on "timestep too small" (run build/work/runs/new_loop_ext). Tried: itl1=500 (slower,
-no change), nodesets on IN, FB and OUT at each level (no change), rshunt=1e9 in the bench
-(converged in 8 s, but the channel's supply current at ss_cold rose from 24.6 to 30.8 uA and the
-unity-gain frequency by 20 %, so the shunt moved the rest state; not used). `optran 0 1 1` in
-the bench's control block, which tries the newton iteration before gmin stepping, converged
-there with one to five levels falling back to the transient operating point. The ac analysis
-now keeps its own operating point (`keepopinfo`), from which the bench checks the outputs'
-levels, so that each level is solved once. The bench takes about 50 s at tt and ff_hot and 3 to
-5 minutes at ss_cold.
+path to an operating point (gmin stepping, then source stepping) failed at every level, and each
+level fell back to a transient operating point of about a minute. With the copies in place the
+one at 0.3 V stopped on "timestep too small". Tried: itl1=500 (slower, no change), nodesets on
+IN, FB and OUT at each level (no change), rshunt=1e9 in the bench (converged in 8 s, but the
+channel's supply current at ss_cold rose from 24.6 to 30.8 uA and the unity-gain frequency by
+20 %, so the shunt moved the rest state; not used). `optran 0 1 1` in the bench's control block,
+which tries the newton iteration before gmin stepping, converges there with one to five levels
+falling back to the transient operating point. The ac analysis keeps its own operating point
+(`keepopinfo`), from which the bench checks the outputs' levels, so each level is solved once.
+The bench takes about 50 s at tt and ff_hot and 3 to 5 minutes at ss_cold.
 
-**Figures after the change.** Extracted core, `signoff sim signoff/tislew.toml loop --corner
-tt,ss_cold,ff_hot` on commit e3f2864 (run build/work/runs/new_loop_rz16), 10 pF / line:
+**Figures of the kept form.** Extracted core, commit 212fe18, `signoff sim signoff/tislew.toml
+loop --corner tt,ss_cold,ff_hot`, 10 pF / line, deg:
 
 | IN | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| 0.1 V | 63.88 / 66.41 | 65.20 / 65.33 | 61.68 / 66.72 |
-| 0.3 V | 63.62 / 66.68 | 65.28 / 65.65 | 60.55 / 66.79 |
-| 0.6 V | 64.12 / 66.97 | 65.74 / 65.92 | 61.03 / 67.04 |
-| 1.0 V | 60.84 / 65.84 | 63.50 / 65.26 | 57.26 / 65.74 |
-| VDD/2 | 62.83 / 66.27 | 64.19 / 64.93 | 59.70 / 66.49 |
-| VDD - 0.3 V | 65.59 / 67.42 | 66.77 / 65.70 | 62.89 / 67.95 |
-| VDD - 0.1 V | 66.97 / 67.91 | 67.72 / 66.21 | 65.32 / 68.66 |
+| 0.1 V | 63.71 / 66.10 | 65.17 / 65.21 | 61.49 / 66.33 |
+| 0.3 V | 63.34 / 66.31 | 65.18 / 65.49 | 60.23 / 66.31 |
+| 0.6 V | 63.79 / 66.57 | 65.57 / 65.73 | 60.67 / 66.53 |
+| 1.0 V | 59.99 / 65.11 | 62.91 / 64.76 | 56.41 / 64.97 |
+| VDD/2 | 60.84 / 65.20 | 62.16 / 63.88 | 57.76 / 65.44 |
+| VDD - 0.3 V | 63.64 / 66.38 | 64.83 / 64.70 | 60.98 / 66.92 |
+| VDD - 0.1 V | 65.09 / 66.88 | 65.80 / 65.20 | 63.54 / 67.67 |
 
-The core alone (signoff/tislew_core.toml, mid-supply) gives core_pm_10p 62.90 / 64.26 / 59.78
-degrees at tt / ss_cold / ff_hot, against 60.9 / 62.2 / 57.8 before, with DRC clean and LVS
-matched. At the crossings the loop bench meets both rows at every level (schematic, `doc/sweeps.md`).
-
-Other benches on the same circuits, extracted core, tt / ss_cold / ff_hot, against the
-sign-off run of commit 7aa62e0 (run build/work/runs/ext_a; the sign-off run of this change is in
-the datasheet):
-
-| figure | before | after |
-| --- | --- | --- |
-| iq_ua (quiescent) | 25.046 / - / - | 25.065 / 19.12 / 33.68 |
-| err_mv (dc) | 0.02659 / 0.006655 / 0.2606 | 0.02659 / 0.009207 / 0.2606 |
-| range up / down, mV (trimdac) | 17.7 / 19.22 / 17.44; 18.92 / 20.57 / 18.62 | 17.70 / 19.22 / 17.43; 18.91 / 20.56 / 18.62 |
-| overshoot rise / fall, mV (step10p) | 1.977 / 0.883 / 6.079; 8.307 / 5.292 / 15.88 | 0.996 / 0.346 / 3.855; 1.907 / 0.898 / 5.120 |
-| swings beyond 1 mV (step10p) | 2 / 2 / 2 | 1 / 0 / 1 |
-| ramp ripple, worst of 8 ramps, mV | 66.97 / 53.62 / 55.38 | 67.30 / 47.32 / 54.09 |
-| bias settle, us (startup) | 0 / 0 / 0 | 0 / 0 / 0 |
-
-The falling step into 10 pF ends near 0.3 V, where the output pair now keeps its rest current:
-its undershoot fell by two thirds, and the second swing is gone at every corner. Two figures
-moved the wrong way by a small amount. The supply current at tt rose by 0.019 uA (the before
-figure from `signoff sim signoff/tislew.toml quiescent --corner tt` on commit cb65739): at
-mid-supply the simulator's 10 GOhm shunts keep the HP and HN diodes conducting (HP carries its
-own shunt's 0.29 nA), and the copies pass 0.17 and 0.22 nA into the stacks. The 2 us ramp into 10 pF at tt, the ramp_ripple
-row's worst, rose by 0.33 mV (0.56 mV on the schematic, 0.02 mV of it from the nulling
-resistors); the other corners' worst ramps fell by 6.3 and 1.3 mV. Copies at l = 4u (0.17 mV on
-the schematic) or with other splits between the stacks (2.6u / 0.35u, 2u / 0.45u: 0.41 and
-0.46 mV) did not remove it.
+At the crossings the loop bench meets both rows at every level (schematic, `doc/sweeps.md`). The
+other rows of this change's sign-off run are in the datasheet.

@@ -20,8 +20,8 @@ schematic.
 | 2026-12-24 | 3a38969 (circuits of 2724037, benches with 20 us ramps) | `make sweep-trim VIEW=--schematic JOBS=7` | stopped after 22 minutes to free the machine for CI: 27 of the 30 tt samples finished, none of the 30 at ss_cold | all 27 met the offset row: worst \|offset\| 0.603 mV (seed 20016), codes 14-18; rounds = 0 on seed 20016 (code 18 left +0.603 mV where code 17 gave -0.533 mV, a search that did not round), 1 on the other 26; offset before trim (code 16) -2.35 to +2.16 mV; single-pair offsets at code 16, 0.3 V: -8.90 to +8.49 mV, VDD - 0.3 V: -4.83 to +5.70 mV |
 | 2026-12-25 | cc4519e (circuits of 9f298c3) | `make sweep-trim VIEW=--schematic JOBS=2` | 30 at tt, 30 at ss_cold, and the four supply-order runs | tt: all 30 met the offset row, worst \|offset\| 0.622 mV (seed 20019), codes 13-19, rounds = 1 in every run; ss_cold: 27 printed their offset, worst 0.711 mV (seed 20007), codes 13-18; three stopped on "timestep too small" (seed 20017 at 20.9 us, on the supply ramp, and 20019 at 101 us, in the search, with no figure; 20026 at 158 us, after its offset); rounds = 0 on seeds 20007 and 20020, where code k + 1 read 0.036 and 0.007 mV less than code k, a tie within the search's resolution; offset before trim (code 16) up to 3.49 mV in magnitude; single-pair offsets at code 16 up to 5.07 mV (0.3 V) and 5.02 mV (VDD - 0.3 V); supply order 0.017-0.027 mV. The trim bench ran at reltol 1e-3 |
 | 2026-12-25 | cc4519e | the three stopped ss_cold runs, copies of their run folders run with plain ngspice at the header's reltol of 1e-4 (the trim bench's `.options reltol=1e-3` line removed) | 3 | all three ran through and met the row: seed 20017 code 16, 0.241 mV; 20019 code 16, 0.672 mV; 20026 code 15, 0.081 mV (neighbours -1.338 / +1.361 mV, rounds = 1). The trim bench now keeps the header's reltol (design notes, "Trim runs that stopped on a follower's landing") |
-| 2026-12-26 | e1b57b6 | the loop part of sweep-crossings (`signoff sim benches/blocks.toml loop --corner` the seven crossings) | 7 | all 7 ran and met pm_line and pm_10p at every input level; least 58.8 deg into 10 pF (ff_hot_lo, 1.0 V); section "Loop bench over the input range" |
-| 2026-12-26 | e1b57b6 | the trimdac part of sweep-crossings at fs_cold (`signoff sim benches/blocks.toml trimdac --corner fs_cold`) | 1 | ran through and met its figures: LSB 1.141 mV, range up / down 17.29 / 18.49 mV, balance 0.006 mV; the fold nodes still fall to a few mV at the end of the supply ramp (FBL 3.5 mV at 21.3 us in a copy that saves them), so the solver's path decides whether the bench stops there (design notes, "The fold collapses at the end of the supply ramp") |
+| 2026-12-26 | 212fe18 | the loop part of sweep-crossings (`signoff sim benches/blocks.toml loop --corner` the seven crossings) | 7 | all 7 ran and met pm_line and pm_10p at every input level; least 57.9 deg into 10 pF (ff_hot_lo, 1.0 V); section "Loop bench over the input range" |
+| 2026-12-26 | e1b57b6, then 212fe18 | the trimdac part of sweep-crossings at fs_cold (`signoff sim benches/blocks.toml trimdac --corner fs_cold`) | 1 each | e1b57b6 (4.2 kOhm nulling resistors, since reverted) ran through: LSB 1.141 mV, range up / down 17.29 / 18.49 mV, while the fold nodes still fell to a few mV at the end of the supply ramp (FBL 3.5 mV at 21.3 us in a copy that saves them); 212fe18 stopped on "timestep too small" at 20.85 us (trouble with node i0), as on f24c4f7, and stays listed
 
 Per run of the partial trim sweep (signed OUT - IN in mV at the code found, and at code 16 before
 trim):
@@ -194,20 +194,20 @@ depends on the path (design notes, "The fold collapses at the end of the supply 
 
 The loop bench now reads seven input levels (0.1 V, 0.3 V, 0.6 V, 1.0 V, VDD/2, VDD - 0.3 V,
 VDD - 0.1 V) and gives each row its worst. Its part of the sweep, `signoff sim benches/blocks.toml
-loop --corner ss_hot,ff_hot_lo,ff_cold_hi,sf_cold,fs_cold,ss_rcbcs,ff_rcwcs -j 7`, ran on
-commit e1b57b6, 2026-12-26, schematic, no mismatch, to the end without error. Before: the same
-bench on the circuits of commit cb65739 (a working copy with the bench of commit 594526c). The
-table gives the least margin over the levels, deg, and the level where it falls.
+loop --corner ss_hot,ff_hot_lo,ff_cold_hi,sf_cold,fs_cold,ss_rcbcs,ff_rcwcs`, ran on commit
+212fe18, 2026-12-26, schematic, no mismatch, to the end without error. Before: the same bench on
+the circuits of commit cb65739 (a working copy with the bench of commit 594526c). The table gives
+the least margin over the levels, deg, and the level where it falls.
 
 | crossing | line, before | 10 pF, before | line, after | 10 pF, after |
 | --- | --- | --- | --- | --- |
-| ss_hot | 58.4 (0.1 V) | 56.7 (0.3 V) | 64.6 (VDD - 0.3 V) | 65.8 (1.0 V) |
-| ff_hot_lo | 61.9 (0.1 V) | 50.5 (0.3 V) | 66.5 (1.0 V) | 58.8 (1.0 V) |
-| ff_cold_hi | 63.4 (0.1 V) | 52.3 (0.1 V) | 67.8 (1.0 V) | 60.4 (1.0 V) |
-| sf_cold | 61.1 (0.1 V) | 52.6 (0.1 V) | 67.1 (VDD/2) | 63.2 (1.0 V) |
-| fs_cold | 61.1 (0.1 V) | 53.5 (0.1 V) | 66.5 (1.0 V) | 61.8 (1.0 V) |
-| ss_rcbcs | 62.3 (0.1 V) | 51.2 (0.3 V) | 67.2 (VDD/2) | 61.1 (VDD/2) |
-| ff_rcwcs | 60.3 (0.1 V) | 58.0 (0.1 V) | 66.4 (1.0 V) | 66.6 (1.0 V) |
+| ss_hot | 58.4 (0.1 V) | 56.7 (0.3 V) | 63.7 (VDD - 0.3 V) | 65.0 (1.0 V) |
+| ff_hot_lo | 61.9 (0.1 V) | 50.5 (0.3 V) | 65.7 (1.0 V) | 57.9 (1.0 V) |
+| ff_cold_hi | 63.4 (0.1 V) | 52.3 (0.1 V) | 66.9 (1.0 V) | 59.3 (1.0 V) |
+| sf_cold | 61.1 (0.1 V) | 52.6 (0.1 V) | 66.0 (VDD/2) | 61.8 (VDD/2) |
+| fs_cold | 61.1 (0.1 V) | 53.5 (0.1 V) | 65.6 (1.0 V) | 60.7 (1.0 V) |
+| ss_rcbcs | 62.3 (0.1 V) | 51.2 (0.3 V) | 66.1 (VDD/2) | 59.1 (VDD/2) |
+| ff_rcwcs | 60.3 (0.1 V) | 58.0 (0.1 V) | 65.4 (1.0 V) | 65.0 (1.0 V) |
 
 Before the change the margin into 10 pF was under 55 deg at five crossings, all below 1.1 V.
 After it both rows are met at every level and crossing (design notes, "Output pair's rest
