@@ -31,8 +31,11 @@ XCB2 cb2 cmp2 vddl 0 sg13g2_buf_1
 .options rshunt=1e13
 .control
 set num_threads=1
-op
-let vmax = v(vdd)-0.1
+* try the newton iteration before gmin stepping, and give the transient fallback a finer step:
+* at ss_cold every stepping method failed on the extracted core and the default fallback stopped
+* on "timestep too small"
+optran 0 1 1 50n 40u 0
+let vmax = @vdd[dc]-0.1
 dc vin 0.1 $&vmax 0.01
 let vlo = 0.3
 let vhi = v(vdd)[0]-0.3

@@ -2155,6 +2155,23 @@ falling back to the transient operating point. The ac analysis keeps its own ope
 (`keepopinfo`), from which the bench checks the outputs' levels, so each level is solved once.
 The bench takes about 50 s at tt and ff_hot and 3 to 5 minutes at ss_cold.
 
+**The dc bench's operating point at ss_cold.** Sign-off run of commit 47bada4 (clean clone, 8
+cores): dc_error had no figure at ss_cold. Every stepping method failed on the extracted core at
+mid-supply, and the default transient fallback stopped on "timestep too small". On commit cb65739,
+before this change, the same bench converged at mid-supply by dynamic gmin stepping, and the
+sweep's first point at 0.1 V already needed true gmin stepping. In a copy of the extracted
+netlist, every stepping method still failed with the two stack copies removed, with XSWX back at
+40 um, with the nulling resistors back at 16 um, and with a 10 nA keeper on HP and HN; the
+schematic converges by dynamic gmin stepping. The extracted core's operating point at ss_cold is
+therefore marginal for the solver, and this change tipped it. In two transient operating points
+(one from nodesets on HP and HN) OUT was within a few uV of IN; HP, a diode node that carries only
+leakage at mid-supply, landed at 2.55 V and 2.51 V, where XSWPD and its copies are off. Fix: the
+loop bench's `optran 0 1 1`, and the sweep's top taken from VDD's own value, so that only the
+sweep's first point is solved. The bench takes about 2 minutes at ss_cold, with one transient
+operating point. Its figures match the schematic's: 0.0067 mV against 0.0066 mV, gm_ratio_lo
+1.0047 against 1.0048 (`signoff sim signoff/tislew.toml dc --corner ss_cold`, with and without
+`--schematic`); tt and ff_hot are unchanged.
+
 **Figures of the kept form.** Extracted core, commit 212fe18, `signoff sim signoff/tislew.toml
 loop --corner tt,ss_cold,ff_hot`, 10 pF / line, deg:
 
