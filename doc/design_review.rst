@@ -57,10 +57,11 @@ Runs named in the table:
      - Near the rails one input pair carries gm alone.
      - minor
      - Current switch hands the idle tail over at 1:1 plus a fixed part of a tail (XSWX, XLIM),
-       for the pmos pair's lower gm/Id at twice its current: gm at 0.3 V within 2% of
-       mid-supply at every corner and crossing.
-     - dc bench ``gm_ratio_lo`` 1.004 / 0.992 / 1.019 at tt / ss_cold / ff_hot (run C); the
-       crossings on the schematic (design notes).
+       for the pmos pair's lower gm/Id at twice its current: gm within the plan's +/-15%
+       from 0.1 V to VDD - 0.1 V.
+     - dc bench ``gm_ratio_lo`` 1.013 / 1.005 / 1.022 and ``gm_ratio_hi`` 1.035 / 1.052 /
+       1.033 at tt / ss_cold / ff_hot (run C); the crossings on the schematic before L1's
+       change (design notes).
    * - R5
      - Phase margin with 10 pF near 50 degrees.
      - major
@@ -70,8 +71,8 @@ Runs named in the table:
      - Detectors on IN load the 10 kOhm source; threshold unbounded.
      - major
      - Detectors sense IN and OUT on gates only; threshold against a bias current (0.3 V at
-       tt). IN draws 0.009 / 0.008 / 0.032 nA at DC at tt / ss_cold / ff_hot (plan: 1 nA); the
-       4.2-4.6 nA of run B was the simulator's 10 GOhm shunt on IN's nodes.
+       tt). IN draws 0.009 / 0.090 / 0.032 nA at DC at tt / ss_cold / ff_hot (run C; plan:
+       1 nA); the 4.2-4.6 nA of run B was the simulator's 10 GOhm shunt on IN's nodes.
      - dc bench ``in_na`` (run C, extracted core); boost block bench (``doc/sweeps.md``).
    * - R7
      - A latching down-shifter freezes CMP across the search.
@@ -118,22 +119,22 @@ Runs named in the table:
      - major
      - Continuous detectors, no enable logic: the boost turns on once a ramp.
      - ramp bench, own rows: ``ramp_boost_count`` met (at most one turn-on a ramp at every
-       corner); ``ramp_ripple`` missed (run C: up to 242 mV about the fitted line on the 0.5 us
-       and 1 us ramps), listed.
+       corner); ``ramp_ripple`` missed (run C: up to 67.9 mV about the fitted line, 6 of 24
+       ramps above 30 mV), listed.
    * - R13
      - The falling edge waits 0.22 us before the boost acts.
      - major
-     - Continuous detectors. The 50 ns budget is not met: 118-204 ns to 10% of the step (run C),
+     - Continuous detectors. The 50 ns budget is not met: 94-156 ns to 10% of the step (run C),
        worst on VDD - 0.3 to VDD - 0.8 V, where the falling detector's follower is clipped.
      - Channel bench prints each step's delay (own row ``boost_delay``, run B), listed.
    * - R14
      - The boost rings 10 pF: 86 mV undershoot, three swings.
      - major
      - Each detector's gate node clamped off its rail (fifth attempt, design notes), so the
-       lines follow the gap and are off when OUT arrives: 2.1-14.8 mV both ways (run C). A second
-       swing of ~1.5 mV at tt and ff_hot, the base amplifier's ring at 0.3 V, is listed.
-     - step10p bench, own rows ``overshoot_rise``, ``overshoot_fall`` met; ``overshoot_swings``
-       listed.
+       lines follow the gap and are off when OUT arrives: 0.8-5.8 mV both ways, and at most one
+       swing beyond 1 mV (run C).
+     - step10p bench, own rows ``overshoot_rise``, ``overshoot_fall`` and ``overshoot_swings``
+       met.
    * - R15
      - The PTAT step fails the drift limit on 4 of 100 samples.
      - major
@@ -150,7 +151,8 @@ Runs named in the table:
      - major
      - Continuous boost.
      - Every bench of run B ran through; crossings in ``doc/sweeps.md`` (fs_cold recorded there).
-       Run C: 4 of 30 trim runs stopped where a detector's follower clips; listed (offset).
+       Run C: every trim run ran through at the header's reltol of 1e-4 (at 1e-3, 4 of 30
+       stopped where a detector's follower clips; design notes).
    * - R18
      - Offset before trim and the single-pair offsets are printed by no bench.
      - minor
@@ -198,5 +200,6 @@ Runs named in the table:
        pair's rest current. In the switch's transition XSWX at 1:1 lets XLIM's extra grow with
        the hand-over, where at 2:1 it raised gm 5 % while both pairs conducted. The loop bench
        reads seven levels from 0.1 V to VDD - 0.1 V and takes the worst.
-     - loop bench rows pm_line and pm_10p at every level (run C); the loop bench at the
-       crossings, schematic (``doc/sweeps.md``).
+     - loop bench rows pm_line and pm_10p at every level (run C: worst into 10 pF 59.99 /
+       62.16 / 56.41 deg at tt / ss_cold / ff_hot); the loop bench at the crossings,
+       schematic, at least 57.9 deg (``doc/sweeps.md``).

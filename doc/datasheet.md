@@ -140,25 +140,25 @@ VDD held up does not restart until VDD falls.
 ## Results
 
 <!-- results table: scripts/datasheet_table.py writes below -->
-From the sign-off run of commit 7aa62e0 (its spec/table.md and spec/values.csv). A corner with more than one run (mismatch samples, or the cases a row lists) gives its worst, with the count in brackets.
+From the sign-off run of commit df5e859 (its spec/table.md and spec/values.csv). A corner with more than one run (mismatch samples, or the cases a row lists) gives its worst, with the count in brackets.
 
 | row | limit | unit | tt | ss_cold | ff_hot | view | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| iq | at most 35 | uA | 25.05 |  |  | extracted core | met |
-| slew_rise | at least 4 | V/us | 8.77 | 6.99 | 10.98 | extracted core | met |
-| slew_fall | at least 4 | V/us | 8.333 | 6.648 | 10.37 | extracted core | met |
-| track_rise | at most 2 | mV | 0.07451 | 0.0539 | 0.3257 | extracted core | met |
-| track_fall | at most 2 | mV | 0.07815 | 0.06903 | 0.1908 | extracted core | met |
-| offset | at most 1 | mV | 0.5691 (10) | 0.5358 (10) | 0.4225 (10) | extracted core | met |
-| pm_line | at least 55 | deg | 65.17 | 63.89 | 65.41 | extracted core | met |
-| pm_10p | at least 55 | deg | 60.77 | 62.09 | 57.69 | extracted core | met |
-| dc_error | at most 3 | mV | 0.02659 | 0.006655 | 0.2606 | extracted core | met |
+| iq | at most 35 | uA | 25.06 |  |  | extracted core | met |
+| slew_rise | at least 4 | V/us | 8.764 | 6.994 | 10.97 | extracted core | met |
+| slew_fall | at least 4 | V/us | 8.786 | 7.007 | 10.93 | extracted core | met |
+| track_rise | at most 2 | mV | 0.07455 | 0.05402 | 0.3253 | extracted core | met |
+| track_fall | at most 2 | mV | 0.08119 | 0.07263 | 0.1529 | extracted core | met |
+| offset | at most 1 | mV | 0.4608 (10) | 0.4664 (10) | 0.555 (10) | extracted core | met |
+| pm_line | at least 55 | deg | 65.11 | 63.88 | 64.97 | extracted core | met |
+| pm_10p | at least 55 | deg | 59.99 | 62.16 | 56.41 | extracted core | met |
+| dc_error | at most 3 | mV | 0.02659 | 0.006655 | 0.2605 | extracted core | met |
 | bias_settle | at most 20 | us | 0 | 0 | 0 | extracted core | met |
-| trim_range_up | at least 15 | mV | 17.7 | 19.22 | 17.44 | extracted core | met |
-| trim_range_down | at least 15 | mV | 18.92 | 20.57 | 18.62 | extracted core | met |
+| trim_range_up | at least 15 | mV | 17.72 | 19.25 | 17.46 | extracted core | met |
+| trim_range_down | at least 15 | mV | 18.94 | 20.6 | 18.64 | extracted core | met |
 | function_tt | at most 2 | mV | 0.1015 |  |  | extracted core | met |
-| function | at most 2 | mV | 0.1015 | 0.08025 | 0.3257 | extracted core | met |
-| model_agree | at most 15 | % | 5.272 | 6.914 | 4.052 | model against extracted | met |
+| function | at most 2 | mV | 0.1015 | 0.08031 | 0.3253 | extracted core | met |
+| model_agree | at most 15 | % | 5.181 | 6.914 | 3.171 | model against extracted | met |
 | logic_bench | at most 0 |  | 0 |  |  | RTL in Icarus | met |
 | logic_reset | at most 0 |  | 0 |  |  | RTL in Icarus | met |
 | flow_route | at most 0 |  | 0 |  |  | routed gates | met |
@@ -166,21 +166,21 @@ From the sign-off run of commit 7aa62e0 (its spec/table.md and spec/values.csv).
 | flow_hold_slow | at least 0 | ns | 0.296 |  |  | routed gates | met |
 | flow_setup_fast | at least 0 | ns | 799.7 |  |  | routed gates | met |
 | flow_hold_fast | at least 0 | ns | 0.125 |  |  | routed gates | met |
-| iq_stretch | at most 20 | uA | 25.05 |  |  | extracted core | missed (stretch) |
-| slew_rise_stretch | at least 8 | V/us |  | 6.99 |  | extracted core | missed (stretch) |
-| slew_fall_stretch | at least 8 | V/us |  | 6.648 |  | extracted core | missed (stretch) |
-| trim_drift | at most 1 | mV | 0.7135 (30) |  |  | extracted core | met |
-| supply_order | at most 1 | mV | 0.0684 (2) |  |  | extracted core | met |
-| boost_delay | at most 50 | ns | 126.9 | 162.3 | 98.4 | extracted core | missed |
-| ramp_ripple | at most 30 | mV | 66.97 (8) | 53.62 (8) | 55.38 (8) | extracted core | missed |
+| iq_stretch | at most 20 | uA | 25.06 |  |  | extracted core | missed (stretch) |
+| slew_rise_stretch | at least 8 | V/us |  | 6.994 |  | extracted core | missed (stretch) |
+| slew_fall_stretch | at least 8 | V/us |  | 7.007 |  | extracted core | missed (stretch) |
+| trim_drift | at most 1 | mV | 0.5968 (30) |  |  | extracted core | met |
+| supply_order | at most 1 | mV | 0.06849 (2) |  |  | extracted core | met |
+| boost_delay | at most 50 | ns | 123.2 | 155.5 | 94.4 | extracted core | missed |
+| ramp_ripple | at most 30 | mV | 67.85 (8) | 49.52 (8) | 54.05 (8) | extracted core | missed |
 | ramp_boost_count | at most 1 | turn-ons | 1 (8) | 1 (8) | 1 (8) | extracted core | met |
-| ramp_error | at most 2 | mV | 0.07908 (8) | 0.06743 (8) | 0.3299 (8) | extracted core | met |
-| overshoot_rise | at most 30 | mV | 1.977 | 0.883 | 6.079 | extracted core | met |
-| overshoot_fall | at most 30 | mV | 8.307 | 5.292 | 15.88 | extracted core | met |
-| overshoot_swings | at most 1 | swings | 2 | 2 | 2 | extracted core | missed |
-| offset_untrimmed | no limit | mV | 2.814 (10) | 2.843 (10) | 2.657 (10) | extracted core | measured (stretch) |
-| offset_single_lo | no limit | mV | 8.624 (10) | 8.484 (10) | 8.761 (10) | extracted core | measured (stretch) |
-| offset_single_hi | no limit | mV | 5.249 (10) | 5.173 (10) | 5.558 (10) | extracted core | measured (stretch) |
+| ramp_error | at most 2 | mV | 0.08232 (8) | 0.073 (8) | 0.3295 (8) | extracted core | met |
+| overshoot_rise | at most 30 | mV | 1.86 | 0.824 | 5.799 | extracted core | met |
+| overshoot_fall | at most 30 | mV | 1.977 | 0.8518 | 5.471 | extracted core | met |
+| overshoot_swings | at most 1 | swings | 1 | 0 | 1 | extracted core | met |
+| offset_untrimmed | no limit | mV | 2.559 (10) | 2.563 (10) | 2.484 (10) | extracted core | measured (stretch) |
+| offset_single_lo | no limit | mV | 6.016 (10) | 5.925 (10) | 6.129 (10) | extracted core | measured (stretch) |
+| offset_single_hi | no limit | mV | 5.478 (10) | 5.57 (10) | 5.567 (10) | extracted core | measured (stretch) |
 <!-- end of the results table -->
 
 The view says what each run simulated: "extracted core" is Magic's netlist of the drawn
@@ -188,35 +188,35 @@ tislew_core with the bias, the level shifters and the logic's buffers as schemat
 against extracted" compares the real-number model with that channel; the logic rows simulate
 the RTL and the flow rows the routed gates of the stock OpenROAD flow.
 
-The drawn core is judged on its own by signoff/tislew_core.toml. Its run on commit 7aa62e0
+The drawn core is judged on its own by signoff/tislew_core.toml. Its run on commit df5e859
 ended in SIGNOFF PASS with these results:
 
 | check | limit | tt | ss_cold | ff_hot | view |
 | --- | --- | --- | --- | --- | --- |
 | DRC (the kit's KLayout deck) | no error | no error | | | layout |
 | LVS | match | match | | | layout |
-| core_pm_10p, phase margin as a follower into 10 pF | at least 55 deg | 60.9 | 62.2 | 57.8 | extracted |
+| core_pm_10p, phase margin as a follower into 10 pF | at least 55 deg | 60.9 | 62.2 | 57.9 | extracted |
 
 ## Reported figures
 
 These are printed by the trim bench on 10 mismatch samples at each corner and judged against no
 limit (stretch rows offset_untrimmed, offset_single_lo, offset_single_hi). Each is the signed
 OUT - IN at code 16, before the search: at mid-supply, at 0.3 V where the PMOS pair works alone,
-and at VDD - 0.3 V where the NMOS pair works alone. Sign-off run of commit 7aa62e0, extracted
+and at VDD - 0.3 V where the NMOS pair works alone. Sign-off run of commit df5e859, extracted
 core.
 
 | figure | tt | ss_cold | ff_hot | unit |
 | --- | --- | --- | --- | --- |
-| offset before trim, mid-supply | -2.81 to 1.96 | -2.84 to 1.90 | -2.66 to 2.13 | mV |
-| single-pair offset at 0.3 V | -7.61 to 8.62 | -7.40 to 8.48 | -7.63 to 8.76 | mV |
-| single-pair offset at VDD - 0.3 V | -4.32 to 5.25 | -4.28 to 5.17 | -4.15 to 5.56 | mV |
+| offset before trim, mid-supply | -2.56 to 2.41 | -2.56 to 2.43 | -2.39 to 2.48 | mV |
+| single-pair offset at 0.3 V | -3.46 to 6.02 | -3.45 to 5.92 | -3.30 to 6.13 | mV |
+| single-pair offset at VDD - 0.3 V | -1.86 to 5.48 | -1.87 to 5.57 | -1.67 to 5.57 | mV |
 
 The same samples after the search are in the offset row above and in the curve below.
 
 ## Curves
 
 Each curve names its run in its title. The pattern and settling curves are read from the
-sign-off run of commit 7aa62e0, and so is the offset curve. The boosted step and the loop gain were
+sign-off run of commit df5e859, and so is the offset curve. The boosted step and the loop gain were
 simulated for this datasheet at tt. `make datasheet-plots` draws them all again, from the run
 folder given as SIGNOFF_RUN (build/signoff/tislew by default).
 
@@ -266,17 +266,16 @@ use the real-number model. In short (the block and trim sweeps on the schematic,
 | model: every step between 16 gray levels, 240 steps | largest far-end error 5 us after a step 0.053 mV |
 | model: line load 100-300 pF, 2-20 kOhm | far-end error within 2 mV up to a line RC of 1 us; 3.8 mV at 5 kOhm x 300 pF, 565 mV at 20 kOhm x 300 pF |
 | model: offset after trim, 1,000 draws | largest 0.604 mV, every draw within LSB/2 |
-| crossings of process, supply, temperature and passives (circuits of commit f24c4f7) | bias, core and loop met their figures everywhere: every fold cascode carries at least 0.20 uA through the large steps and the Miller-current ratio is at least 0.91; the trim DAC met its figures at six crossings and stopped at fs_cold at the end of the supply ramp (see Open items); the level shifters, unchanged, met theirs at their last sweep |
+| crossings of process, supply, temperature and passives (circuits of commit f24c4f7; the loop bench at seven input levels on commit 212fe18) | bias, core and loop met their figures everywhere, the loop at least 57.9 deg into 10 pF (ff_hot_lo, IN = 1.0 V): every fold cascode carries at least 0.20 uA through the large steps and the Miller-current ratio is at least 0.91; the trim DAC met its figures at six crossings and stopped at fs_cold at the end of the supply ramp (see Open items); the level shifters, unchanged, met theirs at their last sweep |
 
 ## Open items
 
-The missed rows in the table above are the project's own rows on the boost: boost_delay (its
-worst steps leave a rail, where the detector that must act has its follower clipped),
-ramp_ripple on the 2 us ramp into 10 pF at tt and the 0.5-1 us ramps at ss_cold and ff_hot, and
-overshoot_swings (a second swing of 1.2-1.9 mV after the falling edge into 10 pF); the overshoot
-rows into 10 pF are met at every corner. The stretch rows on quiescent current and on slew at
-ss_cold are missed. The trim DAC's block bench stops at the crossing fs_cold at the end of the
-supply ramp, where the fold nodes fall while the bias lines settle. The boost's slope stays under
-the pairs' gm, the Miller current during a boosted step is at least 0.9 of the boosted tails at
-every corner and crossing, and the fold cascodes stay on through every step (core block bench,
-schematic). signoff/pending lists every open item.
+The missed rows in the table above are the project's own rows on the boost: boost_delay (its worst
+steps leave a rail, where the detector that must act has its follower clipped) and ramp_ripple on
+the 2 us ramp into 10 pF at tt and the 0.5-1 us ramps at ss_cold and ff_hot. The overshoot rows
+into 10 pF, overshoot_swings among them, are met at every corner. The stretch rows on quiescent
+current and on slew at ss_cold are missed. The trim DAC's block bench stops at the crossing
+fs_cold at the end of the supply ramp, where the fold nodes fall while the bias lines settle. The
+boost's slope stays under the pairs' gm, the Miller current during a boosted step is at least 0.9
+of the boosted tails at every corner and crossing, and the fold cascodes stay on through every
+step (core block bench, schematic). signoff/pending lists every open item.

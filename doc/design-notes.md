@@ -721,7 +721,10 @@ Detail and per-corner tables: the section on the trim DAC above.
   tried: the single-pair windows (0.3 V, VDD - 0.3 V, 16 us of the 198 us run and the two large
   input steps where the solver works hardest) moved to a DC bench with the same samples, and an
   idle detector's follower source kept off its rail, so that the landing needs no tight
-  tolerance.
+  tolerance. Clean-clone `.ci/run` of commit df5e859 on 8 cores: make test 32 min 50 s, the
+  spec check 1871 s, the benches' cpu time 13134 s summed, of which trim 9930 s (32 runs, 352 s
+  the longest), channel 838, ramp 809, drift 698, loop 237, step10p 226, dc 163, trimdac 146,
+  startup 61, quiescent 17.
 
 ## Bias (B1), level shifters (B5), search logic: failures met
 
@@ -2170,7 +2173,18 @@ loop bench's `optran 0 1 1`, and the sweep's top taken from VDD's own value, so 
 sweep's first point is solved. The bench takes about 2 minutes at ss_cold, with one transient
 operating point. Its figures match the schematic's: 0.0067 mV against 0.0066 mV, gm_ratio_lo
 1.0047 against 1.0048 (`signoff sim signoff/tislew.toml dc --corner ss_cold`, with and without
-`--schematic`); tt and ff_hot are unchanged.
+`--schematic`); tt and ff_hot are unchanged. IN's largest current at ss_cold is 0.090 nA at
+IN = 2.9 V, against 0.0038 nA on the schematic at ss_cold and 0.009 nA at tt; its cause was not
+looked for, and it stays under the plan's 1 nA.
+
+**Rows that moved.** From the sign-off run of commit df5e859 against that of commit 7aa62e0,
+extracted core. overshoot_swings is met: 1 / 0 / 1 swings at tt / ss_cold / ff_hot, against 2 at
+each corner; the second swing was the base amplifier's ring after the falling edge, which ends
+at 0.3 V, where the margin into 10 pF had been 52.5 deg at tt. boost_delay fell to 123.2 / 155.5 / 94.4 ns at tt / ss_cold /
+ff_hot (126.9 / 162.3 / 98.4 ns), and 0.3 -> 0.8 V is no longer the worst step. ramp_ripple
+fell at ss_cold and ff_hot (49.52 / 54.05 mV against 53.62 / 55.38 mV) and rose at tt, 67.85 mV
+against 66.97 mV on the same 2 us ramp into 10 pF; iq rose from 25.05 to 25.06 uA. Both stay
+listed.
 
 **Figures of the kept form.** Extracted core, commit 212fe18, `signoff sim signoff/tislew.toml
 loop --corner tt,ss_cold,ff_hot`, 10 pF / line, deg:
