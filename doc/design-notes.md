@@ -2179,12 +2179,12 @@ looked for, and it stays under the plan's 1 nA.
 
 **Rows that moved.** From the sign-off run of commit df5e859 against that of commit 7aa62e0,
 extracted core. overshoot_swings is met: 1 / 0 / 1 swings at tt / ss_cold / ff_hot, against 2 at
-each corner; the second swing was the base amplifier's ring after the falling edge, which ends
-at 0.3 V, where the margin into 10 pF had been 52.5 deg at tt. boost_delay fell to 123.2 / 155.5 / 94.4 ns at tt / ss_cold /
-ff_hot (126.9 / 162.3 / 98.4 ns), and 0.3 -> 0.8 V is no longer the worst step. ramp_ripple
-fell at ss_cold and ff_hot (49.52 / 54.05 mV against 53.62 / 55.38 mV) and rose at tt, 67.85 mV
-against 66.97 mV on the same 2 us ramp into 10 pF; iq rose from 25.05 to 25.06 uA. Both stay
-listed.
+each corner; the second swing was the base amplifier's ring after the falling edge, which ends at
+0.3 V, where the margin into 10 pF had been 52.5 deg at tt. boost_delay fell to 123.2 / 155.5 /
+94.4 ns at tt / ss_cold / ff_hot (126.9 / 162.3 / 98.4 ns), and 0.3 -> 0.8 V is no longer the
+worst step. ramp_ripple fell at ss_cold and ff_hot (49.52 / 54.05 mV against 53.62 / 55.38 mV) and
+rose at tt, 67.85 mV against 66.97 mV on the same 2 us ramp into 10 pF; iq rose from 25.05 to
+25.06 uA. boost_delay, ramp_ripple and iq_stretch stay listed.
 
 **Figures of the kept form.** Extracted core, commit 212fe18, `signoff sim signoff/tislew.toml
 loop --corner tt,ss_cold,ff_hot`, 10 pF / line, deg:
