@@ -2184,7 +2184,11 @@ each corner; the second swing was the base amplifier's ring after the falling ed
 94.4 ns at tt / ss_cold / ff_hot (126.9 / 162.3 / 98.4 ns), and 0.3 -> 0.8 V is no longer the
 worst step. ramp_ripple fell at ss_cold and ff_hot (49.52 / 54.05 mV against 53.62 / 55.38 mV) and
 rose at tt, 67.85 mV against 66.97 mV on the same 2 us ramp into 10 pF; iq rose from 25.05 to
-25.06 uA. boost_delay, ramp_ripple and iq_stretch stay listed.
+25.06 uA. boost_delay, ramp_ripple and iq_stretch stay listed. On the schematic the stack copies
+raise the ripple at tt by 0.69 mV: 53.84 mV with them, 53.15 mV with them removed and 53.19 mV
+with the circuits of commit cb65739, on the 2 us ramp into 10 pF (`signoff sim signoff/tislew.toml
+ramp --corner tt --schematic --at tr=2u --at line=0` on working copies). They were kept for the
+margin.
 
 **Figures of the kept form.** Extracted core, commit 212fe18, `signoff sim signoff/tislew.toml
 loop --corner tt,ss_cold,ff_hot`, 10 pF / line, deg:
