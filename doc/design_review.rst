@@ -66,7 +66,8 @@ Runs named in the table:
      - Phase margin with 10 pF near 50 degrees.
      - major
      - rppd nulling resistors, Cc 2 x 1.5 pF, output quiescent 10-12 uA.
-     - loop bench (run B: 66.1 / 67.7 / 63.3 deg with 10 pF); extracted core: core_pm_10p.
+     - loop bench (run B, IN at VDD/2: 66.1 / 67.7 / 63.3 deg with 10 pF); extracted core:
+       core_pm_10p at VDD/2; loop bench over the input range, L1.
    * - R6
      - Detectors on IN load the 10 kOhm source; threshold unbounded.
      - major
@@ -191,15 +192,8 @@ Runs named in the table:
      - Drift keeps its DC search; CI prints each bench's time.
      - the per-bench times of run C (``make bench-times``).
    * - L1
-     - Follower into 10 pF with IN below about 1.1 V: the hand-over's copies raise the floating
-       pair's current by 1.1 times the handed-over tail, the output pair's rest current falls by
-       40 %, and the margin falls to 49.4 / 52.5 / 53.6 deg at ff_hot / tt / ss_cold (extracted).
-       The loop and core benches held IN at mid-supply.
+     - With IN below about 1.1 V the margin into 10 pF fell to 49-54 deg.
      - major
-     - Copies of the hand-over into both class-AB bias stacks (XQNH, XQPH) keep the output
-       pair's rest current. In the switch's transition XSWX at 1:1 lets XLIM's extra grow with
-       the hand-over, where at 2:1 it raised gm 5 % while both pairs conducted. The loop bench
-       reads seven levels from 0.1 V to VDD - 0.1 V and takes the worst.
-     - loop bench rows pm_line and pm_10p at every level (run C: worst into 10 pF 59.99 /
-       62.16 / 56.41 deg at tt / ss_cold / ff_hot); the loop bench at the crossings,
-       schematic, at least 57.9 deg (``doc/sweeps.md``).
+     - Hand-over copies (XQNH, XQPH) into both class-AB stacks hold the output pair's rest
+       current.
+     - loop bench, seven input levels (run C); crossings, ``doc/sweeps.md``.

@@ -2,7 +2,7 @@
 
 tislew is one output channel of a large LCD panel's source driver on IHP SG13G2. It is a 3.3 V
 rail-to-rail class-AB follower that drives a panel data line (five RC sections, 150 pF and
-5 kOhm in total) at about 25 uA of quiescent current. Its input tails are boosted only while the
+5 kOhm in total) at about 25 uA of quiescent current with IN at mid-supply. Its input tails are boosted only while the
 output lags the input. A few devices watch the gap between IN and OUT on their gates and add tail
 current while it exceeds about 0.3 V, so the channel slews fast without a clock or an enable.
 At start-up a 5-bit successive-approximation search trims the input offset, using the amplifier
@@ -83,8 +83,11 @@ Search logic `tislew_sar`:
 
 Every row is judged at three corners: tt (typical process, 3.3 V, 27 C), ss_cold (slow, 3.0 V,
 -20 C, VDDL 1.08 V, resistors and capacitors at wcs) and ff_hot (fast, 3.6 V, 85 C, VDDL 1.32 V,
-bcs). The stability rows also use a 10 pF load, and each takes the least margin over seven
-input levels: 0.1 V, 0.3 V, 0.6 V, 1.0 V, VDD/2, VDD - 0.3 V and VDD - 0.1 V.
+bcs). The iq row is the idle supply current at tt after start-up, with IN at VDD/2 and the
+line attached. The stability rows also use a 10 pF load, and each is the least margin over IN from
+0.1 V to VDD - 0.1 V, read at 0.1 V, 0.3 V, 0.6 V, 1.0 V, VDD/2, VDD - 0.3 V and VDD - 0.1 V.
+With either load the least margin falls at 1.0 V at tt and ff_hot and at VDD/2 at ss_cold
+(extracted core, loop bench on commit 212fe18, the circuits of the results table).
 
 ## Modes
 
@@ -195,7 +198,7 @@ ended in SIGNOFF PASS with these results:
 | --- | --- | --- | --- | --- | --- |
 | DRC (the kit's KLayout deck) | no error | no error | | | layout |
 | LVS | match | match | | | layout |
-| core_pm_10p, phase margin as a follower into 10 pF | at least 55 deg | 60.9 | 62.2 | 57.9 | extracted |
+| core_pm_10p, phase margin as a follower into 10 pF, IN at VDD/2 | at least 55 deg | 60.9 | 62.2 | 57.9 | extracted |
 
 ## Reported figures
 
