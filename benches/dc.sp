@@ -31,15 +31,16 @@ XCB2 cb2 cmp2 vddl 0 sg13g2_buf_1
 .options rshunt=1e13
 .control
 set num_threads=1
-* try the newton iteration before gmin stepping, and give the transient fallback a finer step:
-* at ss_cold every stepping method failed on the extracted core and the default fallback stopped
-* on "timestep too small"
+* skip the first newton attempt and run the transient fallback in 50 ns steps to 40 us, as the
+* loop bench does: at ss_cold every stepping method failed on the extracted core and the default
+* fallback stopped on "timestep too small"
 optran 0 1 1 50n 40u 0
-let vmax = @vdd[dc]-0.1
+let vd = @vdd[dc]
+let vmax = vd-0.1
 dc vin 0.1 $&vmax 0.01
 let vlo = 0.3
-let vhi = v(vdd)[0]-0.3
-let vmid = v(vdd)[0]/2
+let vhi = vd-0.3
+let vmid = vd/2
 let e = abs(v(out1)-v(in0))
 meas dc emax max e
 let err_mv = emax*1e3

@@ -30,9 +30,9 @@ XCB2 cb2 cmp2 vddl 0 sg13g2_buf_1
 .options keepopinfo
 .control
 set num_threads=1
-* try the newton iteration before gmin stepping: with the default flags the extracted core's
-* operating point at ss_cold fell back to a transient one at every level (a minute each), and one
-* of those stopped on "timestep too small"
+* skip the first newton attempt (the leading 0) and run the transient fallback in 50 ns steps to
+* 40 us: with the default flags the extracted core's operating point at ss_cold fell back to a
+* transient one at every level (a minute each), and one of those stopped on "timestep too small"
 optran 0 1 1 50n 40u 0
 let vd = @vdd[dc]
 let lmid = vd/2

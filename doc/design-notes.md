@@ -2148,15 +2148,16 @@ and one nmos at different VDS, differed by 0.6 uA, and the follower's error at 0
 
 **The loop bench's operating points at ss_cold.** On the extracted core at ss_cold the default
 path to an operating point (gmin stepping, then source stepping) failed at every level, and each
-level fell back to a transient operating point of about a minute. With the copies in place the
-one at 0.3 V stopped on "timestep too small". Tried: itl1=500 (slower, no change), nodesets on
-IN, FB and OUT at each level (no change), rshunt=1e9 in the bench (converged in 8 s, but the
-channel's supply current at ss_cold rose from 24.6 to 30.8 uA and the unity-gain frequency by
-20 %, so the shunt moved the rest state; not used). `optran 0 1 1` in the bench's control block,
-which tries the newton iteration before gmin stepping, converges there with one to five levels
-falling back to the transient operating point. The ac analysis keeps its own operating point
-(`keepopinfo`), from which the bench checks the outputs' levels, so each level is solved once.
-The bench takes about 50 s at tt and ff_hot and 3 to 5 minutes at ss_cold.
+level fell back to a transient operating point of about a minute. With the copies in place the one
+at 0.3 V stopped on "timestep too small". Tried: itl1=500 (slower, no change), nodesets on IN, FB
+and OUT at each level (no change), rshunt=1e9 in the bench (converged in 8 s, but the channel's
+supply current at ss_cold rose from 24.6 to 30.8 uA and the unity-gain frequency by 20 %, so the
+shunt moved the rest state; not used). `optran 0 1 1 50n 40u 0` in the bench's control block,
+which skips the first newton attempt and runs the transient fallback in 50 ns steps to 40 us,
+converges there with one to five levels falling back to the transient operating point. The ac
+analysis keeps its own operating point (`keepopinfo`), from which the bench checks the outputs'
+levels, so each level is solved once. The bench takes about 50 s at tt and ff_hot and 3 to 5
+minutes at ss_cold.
 
 **The dc bench's operating point at ss_cold.** Sign-off run of commit 47bada4 (clean clone, 8
 cores): dc_error had no figure at ss_cold. Every stepping method failed on the extracted core at
