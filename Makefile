@@ -4,7 +4,7 @@ BLOCKS ?= benches/blocks.toml
 CORNER ?= tt
 BENCH ?= channel
 
-.PHONY: help sim block test signoff pytest pending bench-times
+.PHONY: help sim block test signoff pytest pending bench-times readme-commands
 help:
 	@echo "make sim BENCH=x CORNER=y    one sign-off bench at one corner (signoff sim)"
 	@echo "make block BENCH=x CORNER=y  one design-time block bench (benches/blocks.toml)"
@@ -15,12 +15,15 @@ help:
 	@echo "make model-fit | model-pattern | model-load | model-trim   the real-number model's sweeps (doc/model.md)"
 	@echo "make test                    what CI runs: unit tests, then signoff run, then the pending list"
 
-test: sar sar-step pytest layout-rules pending signoff bench-times
+test: pytest readme-commands sar sar-step layout-rules pending signoff bench-times
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: sar sar-step layout
+# what the sign-off decks load: the search logic for d_cosim and the drawn core
+BUILT := sar sar-step layout
+
+signoff: $(BUILT)
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "==== signoff run $$c"; signoff run $$c; done
@@ -34,14 +37,19 @@ bench-times:
 	done | awk '{ split($$2, p, "/"); b = p[1] "/" p[3]; n[b]++; s[b] += $$1; if ($$1 > m[b]) m[b] = $$1 } \
 	  END { for (b in n) printf "%-22s %3d %7d %6d\n", b, n[b], s[b], m[b] }' | sort -k3 -n -r
 
+# the README's own examples, as a newcomer runs them on a fresh clone
+readme-commands:
+	$(MAKE) sim BENCH=quiescent CORNER=tt
+	$(MAKE) block BENCH=lsup CORNER=ls_sf
+
 pending:
 	@echo "==== signoff/pending: every figure not yet met, every part not yet built"
 	@cat signoff/pending
 
-sim:
+sim: $(BUILT)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-block:
+block: sar
 	signoff sim $(BLOCKS) $(BENCH) --corner $(CORNER)
 
 # search logic

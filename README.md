@@ -62,20 +62,20 @@ Open rows and parts stand in `signoff/pending`, which CI prints.
     make test      # what CI runs: unit tests, then signoff run on each configuration
     .ci/run        # CI itself: installs the Python packages, then make test
 
-`make sim BENCH=loop CORNER=ss_cold` runs one sign-off bench at one corner, and
+`make sim BENCH=quiescent CORNER=tt` runs one sign-off bench at one corner, and
 `make block BENCH=lsup CORNER=ls_sf` one block bench (benches/blocks.toml, with the
 specification's crossings as corners).
 
 ## Tools
 
-The project needs `signoff`, the sign-off tool of this machine: `signoff run signoff/tislew.toml`
-runs every bench of the configuration at the corners of the locked limits, with fixed-seed
-mismatch samples, and holds each figure to the specification. Only a last line
-**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`. It also needs ngspice with d_cosim (Icarus `ivlng`), Icarus Verilog,
-Verilator, Yosys with slang, OpenROAD and its flow scripts under `$FLOW_HOME`, Magic and Netgen,
-KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with pytest, matplotlib, numpy and
-klayout (`.ci/run` installs the last four).
+The project needs `signoff`, the sign-off tool of this machine: `make signoff` builds the search
+logic and the drawn core, then `signoff run signoff/tislew.toml` runs every bench of the
+configuration at the corners of the locked limits, with fixed-seed mismatch samples, and holds
+each figure to the specification. Only a last line **SIGNOFF PASS** is signed off. SIGNOFF OPEN
+means that everything that failed stands in `signoff/pending`. It also needs ngspice with d_cosim
+(Icarus `ivlng`), Icarus Verilog, Verilator, Yosys with slang, OpenROAD and its flow scripts under
+`$FLOW_HOME`, Magic and Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with
+pytest, matplotlib, numpy and klayout (`.ci/run` installs the last four).
 
 ## Files
 
