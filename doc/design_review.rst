@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it, then read a second
 time, and the first landing was simulated and reviewed again, with a last reading of the plan's
-second stage. Each fault is a row below: the failing case, its severity, the fix (or the reason
-for none) and the test or run that covers it. R1-R10 come from the review of the plan, S1 and
-S2 from its second reading, R11-R18 from the first landing's simulations, P1-P5 from the review
-of the second stage, and L1 from a stability run of the landed channel over its input range.
+second stage. The second landing was simulated and reviewed, and the plan's third stage read.
+Each fault is a row below: the failing case, its severity, the fix (or the reason for none) and
+the test or run that covers it. R1-R10 come from the review of the plan, S1 and S2 from its
+second reading, R11-R18 from the first landing's simulations, P1-P5 from the review of the
+second stage, R19-R25 from the second landing's simulations, Q1-Q5 from the reading of the third
+stage, and L1 from a stability run of the landed channel over its input range.
 
 Runs named in the table:
 
@@ -89,8 +91,8 @@ Runs named in the table:
      - The search could start before the bias settles.
      - major
      - 40-cycle wait; rst_n released after both supplies (interface rule).
-     - trim and channel benches release rst_n after the later ramp; supply_order row. The logic
-       bench that checks the wait is not built (listed).
+     - trim and channel benches release rst_n after the later ramp; supply_order row; the
+       logic bench's monitor holds SRCH, OPEN and code 16 through the wait (logic_bench row).
    * - R10
      - CI time grows past its budget.
      - minor
@@ -191,6 +193,70 @@ Runs named in the table:
      - minor
      - Drift keeps its DC search; CI prints each bench's time.
      - the per-bench times of run C (``make bench-times``).
+   * - R19
+     - On a 10 ms supply ramp the up-shifters of T3..T0 come up high and the run stops.
+     - major
+     - Not built: a DC path in each up-shifter that holds Y low below its input's threshold.
+     - none yet; listed (signoff/pending, review-R19-upshifter-ramp).
+   * - R20
+     - ``make sim BENCH=quiescent`` on a fresh clone stopped on the missing GDS.
+     - minor
+     - ``sim`` builds the search logic and the drawn core first, ``block`` the logic.
+     - ``make test`` runs the README's two examples first, on CI's clean clone
+       (``make readme-commands``).
+   * - R21
+     - The table stated superseded figures (R9, R12, R13, R17).
+     - minor
+     - Each row states what run C shows, and names it.
+     - R9, R12, R13, R14, R17 and R6 against run C.
+   * - R22
+     - Slew per quiescent current fell with the static fold sources.
+     - major
+     - Not built: the plan's third stage (branch table at rest, the boost's cap at ss_cold).
+     - stretch rows iq_stretch, slew_*_stretch (run C); SR x 150 pF / Iq 52.5 / 52.6 at tt
+       against the plan's 60; listed (review-R22-branch-table).
+   * - R23
+     - A lumped 10 nF rings for tens of microseconds; no stable load range is stated.
+     - minor
+     - Not built: the loop bench swept over lumped C at tt and ff_hot, the range in the
+       datasheet.
+     - none yet; listed (review-R23-lumped-load).
+   * - R24
+     - CI does not fit a 2-core machine.
+     - major
+     - Not built: the trim bench's cost cut.
+     - ``make bench-times`` in CI (run C: 13134 cpu s); listed (ci-time).
+   * - R25
+     - Margin into 10 pF near its limit; gain margin not reported.
+     - major
+     - Not built: 60 deg and 10 dB of gain margin at every corner.
+     - loop bench (run C: pm_10p 56.41 deg at ff_hot); no bench prints the gain margin; listed
+       (review-R25-margin).
+   * - Q1
+     - Output disable would short the floating class-AB pair.
+     - major
+     - Not built: the PD and OE modes; VABP and VABN clamped with GP and GN.
+     - none yet; listed (third-stage-modes).
+   * - Q2
+     - Holding only the boost lines leaves the detectors drawing current.
+     - major
+     - Not built: the boost held off inside the detectors in OE = 0, PD = 1 and search.
+     - none yet; listed (third-stage-modes).
+   * - Q3
+     - The wake-up has no budget; the DAC reference is slow.
+     - major
+     - Not built: the wake-up budget node by node, a start-up assist that ends by itself.
+     - none yet; listed (third-stage-modes).
+   * - Q4
+     - Standby floats the up-shifters and joins IN to VMID.
+     - major
+     - Not built: every VBP-limited shifter's gate to its safe rail in standby.
+     - none yet; listed (third-stage-modes).
+   * - Q5
+     - The CPU budget cannot hold as planned.
+     - major
+     - Not built: the trim bench cut first.
+     - ``make bench-times`` in CI (run C: trim 9930 of 13134 cpu s); listed (ci-time).
    * - L1
      - With IN below about 1.1 V the margin into 10 pF fell to 49-54 deg.
      - major

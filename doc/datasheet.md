@@ -281,4 +281,6 @@ current and on slew at ss_cold are missed. The trim DAC's block bench stops at t
 fs_cold at the end of the supply ramp, where the fold nodes fall while the bias lines settle. The
 boost's slope stays under the pairs' gm, the Miller current during a boosted step is at least 0.9
 of the boosted tails at every corner and crossing, and the fold cascodes stay on through every
-step (core block bench, schematic). signoff/pending lists every open item.
+step (core block bench, schematic). The plan's third stage is not built: the PD and OE modes, the
+drawn bias, level shifters and channel with its LEF, a printed gain margin, the range of lumped
+load, and the up-shifters' hold on a 10 ms supply ramp. signoff/pending lists every open item.
