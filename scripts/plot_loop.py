@@ -13,6 +13,7 @@ DECK = ROOT / "build/plots/loop_curve.sp"
 RUN = ROOT / "build/plot-loop"
 COLUMNS = ("freq_hz", "gain_line_db", "phase_line_deg", "gain_10p_db", "phase_10p_deg")
 
+INCLUDE = ".include $ROOT/benches/loop.inc\n"
 # written at each input level after the loop bench's phase lines, into its run folder
 ANCHOR = "  let p2 = 180/pi*cph(t2)\n"
 WRITE = """  set aplot = $curplot
@@ -31,11 +32,15 @@ WRITE = """  set aplot = $curplot
 
 
 def make_deck():
-    text = (ROOT / "benches/loop.sp").read_text()
-    if text.count(ANCHOR) != 1:
-        raise wave_data.WaveError("benches/loop.sp: no single line " + ANCHOR.strip())
+    """The loop bench with its shared part, benches/loop.inc, written in and patched."""
+    deck = (ROOT / "benches/loop.sp").read_text()
+    shared = (ROOT / "benches/loop.inc").read_text()
+    if deck.count(INCLUDE) != 1:
+        raise wave_data.WaveError("benches/loop.sp: no single line " + INCLUDE.strip())
+    if shared.count(ANCHOR) != 1:
+        raise wave_data.WaveError("benches/loop.inc: no single line " + ANCHOR.strip())
     DECK.parent.mkdir(parents=True, exist_ok=True)
-    DECK.write_text(text.replace(ANCHOR, ANCHOR + WRITE))
+    DECK.write_text(deck.replace(INCLUDE, shared.replace(ANCHOR, ANCHOR + WRITE)))
 
 
 def worst_label(log_text):
