@@ -11,6 +11,7 @@ help:
 	@echo "make sar | sar-lint | sar-block   the search logic: build for d_cosim, lint, block bench"
 	@echo "make logic | flow            the logic's bench and reset test; the stock OpenROAD flow"
 	@echo "make sweep-drift | sweep-trim   trim DAC sweeps outside CI, recorded in doc/sweeps.md"
+	@echo "make sweep-crossings | sweep-margin   block benches at the crossings; the loop benches on the drawn core"
 	@echo "make datasheet-plots | datasheet-table   the datasheet's curves and results table"
 	@echo "make model-fit | model-pattern | model-load | model-trim   the real-number model's sweeps (doc/model.md)"
 	@echo "make test                    what CI runs: unit tests, then signoff run, then the pending list"
@@ -115,10 +116,17 @@ JOBS ?= 4
 
 .PHONY: sweep-crossings
 sweep-crossings: sar
-	signoff sim $(BLOCKS) bias core trimdac loop --corner $(CROSSINGS) -j $(JOBS) \
+	signoff sim $(BLOCKS) bias core trimdac loop loop_band --corner $(CROSSINGS) -j $(JOBS) \
 	  --out build/sweeps/crossings
 	signoff sim $(BLOCKS) lsup lsdn --corner ls_sf,ls_fs,$(CROSSINGS) -j $(JOBS) \
 	  --out build/sweeps/crossings_ls
+
+# the loop benches on the drawn core at the twelve crossings of process, 3.0 / 3.6 V and -20 / 85 C,
+# the passives at each process's own corner
+.PHONY: sweep-margin
+sweep-margin: $(BUILT)
+	signoff sim $(CONFIG) loop loop_band --corner tt,ss_cold,ff_hot --at vdd=3.0,3.6 --at temp=-20,85 \
+	  -j $(JOBS) --out build/sweeps/margin
 
 # drift_fit.txt: each sample's code and signed drift, then the drift per code of distance from
 # the balance code 16, fitted over all samples. VIEW=--schematic runs sweep-trim on the schematic.

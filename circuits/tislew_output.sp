@@ -31,7 +31,7 @@ XQPH VABP HN   VSS  VSS sg13_hv_nmos w=0.7u l=1u      ; 1/14 of XSFND, 0.21 uA a
 
 * miller compensation with nulling resistors
 XCCP ccp GP  cap_cmim w=31.6u l=31.6u                 ; 1.5 pF
-XRZP OUT ccp VSS rppd w=1u l=8u                       ; ~2.1 kOhm, ~1/gm of the output pair
+XRZP OUT ccp VSS rppd w=1u l=16u                      ; ~4.2 kOhm, ~2/gm of the output pair: a lhp zero
 XCCN ccn GN  cap_cmim w=31.6u l=31.6u
-XRZN OUT ccn VSS rppd w=1u l=8u
+XRZN OUT ccn VSS rppd w=1u l=16u
 .ends tislew_output

@@ -63,6 +63,10 @@ RAIL = 3.0
 # the detectors' gate nodes D are slewed by ~0.1 uA: IN's 6 fF beside DRN had set the ramp ripple
 QUIET = {"XBO.DRN", "XBO.DFP"}
 STILL = re.compile(r"VDD|VSS|VB[NP]|VC[NP]|VMID|OPENB?|SRCHB?|T\dB?|XIN\.(d\d|dc\d|df|dh|dref|dn1|ds1|dst|OSB?)$")
+# keep the fold's two sides apart: at minimum pitch their M2 tracks coupled 37 fF (FBL to FBR),
+# which cost half a degree of margin into 10 pF
+APART = [{"XIN.FBL", "XIN.FBR"}, {"XIN.FTL", "XIN.FTR"}]
+APART_GAP = 0.6
 QUIET_GAP = 1.5                             # track to track
 QUIET_SPINE = 2.4                           # spine to spine
 SWING = {"IN", "OUT", "FB"}                 # their spines cross no track of a quiet net
@@ -841,9 +845,11 @@ def build(out_path):
             w = line_width(ln, k)
             if prev_w is not None:
                 y += 0.6 if max(w, prev_w) > 0.39 else 0.3
-                if any(apart(a[2], b[2]) and a[0] < b[1] + 1.0 and b[0] < a[1] + 1.0
-                       for a in ln for b in prev_ln):
+                near = [(a[2], b[2]) for a in ln for b in prev_ln if a[0] < b[1] + 1.0 and b[0] < a[1] + 1.0]
+                if any(apart(a, b) for a, b in near):
                     y += QUIET_GAP
+                elif any({a, b} in APART for a, b in near):
+                    y += APART_GAP
             for s in ln:
                 track_y[(k, grp, s[2])] = (y + w / 2, s[0], s[1], w)
             y += w
