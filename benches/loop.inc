@@ -39,14 +39,23 @@ set worst_10p = 1e9
 set failed = 0
 
 * one loop gain a level
-* an operating point that falls back to a transient can stop off the follower's level, so a
-* level whose outputs miss the input by 50 mV gets no margin and voids the worst
+* an ac analysis whose operating point fails makes no plot, and the last level's would be read
+* again; a level with no plot of its own, or whose outputs miss the input by 50 mV (a transient
+* operating point can stop off the follower's level), gets no margin and voids the worst
 let k = 1
 while k <= $#levels
   set lv = $levels[$&k]
   set lb = $labels[$&k]
   alter vin dc = $lv
+  set before = "$curplot"
   ac dec 40 100 1g
+  strcmp same "$curplot" "$before"
+  if $same = 0
+    echo "loop: no operating point at $lv V"
+    set failed = 1
+    let k = k + 1
+    continue
+  end
   setplot previous
   let dev = abs(v(out1)-$lv) + abs(v(out2)-$lv)
   if dev > 0.05
