@@ -8,7 +8,7 @@ Each fault is a row below: the failing case, its severity, the fix (or the reaso
 the test or run that covers it. R1-R10 come from the review of the plan, S1 and S2 from its
 second reading, R11-R18 from the first landing's simulations, P1-P5 from the review of the
 second stage, R19-R25 from the second landing's simulations, Q1-Q5 from the reading of the third
-stage, and L1 from a stability run of the landed channel over its input range.
+stage, and L1 and L2 from stability runs of the landed channel over its input range.
 
 Runs named in the table:
 
@@ -122,19 +122,19 @@ Runs named in the table:
      - major
      - Continuous detectors, no enable logic: the boost turns on once a ramp.
      - ramp bench, own rows: ``ramp_boost_count`` met (at most one turn-on a ramp at every
-       corner); ``ramp_ripple`` missed (run C: up to 67.9 mV about the fitted line, 6 of 24
+       corner); ``ramp_ripple`` missed (run C: up to 67.3 mV about the fitted line, 5 of 24
        ramps above 30 mV), listed.
    * - R13
      - The falling edge waits 0.22 us before the boost acts.
      - major
-     - Continuous detectors. The 50 ns budget is not met: 94-156 ns to 10% of the step (run C),
+     - Continuous detectors. The 50 ns budget is not met: 92-151 ns to 10% of the step (run C),
        worst on VDD - 0.3 to VDD - 0.8 V, where the falling detector's follower is clipped.
      - Channel bench prints each step's delay (own row ``boost_delay``, run B), listed.
    * - R14
      - The boost rings 10 pF: 86 mV undershoot, three swings.
      - major
      - Each detector's gate node clamped off its rail (fifth attempt, design notes), so the
-       lines follow the gap and are off when OUT arrives: 0.8-5.8 mV both ways, and at most one
+       lines follow the gap and are off when OUT arrives: 0.3-3.8 mV both ways, and at most one
        swing beyond 1 mV (run C).
      - step10p bench, own rows ``overshoot_rise``, ``overshoot_fall`` and ``overshoot_swings``
        met.
@@ -213,7 +213,7 @@ Runs named in the table:
      - Slew per quiescent current fell with the static fold sources.
      - major
      - Not built: the plan's third stage (branch table at rest, the boost's cap at ss_cold).
-     - stretch rows iq_stretch, slew_*_stretch (run C); SR x 150 pF / Iq 52.5 / 52.6 at tt
+     - stretch rows iq_stretch, slew_*_stretch (run C); SR x 150 pF / Iq 51.3 / 51.3 at tt
        against the plan's 60; listed (review-R22-branch-table).
    * - R23
      - A lumped 10 nF rings for tens of microseconds; no stable load range is stated.
@@ -225,12 +225,13 @@ Runs named in the table:
      - CI does not fit a 2-core machine.
      - major
      - Not built: the trim bench's cost cut.
-     - ``make bench-times`` in CI (run C: 13134 cpu s); listed (ci-time).
+     - ``make bench-times`` in CI (run C: 16165 cpu s); listed (ci-time).
    * - R25
      - Margin into 10 pF near its limit; gain margin not reported.
      - major
      - Not built: 60 deg and 10 dB of gain margin at every corner.
-     - loop bench (run C: pm_10p 56.41 deg at ff_hot); no bench prints the gain margin; listed
+     - loop benches (run C: pm_10p 58.75 deg at ff_hot, pm_10p_band 56.42 deg); no bench prints
+       the gain margin; listed
        (review-R25-margin).
    * - Q1
      - Output disable would short the floating class-AB pair.
@@ -256,10 +257,15 @@ Runs named in the table:
      - The CPU budget cannot hold as planned.
      - major
      - Not built: the trim bench cut first.
-     - ``make bench-times`` in CI (run C: trim 9930 of 13134 cpu s); listed (ci-time).
+     - ``make bench-times`` in CI (run C: trim 12038 of 16165 cpu s); listed (ci-time).
    * - L1
      - With IN below about 1.1 V the margin into 10 pF fell to 49-54 deg.
      - major
      - Hand-over copies (XQNH, XQPH) into both class-AB stacks hold the output pair's rest
        current.
      - loop bench, seven input levels (run C); crossings, ``doc/sweeps.md``.
+   * - L2
+     - At fast, 3.0 V the hand-over band kept 54.0 deg into 10 pF (extracted).
+     - major
+     - Nulling resistors 4.2 kOhm; the fold's tracks drawn apart.
+     - ``loop_band`` rows (run C); ``make sweep-margin``.

@@ -39,21 +39,22 @@ doc/datasheet.md, gives the pins, conditions, modes, the search's timing and eve
 ## Results
 
 Binding rows of the specification, worst over the corners tt, ss_cold and ff_hot, from the
-sign-off run of commit df5e859 on the extracted core. The datasheet's table has every row at
+sign-off run of commit 923540e on the extracted core. The datasheet's table has every row at
 each corner.
 
 | row | limit | worst | corner | run and view |
 | --- | --- | --- | --- | --- |
-| quiescent current, IN at mid-supply | at most 35 uA | 25.06 uA | tt | sign-off run of commit df5e859, extracted core |
-| near-end slew, rising | at least 4 V/us | 6.99 V/us | ss_cold | sign-off run of commit df5e859, extracted core |
-| near-end slew, falling | at least 4 V/us | 7.01 V/us | ss_cold | sign-off run of commit df5e859, extracted core |
-| far-end error 5 us after the step, rising / falling | at most 2 mV | 0.325 / 0.153 mV | ff_hot | sign-off run of commit df5e859, extracted core |
-| offset after trim, 10 mismatch samples a corner | at most 1 mV | 0.555 mV | ff_hot | sign-off run of commit df5e859, extracted core |
-| phase margin, line / 10 pF, worst over IN from 0.1 V to VDD - 0.1 V | at least 55 deg | 63.9 / 56.4 deg | ss_cold / ff_hot | sign-off run of commit df5e859, extracted core |
-| DC follower error, 0.1 V to VDD - 0.1 V | at most 3 mV | 0.261 mV | ff_hot | sign-off run of commit df5e859, extracted core |
-| bias settled after the supply ramp | at most 20 us | 0 us | every corner | sign-off run of commit df5e859, extracted core |
-| trim range from the balance code, up / down | at least 15 mV | 17.46 / 18.64 mV | ff_hot | sign-off run of commit df5e859, extracted core |
-| gray-level pattern, far-end error | at most 2 mV | 0.325 mV | ff_hot | sign-off run of commit df5e859, extracted core |
+| quiescent current, IN at mid-supply | at most 35 uA | 25.06 uA | tt | sign-off run of commit 923540e, extracted core |
+| near-end slew, rising | at least 4 V/us | 6.91 V/us | ss_cold | sign-off run of commit 923540e, extracted core |
+| near-end slew, falling | at least 4 V/us | 6.85 V/us | ss_cold | sign-off run of commit 923540e, extracted core |
+| far-end error 5 us after the step, rising / falling | at most 2 mV | 0.325 / 0.152 mV | ff_hot | sign-off run of commit 923540e, extracted core |
+| offset after trim, 10 mismatch samples a corner | at most 1 mV | 0.604 mV | ss_cold | sign-off run of commit 923540e, extracted core |
+| phase margin, line / 10 pF, worst over IN from 0.1 V to VDD - 0.1 V | at least 55 deg | 65.1 / 58.7 deg | ss_cold / ff_hot | sign-off run of commit 923540e, extracted core |
+| phase margin, line / 10 pF, over IN from 0.9 V to 1.3 V (the hand-over band) | at least 55 deg | 65.1 / 56.4 deg | fast, 3.0 V, 85 / -20 C | sign-off run of commit 923540e, extracted core |
+| DC follower error, 0.1 V to VDD - 0.1 V | at most 3 mV | 0.261 mV | ff_hot | sign-off run of commit 923540e, extracted core |
+| bias settled after the supply ramp | at most 20 us | 0 us | every corner | sign-off run of commit 923540e, extracted core |
+| trim range from the balance code, up / down | at least 15 mV | 17.46 / 18.64 mV | ff_hot | sign-off run of commit 923540e, extracted core |
+| gray-level pattern, far-end error | at most 2 mV | 0.325 mV | ff_hot | sign-off run of commit 923540e, extracted core |
 
 Open rows and parts stand in `signoff/pending`, which CI prints.
 

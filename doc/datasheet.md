@@ -87,7 +87,10 @@ bcs). The iq row is the idle supply current at tt after start-up, with IN at VDD
 line attached. The stability rows also use a 10 pF load, and each is the least margin over IN from
 0.1 V to VDD - 0.1 V, read at 0.1 V, 0.3 V, 0.6 V, 1.0 V, VDD/2, VDD - 0.3 V and VDD - 0.1 V.
 With either load the least margin falls at 1.0 V at tt and ff_hot and at VDD/2 at ss_cold
-(extracted core, loop bench on commit 212fe18, the circuits of the results table).
+(extracted core, loop bench on commit f834e11, the circuits of the results table). The rows
+pm_10p_band and pm_line_band read the current switch's hand-over band, IN from 0.9 V to 1.3 V in
+25 mV steps, with fast transistors and passives at 3.0 V, VDDL 1.08 V, -20 C and 85 C; the table
+gives them in the ff_hot column.
 
 ## Modes
 
@@ -143,25 +146,25 @@ VDD held up does not restart until VDD falls.
 ## Results
 
 <!-- results table: scripts/datasheet_table.py writes below -->
-From the sign-off run of commit df5e859 (its spec/table.md and spec/values.csv). A corner with more than one run (mismatch samples, or the cases a row lists) gives its worst, with the count in brackets.
+From the sign-off run of commit 923540e (its spec/table.md and spec/values.csv). A corner with more than one run (mismatch samples, or the cases a row lists) gives its worst, with the count in brackets.
 
 | row | limit | unit | tt | ss_cold | ff_hot | view | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | iq | at most 35 | uA | 25.06 |  |  | extracted core | met |
-| slew_rise | at least 4 | V/us | 8.764 | 6.994 | 10.97 | extracted core | met |
-| slew_fall | at least 4 | V/us | 8.786 | 7.007 | 10.93 | extracted core | met |
-| track_rise | at most 2 | mV | 0.07455 | 0.05402 | 0.3253 | extracted core | met |
-| track_fall | at most 2 | mV | 0.08119 | 0.07263 | 0.1529 | extracted core | met |
-| offset | at most 1 | mV | 0.4608 (10) | 0.4664 (10) | 0.555 (10) | extracted core | met |
-| pm_line | at least 55 | deg | 65.11 | 63.88 | 64.97 | extracted core | met |
-| pm_10p | at least 55 | deg | 59.99 | 62.16 | 56.41 | extracted core | met |
+| slew_rise | at least 4 | V/us | 8.571 | 6.906 | 10.76 | extracted core | met |
+| slew_fall | at least 4 | V/us | 8.571 | 6.851 | 10.67 | extracted core | met |
+| track_rise | at most 2 | mV | 0.07437 | 0.0538 | 0.3252 | extracted core | met |
+| track_fall | at most 2 | mV | 0.08114 | 0.07262 | 0.1525 | extracted core | met |
+| offset | at most 1 | mV | 0.5488 (10) | 0.6036 (10) | 0.4327 (10) | extracted core | met |
+| pm_line | at least 55 | deg | 66.38 | 65.07 | 66.23 | extracted core | met |
+| pm_10p | at least 55 | deg | 62.34 | 64.45 | 58.75 | extracted core | met |
 | dc_error | at most 3 | mV | 0.02659 | 0.006655 | 0.2605 | extracted core | met |
 | bias_settle | at most 20 | us | 0 | 0 | 0 | extracted core | met |
 | trim_range_up | at least 15 | mV | 17.72 | 19.25 | 17.46 | extracted core | met |
 | trim_range_down | at least 15 | mV | 18.94 | 20.6 | 18.64 | extracted core | met |
-| function_tt | at most 2 | mV | 0.1015 |  |  | extracted core | met |
-| function | at most 2 | mV | 0.1015 | 0.08031 | 0.3253 | extracted core | met |
-| model_agree | at most 15 | % | 5.181 | 6.914 | 3.171 | model against extracted | met |
+| function_tt | at most 2 | mV | 0.1018 |  |  | extracted core | met |
+| function | at most 2 | mV | 0.1018 | 0.08058 | 0.3252 | extracted core | met |
+| model_agree | at most 15 | % | 5.45 | 7.186 | 3.433 | model against extracted | met |
 | logic_bench | at most 0 |  | 0 |  |  | RTL in Icarus | met |
 | logic_reset | at most 0 |  | 0 |  |  | RTL in Icarus | met |
 | flow_route | at most 0 |  | 0 |  |  | routed gates | met |
@@ -170,20 +173,22 @@ From the sign-off run of commit df5e859 (its spec/table.md and spec/values.csv).
 | flow_setup_fast | at least 0 | ns | 799.7 |  |  | routed gates | met |
 | flow_hold_fast | at least 0 | ns | 0.125 |  |  | routed gates | met |
 | iq_stretch | at most 20 | uA | 25.06 |  |  | extracted core | missed (stretch) |
-| slew_rise_stretch | at least 8 | V/us |  | 6.994 |  | extracted core | missed (stretch) |
-| slew_fall_stretch | at least 8 | V/us |  | 7.007 |  | extracted core | missed (stretch) |
-| trim_drift | at most 1 | mV | 0.5968 (30) |  |  | extracted core | met |
-| supply_order | at most 1 | mV | 0.06849 (2) |  |  | extracted core | met |
-| boost_delay | at most 50 | ns | 123.2 | 155.5 | 94.4 | extracted core | missed |
-| ramp_ripple | at most 30 | mV | 67.85 (8) | 49.52 (8) | 54.05 (8) | extracted core | missed |
+| slew_rise_stretch | at least 8 | V/us |  | 6.906 |  | extracted core | missed (stretch) |
+| slew_fall_stretch | at least 8 | V/us |  | 6.851 |  | extracted core | missed (stretch) |
+| pm_10p_band | at least 55 | deg |  |  | 56.42 (2) | extracted core | met |
+| pm_line_band | at least 55 | deg |  |  | 65.09 (2) | extracted core | met |
+| trim_drift | at most 1 | mV | 0.6836 (30) |  |  | extracted core | met |
+| supply_order | at most 1 | mV | 0.06848 (2) |  |  | extracted core | met |
+| boost_delay | at most 50 | ns | 119.7 | 151.3 | 91.6 | extracted core | missed |
+| ramp_ripple | at most 30 | mV | 67.26 (8) | 44.46 (8) | 50.81 (8) | extracted core | missed |
 | ramp_boost_count | at most 1 | turn-ons | 1 (8) | 1 (8) | 1 (8) | extracted core | met |
-| ramp_error | at most 2 | mV | 0.08232 (8) | 0.073 (8) | 0.3295 (8) | extracted core | met |
-| overshoot_rise | at most 30 | mV | 1.86 | 0.824 | 5.799 | extracted core | met |
-| overshoot_fall | at most 30 | mV | 1.977 | 0.8518 | 5.471 | extracted core | met |
+| ramp_error | at most 2 | mV | 0.08238 (8) | 0.07301 (8) | 0.3294 (8) | extracted core | met |
+| overshoot_rise | at most 30 | mV | 0.855 | 0.283 | 3.43 | extracted core | met |
+| overshoot_fall | at most 30 | mV | 1.13 | 0.378 | 3.761 | extracted core | met |
 | overshoot_swings | at most 1 | swings | 1 | 0 | 1 | extracted core | met |
-| offset_untrimmed | no limit | mV | 2.559 (10) | 2.563 (10) | 2.484 (10) | extracted core | measured (stretch) |
-| offset_single_lo | no limit | mV | 6.016 (10) | 5.925 (10) | 6.129 (10) | extracted core | measured (stretch) |
-| offset_single_hi | no limit | mV | 5.478 (10) | 5.57 (10) | 5.567 (10) | extracted core | measured (stretch) |
+| offset_untrimmed | no limit | mV | 2.962 (10) | 2.947 (10) | 3.047 (10) | extracted core | measured (stretch) |
+| offset_single_lo | no limit | mV | 4.75 (10) | 4.701 (10) | 4.661 (10) | extracted core | measured (stretch) |
+| offset_single_hi | no limit | mV | 3.743 (10) | 3.772 (10) | 3.511 (10) | extracted core | measured (stretch) |
 <!-- end of the results table -->
 
 The view says what each run simulated: "extracted core" is Magic's netlist of the drawn
@@ -191,35 +196,35 @@ tislew_core with the bias, the level shifters and the logic's buffers as schemat
 against extracted" compares the real-number model with that channel; the logic rows simulate
 the RTL and the flow rows the routed gates of the stock OpenROAD flow.
 
-The drawn core is judged on its own by signoff/tislew_core.toml. Its run on commit df5e859
+The drawn core is judged on its own by signoff/tislew_core.toml. Its run on commit 923540e
 ended in SIGNOFF PASS with these results:
 
 | check | limit | tt | ss_cold | ff_hot | view |
 | --- | --- | --- | --- | --- | --- |
 | DRC (the kit's KLayout deck) | no error | no error | | | layout |
 | LVS | match | match | | | layout |
-| core_pm_10p, phase margin as a follower into 10 pF, IN at VDD/2 | at least 55 deg | 60.9 | 62.2 | 57.9 | extracted |
+| core_pm_10p, phase margin as a follower into 10 pF, IN at VDD/2 | at least 55 deg | 63.2 | 64.5 | 60.1 | extracted |
 
 ## Reported figures
 
 These are printed by the trim bench on 10 mismatch samples at each corner and judged against no
 limit (stretch rows offset_untrimmed, offset_single_lo, offset_single_hi). Each is the signed
 OUT - IN at code 16, before the search: at mid-supply, at 0.3 V where the PMOS pair works alone,
-and at VDD - 0.3 V where the NMOS pair works alone. Sign-off run of commit df5e859, extracted
+and at VDD - 0.3 V where the NMOS pair works alone. Sign-off run of commit 923540e, extracted
 core.
 
 | figure | tt | ss_cold | ff_hot | unit |
 | --- | --- | --- | --- | --- |
-| offset before trim, mid-supply | -2.56 to 2.41 | -2.56 to 2.43 | -2.39 to 2.48 | mV |
-| single-pair offset at 0.3 V | -3.46 to 6.02 | -3.45 to 5.92 | -3.30 to 6.13 | mV |
-| single-pair offset at VDD - 0.3 V | -1.86 to 5.48 | -1.87 to 5.57 | -1.67 to 5.57 | mV |
+| offset before trim, mid-supply | -1.47 to 2.96 | -1.46 to 2.95 | -1.36 to 3.05 | mV |
+| single-pair offset at 0.3 V | -4.75 to 4.55 | -4.70 to 4.46 | -4.66 to 4.64 | mV |
+| single-pair offset at VDD - 0.3 V | -3.74 to 2.70 | -3.77 to 2.69 | -3.51 to 2.92 | mV |
 
 The same samples after the search are in the offset row above and in the curve below.
 
 ## Curves
 
 Each curve names its run in its title. The pattern and settling curves are read from the
-sign-off run of commit df5e859, and so is the offset curve. The boosted step and the loop gain were
+sign-off run of commit 923540e, and so is the offset curve. The boosted step and the loop gain were
 simulated for this datasheet at tt. `make datasheet-plots` draws them all again, from the run
 folder given as SIGNOFF_RUN (build/signoff/tislew by default).
 
@@ -253,7 +258,7 @@ The legend gives the unity-gain frequency and the phase margin of each curve.
 
 ![layout of tislew_core](layout_core.png)
 
-The drawn core, 237.0 um x 171.4 um. The input pairs are placed in common centroid, the
+The drawn core, 237.0 um x 181.2 um. The input pairs are placed in common centroid, the
 output pair at the right (OUT) edge, the Miller capacitors between them, and the boost's
 detectors at the left beside the middle row.
 
@@ -269,7 +274,8 @@ use the real-number model. In short (the block and trim sweeps on the schematic,
 | model: every step between 16 gray levels, 240 steps | largest far-end error 5 us after a step 0.053 mV |
 | model: line load 100-300 pF, 2-20 kOhm | far-end error within 2 mV up to a line RC of 1 us; 3.8 mV at 5 kOhm x 300 pF, 565 mV at 20 kOhm x 300 pF |
 | model: offset after trim, 1,000 draws | largest 0.604 mV, every draw within LSB/2 |
-| crossings of process, supply, temperature and passives (circuits of commit f24c4f7; the loop bench at seven input levels on commit 212fe18) | bias, core and loop met their figures everywhere, the loop at least 57.9 deg into 10 pF (ff_hot_lo, IN = 1.0 V): every fold cascode carries at least 0.20 uA through the large steps and the Miller-current ratio is at least 0.91; the trim DAC met its figures at six crossings and stopped at fs_cold at the end of the supply ramp (see Open items); the level shifters, unchanged, met theirs at their last sweep |
+| phase margin at the twelve crossings of typical, slow and fast process with 3.0 / 3.6 V and -20 / 85 C (extracted core, make sweep-margin on commit f834e11) | both rows met at every level of the loop and loop_band benches (at typical, 3.6 V, -20 C through copies of the run with a finer transient operating point, doc/sweeps.md); least 56.4 deg into 10 pF (fast, 3.0 V, -20 C, IN = 1.025 V) and 63.6 deg into the line (slow, 3.0 V, 85 C, IN = 1.15 V) |
+| crossings of process, supply, temperature and passives (circuits of commit f24c4f7 for the bias; core, trim DAC, loop and loop_band on commit f834e11) | bias, core and loop met their figures everywhere, the loop at least 59.4 deg into 10 pF on the schematic (ff_hot_lo, IN = 1.05 V): every fold cascode carries at least 0.23 uA through the large steps and the Miller-current ratio is at least 0.91; the trim DAC met its figures at six crossings and stopped at fs_cold at the end of the supply ramp (see Open items); the level shifters, unchanged, met theirs at their last sweep |
 
 ## Open items
 

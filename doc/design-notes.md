@@ -2206,3 +2206,118 @@ loop --corner tt,ss_cold,ff_hot`, 10 pF / line, deg:
 
 At the crossings the loop bench meets both rows at every level (schematic, `doc/sweeps.md`). The
 other rows of this change's sign-off run are in the datasheet.
+
+## Margin in the hand-over band at fast transistors and 3.0 V (loop_band bench)
+
+**What failed.** With fast transistors and passives at 3.0 V, the extracted core kept 54.04 deg
+into 10 pF at IN = 1.025 V and -20 C, and 54.39 deg at 1.05 V and 85 C, against 55. The loop
+bench read the band only at 1.0 V, and on the extracted core only at tt, ss_cold and ff_hot. The
+crossing sweep ran on the schematic, which reads about 3 deg higher, and it did not include fast,
+3.0 V, -20 C. The bench loop_band now reads IN from 0.9 V to 1.3 V in 25 mV steps. Its rows,
+pm_10p_band and pm_line_band, run at these two crossings, and on commit 150f9e7 they gave the
+two figures above.
+
+**Cause.** At this crossing the margin at VDD/2 was already thin: 55.70 deg extracted, 58.60 deg
+on the schematic. In the band the unity-gain frequency rises and the output pair's rest current
+falls. A plain-ngspice copy of the loop bench at fast, 3.0 V, -20 C (schematic, with zero-volt
+sources at XMON and XSWPD) gave:
+
+| IN | 0.3 V | 0.95 V | 1.0 V | 1.025 V | 1.05 V | 1.1 V | 1.3 V | VDD/2 | 2.7 V |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| pm into 10 pF, deg | 62.69 | 59.29 | 57.28 | 57.07 | 57.22 | 57.61 | 58.11 | 58.60 | 61.19 |
+| unity-gain frequency, MHz | 2.354 | 2.492 | 2.479 | 2.441 | 2.403 | 2.367 | 2.371 | 2.382 | 2.226 |
+| output pair's rest current, uA | 11.86 | 11.28 | 10.21 | 9.86 | 9.67 | 9.59 | 9.93 | 10.35 | 10.43 |
+| handed-over tail (XSWPD), uA | 1.63 | 1.00 | 0.43 | 0.23 | 0.11 | 0.02 | 0.00 | 0.00 | 0.00 |
+
+Between 1.1 V and 1.3 V nothing is handed over, yet the rest current is 4-7 % below its value at
+VDD/2. There the floating pair's current moves from XABN to XABP as OUT falls (XABP 1.36 to
+1.65 uA), which is the output devices' own VDS acting through the class-AB loops. Below 1.1 V the
+hand-over copies XQNH and XQPH lift the current again.
+
+The extracted core read 3.0 deg lower than the schematic at 1.025 V. The same copy of the loop
+bench on the extracted netlist, with groups of its wire capacitors removed, read 57.89 deg with
+none, 56.03 deg without those of the fold nodes FBL, FBR, FTL, FTR and YL, and 54.61 deg
+without only the couplings FBL-FBR (37.4 fF) and FTL-FTR (28.9 fF). Those two pairs ran on
+adjacent M2 tracks at minimum pitch through the channels, about 220 um of them for FBL and FBR.
+
+**Mend.** The nulling resistors are now 4.2 kOhm (l = 16 um), about twice 1/gm of the output
+pair, so that the Miller zero lies in the left half plane. In the layout, the M2 tracks of FBL
+and FBR, and of FTL and FTR, are 0.9 um apart instead of 0.3 um (APART in
+layout/tislew_core.py). Their couplings fell to 14.9 and 16.3 fF. The core grew from 171.4 um to
+181.2 um in height: 6.2 um for the longer resistors and 3.6 um for the gaps. The extracted
+netlist gave, at 1.025 V and -20 C, with only the resistors' length changed:
+
+| nulling resistors | 2.1 kOhm | 3.1 kOhm | 4.2 kOhm | 5.3 kOhm | 6.3 kOhm |
+| --- | --- | --- | --- | --- | --- |
+| pm into 10 pF, deg | 54.04 | 55.13 | 56.21 | 57.29 | 58.36 |
+
+With the new layout as well, pm_10p_band is 56.42 / 56.64 deg at -20 / 85 C. 4.2 kOhm was tried
+before and left out for 1.3 % of the rising slew at ss_cold (section "Output pair's rest current
+below the hand-over"). It is kept now, because the margin limit is binding and the slew is a
+stretch row. Tried, and not kept (schematic, fast, 3.0 V, -20 C, least margin in the band):
+
+| variant | least margin into 10 pF | note |
+| --- | --- | --- |
+| as before | 57.07 deg | |
+| XSWX 10u (flatter gm through the band) | 57.48 deg | gm at 0.3 V 2.5 % lower |
+| XSWX 15u | 57.26 deg | |
+| output pair's rest current +20 % (XQN3 0.8u, XQP3 2.67u) | 59.72 deg | about 2 uA more supply current, against the listed stretch row iq_stretch |
+| nulling resistors 3.1 kOhm | 58.16 deg | |
+| nulling resistors 4.2 kOhm | 59.24 deg | kept |
+
+**Rows that moved.** Extracted core, `signoff sim signoff/tislew.toml` with the benches channel,
+ramp, step10p, loop, quiescent, dc, startup, trimdac and model at tt, ss_cold and ff_hot, on the
+circuits of commit f834e11, against the sign-off run of commit df5e859:
+
+| row | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| pm_10p, deg | 62.34 (59.99) | 64.45 (62.16) | 58.75 (56.41) |
+| pm_line, deg | 66.38 (65.11) | 65.07 (63.88) | 66.24 (64.97) |
+| slew_rise, V/us | 8.571 (8.764) | 6.906 (6.994) | 10.76 (10.97) |
+| slew_fall, V/us | 8.571 (8.786) | 6.851 (7.007) | 10.67 (10.93) |
+| boost_delay, ns | 119.7 (123.2) | 151.3 (155.5) | 91.6 (94.4) |
+| ramp_ripple, mV | 67.26 (67.85) | 44.46 (49.52) | 50.81 (54.05) |
+| overshoot_rise / fall, mV | 0.855 / 1.13 (1.86 / 1.98) | 0.283 / 0.378 (0.824 / 0.852) | 3.43 / 3.76 (5.80 / 5.47) |
+
+The slews fall by 1.3-2.4 %. At ss_cold they are 6.91 / 6.85 V/us against the stretch rows' 8,
+which is within a tenth of the listed figures. iq stays 25.06 uA at tt. Every other row of those
+benches is met, and tislew_core is SIGNOFF PASS with core_pm_10p 63.2 / 64.5 / 60.1 deg. The
+sign-off run of commit 923540e (clean-clone .ci/run) gives the same figures.
+
+In that run the rows with mismatch samples moved more than the circuit change explains: offset
+after trim 0.549 / 0.604 / 0.433 mV at tt / ss_cold / ff_hot (0.461 / 0.466 / 0.555 before),
+trim_drift 0.684 mV (0.597), offset before trim up to 3.05 mV (2.56). The redrawn core's
+extracted netlist lists its devices in another order (X0 was an input pmos and is now a boost
+device), which would give each seed's draws to other devices; no run checked that this is the
+cause. All are met.
+
+**At the crossings.** `make sweep-margin` (commit f834e11, extracted core) runs both loop benches
+at the twelve crossings of tt, ss and ff (their own passives) with 3.0 / 3.6 V and -20 / 85 C,
+loop_band at VDDL 1.08 V and the loop bench at the corner's own. Least margin over both benches'
+levels, line / 10 pF, deg:
+
+| process | 3.0 V, -20 C | 3.0 V, 85 C | 3.6 V, -20 C | 3.6 V, 85 C |
+| --- | --- | --- | --- | --- |
+| tt | 65.31 / 60.06 | 64.65 / 60.49 | 66.54 / 61.93 (a) | 65.64 / 61.82 |
+| ss | 64.49 / 63.05 | 63.59 / 63.51 | 66.04 / 64.93 | 64.86 / 64.81 |
+| ff | 65.50 / 56.42 | 65.09 / 56.64 | 66.40 / 58.30 | 65.80 / 57.94 |
+
+Into 10 pF the least margin falls in the band at every crossing, from 1.025 V to 1.1 V. The
+schematic sweep at the seven crossings of sweep-crossings (`doc/sweeps.md`) gives at least
+59.4 deg into 10 pF (ff_hot_lo, 1.05 V).
+
+**The bench read a stale plot.** In that sweep, loop_band at typical, 3.6 V, -20 C found no
+operating point at 0.95, 0.975, 1.0, 1.025, 1.075 and 1.1 V: every stepping method failed, and
+so did the transient operating point ("timestep too small"). An ac analysis that fails makes no
+plot, so the bench read the last good level's plot again (0.925 V, then 1.05 V) and printed its
+margins. The outputs' check did not catch it: with 25 mV steps each output is only 25 mV from the
+next level, and the check sums both outputs against 50 mV. The bench now compares the current
+plot before and after each ac analysis (commit 923540e, whose message names two of the six
+levels only), and a level with no plot of its own voids the worst.
+
+(a) The rerun of that crossing with the mended bench (`signoff sim signoff/tislew.toml loop_band
+--corner tt --at vdd=3.6 --at temp=-20`) printed "no operating point at 0.95 V" and was stopped
+there. Copies of the run in four parts, with optran's time step at 10 ns instead of 50 ns, found
+every level's operating point, each output within 50 mV of IN, and gave the table's figure: least
+61.93 deg into 10 pF and 66.54 deg into the line, both at 1.075 V. The loop bench at that
+crossing converged at all seven levels (63.48 / 67.51 deg at least).

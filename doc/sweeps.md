@@ -2,13 +2,14 @@
 
 Make targets that run a sign-off bench on more samples than CI does. Each writes its run folders
 and a log under `build/`; the table below records every run, failures too. All figures are
-schematic.
+schematic but those of sweep-margin, which simulates the extracted core.
 
 | target | what it runs | results in |
 |---|---|---|
 | `make sweep-drift` | drift bench, 100 mismatch samples (seeds 1-100), tt | build/sweep-drift/, drift_fit.txt |
 | `make sweep-trim` | trim bench, 30 samples drawn with seed 2 (seeds 20001-20030, beyond CI's 1-30), tt and ss_cold; the supply_order runs come along at both corners | build/sweep-trim/ |
-| `make sweep-crossings` | block benches bias, core, trimdac and loop at the crossings ss_hot, ff_hot_lo, ff_cold_hi, sf_cold, fs_cold, ss_rcbcs, ff_rcwcs; lsup and lsdn there and at ls_sf, ls_fs (benches/blocks.toml) | build/sweeps/crossings/, build/sweeps/crossings_ls/ |
+| `make sweep-crossings` | block benches bias, core, trimdac, loop and loop_band at the crossings ss_hot, ff_hot_lo, ff_cold_hi, sf_cold, fs_cold, ss_rcbcs, ff_rcwcs; lsup and lsdn there and at ls_sf, ls_fs (benches/blocks.toml) | build/sweeps/crossings/, build/sweeps/crossings_ls/ |
+| `make sweep-margin` | the sign-off benches loop and loop_band on the drawn core (extracted) at tt, ss_cold and ff_hot, each at 3.0 / 3.6 V and -20 / 85 C: the twelve crossings of process, supply and temperature, the passives at each process's own corner | build/sweeps/margin/ |
 
 ## Runs
 
@@ -22,6 +23,8 @@ schematic.
 | 2026-12-25 | cc4519e | the three stopped ss_cold runs, copies of their run folders run with plain ngspice at the header's reltol of 1e-4 (the trim bench's `.options reltol=1e-3` line removed) | 3 | all three ran through and met the row: seed 20017 code 16, 0.241 mV; 20019 code 16, 0.672 mV; 20026 code 15, 0.081 mV (neighbours -1.338 / +1.361 mV, rounds = 1). The trim bench now keeps the header's reltol (design notes, "Trim runs that stopped on a follower's landing") |
 | 2026-12-26 | 212fe18 | the loop part of sweep-crossings (`signoff sim benches/blocks.toml loop --corner` the seven crossings) | 7 | all 7 ran and met pm_line and pm_10p at every input level; least 57.9 deg into 10 pF (ff_hot_lo, 1.0 V); section "Loop bench over the input range" |
 | 2026-12-26 | e1b57b6, then 212fe18 | the trimdac part of sweep-crossings at fs_cold (`signoff sim benches/blocks.toml trimdac --corner fs_cold`) | 1 each | e1b57b6 (4.2 kOhm nulling resistors, since reverted) ran through: LSB 1.141 mV, range up / down 17.29 / 18.49 mV, while the fold nodes still fell to a few mV at the end of the supply ramp (FBL 3.5 mV at 21.3 us in a copy that saves them); 212fe18 stopped on "timestep too small" at 20.85 us (trouble with node i0), as on f24c4f7, and stays listed
+| 2026-12-26 | f834e11 | `make sweep-margin JOBS=8` | 24 (12 loop, 12 loop_band) | 23 of 24 ran through and met pm_line and pm_10p at every level: least 56.42 deg into 10 pF (fast, 3.0 V, -20 C, IN = 1.025 V) and 63.59 deg into the line (slow, 3.0 V, 85 C, 1.15 V); the 24th, loop_band at typical, 3.6 V, -20 C, found no operating point at six levels from 0.95 V and was stopped by hand after 1.1 V; its bench then read the last good level's plot again (mended in commit 923540e: such a level voids the worst); copies of that run with optran's step at 10 ns gave 61.93 / 66.54 deg at least (10 pF / line, 1.075 V); design notes, "Margin in the hand-over band at fast transistors and 3.0 V" |
+| 2026-12-26 | f834e11 | the core, trimdac, loop and loop_band part of sweep-crossings (`signoff sim benches/blocks.toml core trimdac loop loop_band --corner` the seven crossings `-j 6`) | 28 | 27 ran through and met their figures; trimdac at fs_cold stopped on "timestep too small" at 20.85 us, as on 212fe18, and stays listed; section "Circuits of commit f834e11" |
 
 Per run of the partial trim sweep (signed OUT - IN in mV at the code found, and at code 16 before
 trim):
@@ -212,6 +215,24 @@ the least margin over the levels, deg, and the level where it falls.
 Before the change the margin into 10 pF was under 55 deg at five crossings, all below 1.1 V.
 After it both rows are met at every level and crossing (design notes, "Output pair's rest
 current below the hand-over").
+
+### Circuits of commit f834e11
+
+The nulling resistors at 4.2 kOhm and the fold's tracks drawn apart (design notes, "Margin in the
+hand-over band at fast transistors and 3.0 V"). Schematic, no mismatch, 2026-12-26. Loop figures
+are the least margin over each bench's levels, line / 10 pF, deg, with the level of the 10 pF
+figure; the core's are its least P2 ratio and its least fold cascode current over the twelve
+steps; the trim DAC's its LSB and its range up / down.
+
+| crossing | loop | loop_band | core | trimdac |
+| --- | --- | --- | --- | --- |
+| ss_hot | 64.6 / 67.0 (VDD/2) | 64.6 / 65.7 (1.1 V) | 0.942, 1.04 uA | 1.267 mV, 19.07 / 20.38 mV |
+| ff_hot_lo | 66.8 / 59.9 (1.0 V) | 66.4 / 59.4 (1.05 V) | 0.926, 0.97 uA | 1.151 mV, 17.30 / 18.49 mV |
+| ff_cold_hi | 68.2 / 61.6 (1.0 V) | 67.8 / 61.1 (1.05 V) | 0.925, 0.98 uA | 1.096 mV, 16.59 / 17.74 mV |
+| sf_cold | 67.1 / 63.9 (VDD/2) | 66.6 / 62.5 (1.075 V) | 0.913, 0.26 uA | 1.204 mV, 18.29 / 19.57 mV |
+| fs_cold | 66.7 / 62.9 (1.0 V) | 66.5 / 62.7 (1.025 V) | 0.915, 0.23 uA | stopped at 20.85 us |
+| ss_rcbcs | 67.2 / 61.1 (VDD/2) | 66.9 / 59.8 (1.15 V) | 0.934, 1.17 uA | 1.221 mV, 18.43 / 19.70 mV |
+| ff_rcwcs | 66.5 / 67.1 (1.0 V) | 66.5 / 67.1 (0.975 V) | 0.925, 0.83 uA | 1.135 mV, 17.14 / 18.32 mV |
 
 ## P2: Miller current against the boosted tails
 
